@@ -1,0 +1,50 @@
+# guided-trip comparator: netlists, logic library, tests and sign-off
+
+BUILD ?= build
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(SIGNOFF_CONFIGS))
+
+.PHONY: all build check tests bench-test function crossings clean
+
+all: build function
+
+include mk/netlist.mk
+include mk/logic.mk
+include mk/rules.mk
+
+build: netlist $(BUILD)/netlist/core.spice cosim
+
+# The core is the drawn cell: its netlist carries the two leaves below it.
+$(BUILD)/netlist/core.spice: $(BUILD)/netlist/preamp.spice $(BUILD)/netlist/trim_dac.spice spice/core.spice
+	cat $^ > $@
+
+# typical-corner function bench of the whole comparator
+function: build
+	signoff sim signoff/comparator.toml function --corner tt
+
+# each block's shortest benches at the crossings, outside CI
+CROSSINGS := ff_hot_low ss_cold_high ff_res_high ss_res_low
+crossings: build
+	mkdir -p $(BUILD)/crossings
+	sed '/^\[\[fault\]\]/,$$d' signoff/comparator.toml | cat - bench/crossings.toml > $(BUILD)/crossings/crossings.toml
+	@for corner in $(CROSSINGS); do \
+		for bench in rules function trim; do \
+			signoff sim $(BUILD)/crossings/crossings.toml $$bench --corner $$corner --samples 0 | grep '^row' || exit 1; \
+		done; \
+	done
+
+tests: logic-test rules-test bench-test
+
+bench-test: build
+	tclsh tests/bench/run_tests.tcl -build $(BUILD)/bench-test
+
+check: build tests
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

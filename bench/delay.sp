@@ -1,0 +1,72 @@
+* delay: 20 mV and 0.4 mV overdrive from 100 mV on the other side, both edges
+.include $ROOT/spice/comparator.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* the comparator comes first, so each sample draws its mismatch as in every other bench
+xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center out comparator
+xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
+
+.param fast=1 cm=0.3
+* low power runs 20 times slower, so its timeline is scaled by 20
+.param unit={fast > 0.5 ? 1u : 20u}
+.param t1={2*unit} t2={4*unit} t3={6*unit} t4={8*unit} t5={10*unit} t6={12*unit} t7={14*unit} tend={16*unit}
+
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+ibias bench ibias dc 1u
+dclamp ibias vdd clampdiode
+.model clampdiode d is=1e-14
+
+vfast fastsrc 0 {fast*vdd}
+xdrvfast fastsrc 0 0 bench bench fast sky130_fd_sc_hd__buf_1
+vlow low 0 0
+xdrvt4 low 0 0 bench bench trim4 sky130_fd_sc_hd__buf_1
+xdrvt3 low 0 0 bench bench trim3 sky130_fd_sc_hd__buf_1
+xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
+xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
+xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
+xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
+
+* INP = INN + trip point + step. The servo holds the first buffer node at
+* mid-supply in the operating point, then is opened and its value kept.
+vinn innsrc 0 {cm}
+vtrip tripsrc innsrc dc 0
+eservo servo tripsrc xdut.xbuffer.mid midsupply 1
+vmid midsupply 0 {vdd/2}
+vstep inpsrc servo dc 0 pwl(0 -0.1
++ {t1} -0.1 {t1+1n} 0.02 {t2} 0.02 {t2+1n} 0.1
++ {t3} 0.1 {t3+1n} -0.02 {t4} -0.02 {t4+1n} -0.1
++ {t5} -0.1 {t5+1n} 0.0004 {t6} 0.0004 {t6+1n} 0.1
++ {t7} 0.1 {t7+1n} -0.0004)
+rinn innsrc inn 1k
+rinp inpsrc inp 1k
+
+
+* delays from the middle of each 1 ns input edge
+.meas tran rise20 trig at={t1+0.5n} targ v(out) val={vdd/2} td={t1} rise=1
+.meas tran fall20 trig at={t3+0.5n} targ v(out) val={vdd/2} td={t3} fall=1
+.meas tran rise04 trig at={t5+0.5n} targ v(out) val={vdd/2} td={t5} rise=1
+.meas tran fall04 trig at={t7+0.5n} targ v(out) val={vdd/2} td={t7} fall=1
+.meas tran tpd_ns param='max(rise20, fall20)*1e9'
+.meas tran tpd04_ns param='max(rise04, fall04)*1e9'
+
+.csparam half={vdd/2}
+.csparam tend={tend}
+.csparam tstep={unit/500}
+.control
+op
+let servo_error = abs(v(xdut.xbuffer.mid) - half)
+if servo_error lt 0.1
+  let trip = v(servo) - v(tripsrc)
+  let trip_mv = trip*1000
+  echo "trip_mv = $&trip_mv"
+  alter eservo gain=0
+  alter vtrip dc = $&trip
+  tran $&tstep $&tend
+else
+  echo "servo lost: the first buffer node is $&servo_error V from mid-supply"
+end
+quit
+.endc
+
+.end

@@ -1,0 +1,52 @@
+* rules: operating point at the balanced trip point for the sizing-rule checker
+.include $ROOT/spice/comparator.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param fast=1 cm=0.3
+
+xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center out comparator
+xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
+
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+ibias bench ibias dc 1u
+dclamp ibias vdd clampdiode
+.model clampdiode d is=1e-14
+
+vfast fastsrc 0 {fast*vdd}
+xdrvfast fastsrc 0 0 bench bench fast sky130_fd_sc_hd__buf_1
+vlow low 0 0
+xdrvt4 low 0 0 bench bench trim4 sky130_fd_sc_hd__buf_1
+xdrvt3 low 0 0 bench bench trim3 sky130_fd_sc_hd__buf_1
+xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
+xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
+xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
+xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
+
+* servo on the second-stage output through the first buffer stage, so the
+* starved inverter sits at its threshold too
+vinn innsrc 0 {cm}
+eservo inpsrc innsrc xdut.xbuffer.mid midsupply 1
+vmid midsupply 0 {vdd/2}
+rinn innsrc inn 1k
+rinp inpsrc inp 1k
+
+.csparam half={vdd/2}
+.control
+op
+* without the servo holding the buffer node there is no trip point, and the
+* checker then finds no operating-point file and fails
+let servo_error = abs(v(xdut.xbuffer.mid) - half)
+if servo_error lt 0.1
+  let trip_mv = (v(inpsrc) - v(innsrc))*1000
+  echo "trip_mv = $&trip_mv"
+  listing expand > listing.txt
+  set altshow
+  show m : vds vgs vth vdsat id gm > op.txt
+else
+  echo "servo lost: the first buffer node is $&servo_error V from mid-supply"
+end
+quit
+.endc
+
+.end

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, how the plan or the design answers it, and what covers it now. Runs named "full sign-off" are ``signoff run signoff/comparator.toml`` on the schematic.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Residual in fast mode at tt, ss_hot and ff_hot: the search kept the largest code below zero, so the residual reached a whole step (2.05 to 2.16 mV), and about 7% of samples missed 2 mV.
+     - high
+     - A half-step unit steered against the sign while the search runs (CENTER) centres the residual, and the DAC scales by 15 with the mode, so the largest step is 1.76 mV fast and 1.92 mV in low power at ff_hot (trim bench). The bench prints the absolute residual.
+     - ``residual`` row (240 runs, worst 1.00 mV, full sign-off); Icarus test cases at offsets just below and above each step boundary
+   * - 2
+     - ``trim_search`` judged a trial with the comparator's answer to the previous trial; at ff_hot a -10 mV offset ended at +8.4 mV.
+     - high
+     - The decision register is the synchroniser's second stage: it takes at edge k+2 the sample the first flop took at edge k+1, with no register in between.
+     - Icarus test with a comparator stand-in that answers 0.9 and 0.95 of a period late (256 searches); ``residual``
+   * - 3
+     - Saturation margin of the folding sinks at ff_hot, cm 0, fast mode (15 to 45 mV), and 42 mV in low power at ss_cold from a PTAT cascode bias.
+     - high
+     - NCAS comes from a copy of the folding cascode stacked on a triode device whose strength changes with the mode. The folding node sits at 0.23 to 0.31 V fast and 0.15 to 0.20 V in low power over the corners.
+     - ``saturation_margin`` at cm 0 and 0.6, both modes, every corner (worst 60 mV, full sign-off)
+   * - 4
+     - Power-up: with every cascode bias fed by the bank, NCAS at 0 V kept the bank off, and an ideal IBIAS source then drove its pin far above VDD.
+     - high
+     - The reference cascode gate is IBIAS itself, lifted above NBIAS by IBIAS through a poly resistor, so nothing loops through the bank. The bench source is clamped to VDD.
+     - ``function`` row, which powers up from all-zero nodes with a VDD ramp at every corner
+   * - 5
+     - Sizing rules in one mode: gating only the lower reference devices left the reference cascode at one current while the outputs changed by 20.
+     - medium
+     - The reference is 20 units, each with its own cascode, and both gates of 19 units are switched together.
+     - ``sizing_rules`` in both modes at every corner (0 violations, full sign-off)
+   * - 6
+     - Delay after a 100 mV overdrive: one side's pair current plus DAC share exceeded a 12 uA sink, so a folding branch shut off and its recovery was missing from the delay budget.
+     - medium
+     - Each sink carries 16 uA in fast mode, more than the 12 uA tail and the 2.7 uA DAC together.
+     - ``delay_fast`` and ``delay_lp``, stepping from 100 mV on the other side
+   * - 7
+     - The delay bench stepped back to 100 mV overdrive, so the falling 20 mV edge was never measured.
+     - medium
+     - The bench steps from 100 mV below to 20 mV above the trip point and from 100 mV above to 20 mV below it, and reports the worse edge.
+     - ``delay_fast``, ``delay_lp``; the bench's own test with unequal edges in both orders. ``model_delay`` is not built yet.
+   * - 8
+     - Speed budget: unclamped, the preamp output swings 1.5 V, so a 0.6 mV decision took 0.94 us of the 1 us search period.
+     - medium
+     - OUTA is clamped on both sides: a diode into FOLDN, which cuts the mirror input, above the trip point and a follower from NCAS below it. The 20 mV delay is 30 ns at tt and the 0.4 mV decision 402 ns (delay bench).
+     - ``delay_fast``, the delay bench's 0.4 mV figure, ``residual``
+   * - 9
+     - CI time: the low-power search was feared to cost 15 to 130 s a run, 120 runs in all.
+     - medium
+     - The found code is judged by a servo operating point with the code forced, and the DAC groups are single devices. One low-power run at ss_hot takes 3.1 s for the search and 0.9 s for the trip point.
+     - CI wall time, in the closing record of each change
+   * - 10
+     - DAC nonlinearity: offset-binary steering put the major carry at code 0, where most samples land.
+     - medium
+     - The DAC is sign-magnitude; unselected units go to a dump node, and each unit keeps its Vds behind its own cascode. The worst carry (7 to 8) sits about 11 mV out. Units are 14 um2.
+     - ``residual``, ``trim_span``, ``function`` (mode changes)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - One trim code kept for both modes. The offset moves between modes, so a code found in fast mode can leave more than 2 mV in low power. Simulated: over the 30 offset samples at tt the offset moved by up to 0.75 mV (0.35 mV rms) between modes, against a half step of up to 0.96 mV.
+     - medium
+     - Each mode has its own code. The datasheet tells the tester to store both and the user to load the matching one after every change of FAST.
+     - ``residual``, which searches afresh in each mode; the datasheet
+   * - 2
+     - The residual is a signed trip point held only to an upper limit, so a search that always ended at -15 would pass.
+     - high
+     - ``residual_mv`` is the absolute trip point at the found code, and the bench also prints the code and the signed trip point.
+     - the bench tests feed a trip point of -3 mV and expect 3 mV; ``model_delay`` is not built yet, and its error must be absolute too (pending list)
+   * - 3
+     - A ``cal_start`` held high past ``cal_done`` started a second search on the live input.
+     - medium
+     - A search starts only on a rising edge of ``cal_start`` seen while idle.
+     - Icarus test case that holds the request high past ``cal_done``

@@ -1,0 +1,99 @@
+// Offset calibration search for the comparator's trim DAC.
+// A rising edge of cal_start while idle sets the code to +0 with the half-step
+// unit (center) on, then decides the sign and magnitude bits 3 to 0 in turn.
+// Each trim bit takes comp through one synchroniser flop, so the bit is itself the
+// second stage and judges its own trial two edges after it was set. The final code
+// gets the same two cycles to settle before cal_done rises.
+//
+//   edge               action
+//   0 (sees request)   code +0, center and cal_busy high
+//   2                  sign decided, bit 3 trial
+//   4, 6, 8            bits 3, 2, 1 decided, next bit trial
+//   10                 bit 0 decided, center low
+//   12                 cal_busy low, cal_done high
+
+module trim_search (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal_start,
+    input  logic       comp,
+    input  logic       trim_load,
+    input  logic [4:0] trim_in,
+    output logic [4:0] trim,
+    output logic       center,
+    output logic       cal_busy,
+    output logic       cal_done
+);
+
+    logic       comp_sample;
+    logic       start_prev;
+    logic [3:0] cycle;
+
+    wire start_request = cal_start && !start_prev;
+    wire sign = trim[4];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            comp_sample <= 1'b0;
+            start_prev  <= 1'b0;
+        end else begin
+            comp_sample <= comp;
+            start_prev  <= cal_start;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim     <= 5'd0;
+            center   <= 1'b0;
+            cal_busy <= 1'b0;
+            cal_done <= 1'b0;
+            cycle    <= 4'd0;
+        end else if (trim_load) begin
+            trim     <= trim_in;
+            center   <= 1'b0;
+            cal_busy <= 1'b0;
+            cal_done <= 1'b0;
+        end else if (!cal_busy) begin
+            if (start_request) begin
+                trim     <= 5'd0;
+                center   <= 1'b1;
+                cal_busy <= 1'b1;
+                cal_done <= 1'b0;
+                cycle    <= 4'd0;
+            end
+        end else begin
+            cycle <= cycle + 4'd1;
+
+            // decisions on odd counts
+            case (cycle)
+                4'd1: begin
+                    trim[4] <= !comp_sample;
+                    trim[3] <= 1'b1;
+                end
+                4'd3: begin
+                    trim[3] <= comp_sample ^ sign;
+                    trim[2] <= 1'b1;
+                end
+                4'd5: begin
+                    trim[2] <= comp_sample ^ sign;
+                    trim[1] <= 1'b1;
+                end
+                4'd7: begin
+                    trim[1] <= comp_sample ^ sign;
+                    trim[0] <= 1'b1;
+                end
+                4'd9: begin
+                    trim[0] <= comp_sample ^ sign;
+                    center  <= 1'b0;
+                end
+                4'd11: begin
+                    cal_busy <= 1'b0;
+                    cal_done <= 1'b1;
+                end
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,28 @@
+* sizing-rule test: mirror output and pair halves more than 100 mV apart in Vds
+.include header.spice
+.option num_threads=1
+
+.subckt cell vdd vss iref out inp inn outp outn tail
+xm1 iref iref vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 out iref vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1 outp inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 outn inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+
+vdd vdd 0 1.8
+iref vdd iref 10u
+vout out 0 0.90
+vinp inp 0 0.5
+vinn inn 0 0.5
+voutp outp 0 0.2
+voutn outn 0 0.4
+itail vdd tail 10u
+xdut vdd 0 iref out inp inn outp outn tail cell
+
+.control
+op
+listing expand > listing.txt
+set altshow
+show m : vds vgs vth vdsat id gm > op.txt
+.endc
+.end

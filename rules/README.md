@@ -1,0 +1,91 @@
+# Sizing-rule checker
+
+`sizing_rules.tcl` checks every current mirror, cascode and differential pair of the comparator at its balanced trip point. It reads the expanded ngspice listing and an operating-point table of every MOSFET, finds the building blocks from connectivity alone, and prints the least saturation margin and the number of rule violations. Because nothing depends on device names, the extracted core, whose devices are renumbered and may have drain and source swapped, is checked the same way as the schematic.
+
+The recognition follows "The Sizing Rules Method for CMOS and Bipolar Analog Integrated Circuit Synthesis" (Massier, Graeb, Schlichtmann): building blocks from connectivity (section III), a dominance order for devices that fit more than one block (section IV), and the CMOS rules (section V).
+
+## Inputs
+
+The rules bench holds the comparator at its trip point, runs `op` and writes both files into its run folder:
+
+```
+op
+listing expand > listing.txt
+set altshow
+show m : vds vgs vth vdsat id gm > op.txt
+```
+
+Lengths come from the listing, polarity from the `.model` cards there, and voltages from `op.txt`. ngspice's BSIM4 reports PMOS values multiplied by the device type, so they are positive in normal operation. A device whose Vds is reversed is turned round before anything else is done, and its Vgs is then taken from the drawn drain.
+
+## Running
+
+```
+tclsh rules/sizing_rules.tcl -dir RUNDIR -scope xdut -supply vdd -supply 0 \
+    -logic fast -logic trim0 -logic trim1 -logic trim2 -logic trim3 -logic trim4 -logic center -fast 1
+```
+
+As a sign-off post script the run folder and mode come from `SIGNOFF_DIR` and `SIGNOFF_FAST`, so `-dir` and `-fast` can be left out.
+
+| Option | Meaning |
+|---|---|
+| `-dir` | run folder holding the two inputs, default `$SIGNOFF_DIR` |
+| `-scope` | instance path of the circuit under test, for example `xdut` |
+| `-supply` | a supply net, repeated for each (ground is `0`) |
+| `-logic` | a net driven by logic from outside the scope, repeated for each |
+| `-fast` | 1 in fast mode, 0 in low-power mode, default `$SIGNOFF_FAST` |
+| `-listing`, `-op` | input names if not `listing.txt` and `op.txt` |
+| `-report` | recognition report, default `sizing_rules.rpt` in the run folder |
+
+Net names are the listing's: top-level nets keep their own names and internal nets carry their instance path (`xdut.xcore.foldp`).
+
+## Recognition
+
+Only devices under the scope are looked at. Nets are first sorted into supplies and logic. A net is logic when it is given with `-logic`, or when it is the output of a static CMOS gate whose inputs are all logic, which we find by walking from the net through the channels of the devices on it. Local inverters and gates, such as those driving the DAC's steering switches, therefore need not be named.
+
+A device whose gate is on a logic net is a switch and carries no rule. A switch that conducts (Vgs above half its threshold) joins its drain and source nets for everything that follows. In low-power mode a mode switch that passes NBIAS to the gate line of the switched reference units puts them in the NBIAS mirror. In fast mode the switch that pulls that line to VSS leaves the units with gate and source on one net, and they are reported as disabled. A device with its gate on a supply that keeps it off is reported as tied off.
+
+Then the building blocks are found in this order:
+
+1. A current mirror is two or more devices of one polarity with a common gate net and a common source net, at least one of them a reference. A reference is diode-connected, or it is the lower device of a low-voltage cascode branch, whose cascode has its drain on the mirror's gate net.
+2. A clamp is a diode-connected device that is in no mirror, whose source is not a supply, and which is off (Vgs below threshold). It carries no rule. A clamp that conducts is treated like any other device.
+3. A differential pair is two gate nets sharing one source net that is neither a supply nor logic. Mirror members, clamps and diode-connected devices are left out, because a mirror dominates a pair in the method's order. More than two gate nets on one source are reported as uncertain and carry no rule.
+4. A cascode group is the devices of one polarity with a common bias gate whose sources sit on the drains of one mirror. In the comparator we expect the folding cascodes, the load cascodes, the tail cascode and the DAC cascodes to fall here. The diode-connected top of a replica stack falls in the same group when it sits on a mirror drain, which is what we want, because it must match the cascodes it biases.
+
+Devices left over carry no rule and are listed in the report.
+
+## Rules
+
+| Rule | Applies to | Bound |
+|---|---|---|
+| equal lengths | every member of a mirror or cascode group, both halves of a pair | exact |
+| saturation margin, Vds - Vdsat | every member of any group | at least 50 mV |
+| Vds difference | each mirror output against its references, the two halves of a pair | at most 100 mV |
+| overdrive, Vgs - Vth | mirror members in fast mode | at least 100 mV |
+
+## Results
+
+Each violation is printed on its own line, and the two figures follow:
+
+```
+violation: mirror xdut.xm1 xdut.xm2: unequal lengths 2 and 3
+margin_mv = 560.563
+violations = 1
+```
+
+Violation lines never take the form `name = number`, so sign-off does not read them as figures. The report in the run folder lists the logic nets, every switch and join, the excluded devices, each group with its members, and a table of Vds, Vdsat, margin and overdrive for every rule-bound device.
+
+The checker exits with 1 and prints no figures when an input file is missing or empty, a line cannot be read, a device of the listing has no operating point or the reverse, the two files name different models, a supply or logic net is connected to nothing, nothing lies under the scope, no group is found (the report is still written), or an option is missing or wrong. An internal error exits with 2.
+
+## Tests
+
+`make rules-test` runs small decks from `tests/cases/rules` through ngspice under `$(BUILD)/rules-test`, runs the checker on each, and prints one line per case and `failures = N`. It needs ngspice and `PDK_ROOT`, and a case that cannot simulate fails. The garbled-input cases copy a clean run and change one line of it.
+
+| Deck | What it shows |
+|---|---|
+| `clean` | wide-swing cascode mirror, cascode group and PMOS pair with no violation and a margin of 212.562 mV from `op.txt` |
+| `clean_extracted` | the same circuit renumbered with drain and source swapped on three devices, with the same result |
+| `unequal_length`, `pair_triode`, `vds_mismatch`, `low_overdrive` | one failing case for each rule, and the overdrive rule in fast mode only |
+| `margin_first`, `margin_last` | the least margin found when its device comes first and when it comes last |
+| `exclusions` | a derived logic net, switches on and off, a switched-in unit, a disabled unit and an off clamp on a mirror drain |
+| `bank_fast`, `bank_lp` | a two-unit wide-swing reference with one unit switched by the mode on both gates |
+| `no_group` | a lone device, which must fail |
