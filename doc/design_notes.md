@@ -51,3 +51,26 @@ The transmission gates that pass IBIAS to the switched cascode gates made the ch
 ## Trip point by DC sweep too slow
 
 A three-level DC sweep for the trip point cost 26 s of a 32 s delay run, about 0.16 s a point. A unit-gain servo on INP that holds the first buffer node at mid-supply gives the same trip point (8.6 against 8 uV at tt) in one operating point. The delay, offset, trim, rules and calibration benches use it.
+
+## Crossings
+
+`make crossings` runs the rules, function and trim benches at four crossings of the ranges that the locked corners leave out. After the change to the NCAS stack above, every row held there on the schematic:
+
+| Crossing | Least saturation margin | Sizing-rule violations | Function errors | Least trim range |
+|---|---|---|---|---|
+| ff, 85 C, 1.62 V, low R and C | 58.1 mV | 0 | 0 | 26.9 mV |
+| ss, -40 C, 1.98 V, high R and C | 69.3 mV | 0 | 0 | 18.7 mV |
+| ff, 85 C, 1.98 V, high R and C | 88.5 mV | 0 | 0 | 26.6 mV |
+| ss, -40 C, 1.62 V, low R and C | 60.8 mV | 0 | 0 | 18.9 mV |
+
+## Departures from the plan
+
+These follow from the failures above or from the plan's own numbers, and change the block ports.
+
+| Change | Reason |
+|---|---|
+| The trim DAC takes its own source gate line PDAC from the bias block, and `bias` and `core` carry it | the DAC must scale by 15 between the modes while PBIAS scales by 20; a half-unit sink switched in for low power sets the ratio |
+| The output buffer takes PCAS as well as PBIAS | its starving device is a mirror output and needs a cascode to keep the bank's Vds |
+| NCAS and PCAS come from a copy of the cascode over a mode-switched triode device | a replica sink gated by NBIAS would have to run in triode, out of saturation |
+| The dump node is a diode-connected device | a follower replica ran dry in low power (see above) |
+| The trip point comes from a servo operating point, not a DC sweep | the same value at a sixth of the run time |

@@ -1,0 +1,77 @@
+# guided-trip comparator datasheet
+
+guided-trip compares INP with INN and drives OUT high when INP is above INN. A PMOS-input folded-cascode preamplifier feeds a common-source second stage and a current-starved inverter buffer, so the inputs work from 0 V up to 0.6 V of common mode. FAST selects a fast mode or a low-power mode, in which every current is 20 times smaller. The offset is cancelled by a 5-bit trim DAC whose code a search logic finds with the inputs shorted.
+
+The figures here are simulated on the schematic. Unless a line says otherwise they come from the sign-off run named in the README, and the typical values from the same benches at tt (1.8 V, 27 C).
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | analog in | common mode 0 to 0.6 V |
+| IBIAS | analog in | 1 uA into the pin from a reference, returned to VSS inside; the pin sits near 0.9 V |
+| FAST | digital in | 1 fast mode, 0 low-power mode |
+| TRIM[4:0] | digital in | trim code in sign-magnitude: TRIM[4] is the sign (1 negative), TRIM[3:0] the magnitude |
+| CENTER | digital in | adds half a step against the sign; driven by the search, low otherwise |
+| OUT | digital out | 1 when INP is above INN plus the trip point; drives one sky130_fd_sc_hd input |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Input common mode | 0 to 0.6 V |
+| Input source | 1 kOhm, edges of 1 ns in the benches |
+| Bias reference | 1 uA, clamped to VDD |
+
+## Characteristics
+
+| Parameter | Condition | Typical | Worst over the corners | Limit |
+|---|---|---|---|---|
+| Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 32 ns | 37 ns | 80 ns |
+| Delay at 20 mV overdrive | low-power mode | 470 ns | 540 ns | 3 us |
+| Delay at 0.4 mV overdrive | fast mode | 400 ns | | |
+| Supply current | fast mode, OUT in its worse state | 46 uA | | 60 uA |
+| Supply current | low-power mode | 2.4 uA | | 3 uA |
+| Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.65 mV | | 4 mV |
+| Trim range on each side | fast mode | 23 mV | 18.9 mV (ss_cold) | 18 mV |
+| Trim step (range / 15) | | 1.54 mV | 1.96 mV (ff_hot, low power) | |
+| Residual offset after the search | 30 samples, cm 0.3 V, both modes | | 1.0 mV | 2 mV |
+| Least saturation margin of a rule-bound device | at the trip point, cm 0 and 0.6 V, both modes | 94 mV | 60 mV (ss_cold) | 50 mV |
+
+The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period, which is 1 us in fast mode.
+
+## Offset trim
+
+A positive code raises the trip point by one step a count, about 1.5 mV at tt; a negative code lowers it. The DAC's current follows the mode's bias, so the step stays near 1.5 mV in both modes.
+
+![Trip point against trim code](trim.png)
+
+The search of `trim_search` finds the code with the inputs shorted. It sets the code to +0 with CENTER high, decides the sign, then keeps or drops each magnitude bit from the top while the trip point stays on the sign's side of zero. With CENTER's half step during the search, the final trip point lies within half a step of zero.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 1 MHz in fast mode, 50 kHz in low-power mode |
+| rst_n | in | asynchronous reset, low active; clears the code to 0 |
+| cal_start | in | a rising edge starts a search when idle; it must go low before the next search |
+| comp | in | OUT, taken through a two-flop synchroniser |
+| trim_load, trim_in[4:0] | in | writes a stored code and aborts a search |
+| trim[4:0] | out | the code at the DAC, also its readback |
+| center | out | high while a search runs |
+| cal_busy, cal_done | out | search running; search finished, until the next start or load |
+
+A search takes 12 clock cycles from the edge that sees cal_start: 12 us in fast mode and 240 us in low power. cal_start and trim_load are sampled on rising clock edges.
+
+Each mode has its own code, because the offset moves between the modes (up to 0.75 mV over the 30 samples at tt). A production tester should run the search in both modes and store both codes, and the application must load the matching code with trim_load after every change of FAST. Start a search no earlier than 60 us after power-up or a change of FAST, so that the bias lines have settled; the function bench decides correctly 58 us after a change into low power.
+
+## Decision
+
+![Decision at 20 mV overdrive](decision.png)
+
+The preamplifier output is clamped about 0.4 V above and below its trip point, so an overdrive of 100 mV does not leave it far from where the next decision starts.
+
+## Area
+
+The core (preamplifier and trim DAC) is not drawn yet, so no area is given.
