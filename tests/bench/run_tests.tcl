@@ -2,6 +2,7 @@
 # Tests of the benches' own measurements, on behavioural stand-in comparators.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests common.tcl]
 set bench_folder [file join $root bench]
 set standin [file join $root tests cases bench comparator.spice]
 set vdd 1.8
@@ -137,41 +138,13 @@ set measure_cases {
     {search_bit_twice {search_bits "$search_log\nbit3 = 1.800000e+00\n" 1.8} {error "several values"}}
 }
 
-proc usage {} {
-    puts stderr "usage: run_tests.tcl -build FOLDER"
-    exit 2
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Model header and ngspice start-up, as sign-off writes them
 
 proc write_setup {build} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        return "PDK_ROOT is not set"
+    set reason [write_model_header [file join $build header.spice]]
+    if {$reason ne ""} {
+        return $reason
     }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set lines {".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"}
-    foreach name {parameters_fet_tt.spice parameters_res_nom.spice parameters_cap_nom.spice models_global.spice
-            models_fet.spice models_bjt.spice models_diodes.spice models_resistors.spice models_capacitors.spice} {
-        set file [file join $models $name]
-        if {![file readable $file]} {
-            return "model file $file is missing"
-        }
-        lappend lines ".include \"$file\""
-    }
-    write_text [file join $build header.spice] "[join $lines \n]\n"
 
     file mkdir [file join $build init]
     write_text [file join $build init .spiceinit] [join {

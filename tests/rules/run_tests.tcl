@@ -2,6 +2,7 @@
 # Tests of the sizing-rule checker on small ngspice decks.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests common.tcl]
 set checker [file join $root rules sizing_rules.tcl]
 set deck_folder [file join $root tests cases rules]
 set common {-scope xdut -supply vdd -supply 0}
@@ -114,44 +115,6 @@ set cases {
         {exit 1} no_figures {stderr "no MOSFET under scope 'xnone'"}}}
     {no_group no_group {-fast 1} {} {} {
         {exit 1} no_figures {stderr "no mirror, cascode or differential pair"}}}
-}
-
-proc usage {} {
-    puts stderr "usage: run_tests.tcl -build FOLDER"
-    exit 2
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Model header from the PDK
-
-proc write_header {path} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        return "PDK_ROOT is not set"
-    }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set lines {".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"}
-    foreach name {parameters_fet_tt.spice parameters_res_nom.spice parameters_cap_nom.spice models_global.spice
-            models_fet.spice models_resistors.spice models_capacitors.spice models_diodes.spice} {
-        set file [file join $models $name]
-        if {![file readable $file]} {
-            return "model file $file is missing"
-        }
-        lappend lines ".include \"$file\""
-    }
-    write_text $path "[join $lines \n]\n"
-    return ""
 }
 
 # One ngspice run per deck, shared by the cases that use it
@@ -429,7 +392,7 @@ if {[llength $argv] != 2 || [lindex $argv 0] ne "-build"} {
 }
 set build [file normalize [lindex $argv 1]]
 file mkdir $build
-set header_error [write_header [file join $build header.spice]]
+set header_error [write_model_header [file join $build header.spice]]
 
 set failures 0
 unset -nocomplain env(SIGNOFF_FAST) env(SIGNOFF_DIR)
