@@ -1,6 +1,6 @@
 # guided-trip comparator
 
-guided-trip is a continuous-time comparator for a microcontroller on SKY130. It decides in about 30 ns at 20 mV of overdrive in fast mode and in about 0.5 us in low-power mode, where it draws 2.4 uA. A 5-bit current trim DAC and a search in SystemVerilog cancel its offset. It runs from 1.62 to 1.98 V over -40 to 85 C, on 1.8 V devices only, and was sized by structural constraints: every mirror, cascode and differential pair meets the sizing rules at the balanced trip point, and a rule checker of ours checks them in every sign-off run.
+guided-trip is a continuous-time comparator for a microcontroller on SKY130. It decides in about 35 ns at 20 mV of overdrive in fast mode and in about 0.5 us in low-power mode, where it draws 2.4 uA. A 5-bit current trim DAC and a search in SystemVerilog cancel its offset. It runs from 1.62 to 1.98 V over -40 to 85 C, on 1.8 V devices only, and was sized by structural constraints: every mirror, cascode and differential pair meets the sizing rules at the balanced trip point, and a rule checker of ours checks them in every sign-off run.
 
 ```
  IBIAS  FAST
@@ -19,21 +19,21 @@ A PMOS-input folded cascode (preamp) drives a common-source second stage and a c
 
 ## Results
 
-Every figure below comes from one run of `make check` on a clean clone, which runs `signoff run signoff/comparator.toml` over the corners tt, ss_cold, ss_hot and ff_hot. All of them are simulated on the schematic (the xschem leaves with estimated junction areas and wire loads); no layout exists yet. The worst value over the corners, modes and common modes is given.
+Every figure below comes from one CI run (`.ci/run`, which runs `make check`) on a clean clone of this version, in which `signoff run signoff/comparator.toml` covers the corners tt, ss_cold, ss_hot and ff_hot. All of them are simulated on the schematic (the xschem leaves with estimated junction areas and wire loads); no layout exists yet. The worst value over the corners, modes and common modes is given.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | function_tt, function | 0 errors | 0 | every corner |
-| delay_fast | at most 80 ns | 37.0 ns | ff_hot, cm 0 |
-| delay_lp | at most 3000 ns | 540 ns | ff_hot, cm 0.6 |
-| supply_fast | at most 60 uA | 46.2 uA | tt |
-| supply_lp | at most 3 uA | 2.38 uA | tt |
+| delay_fast | at most 80 ns | 43.3 ns | ff_hot, cm 0.6 |
+| delay_lp | at most 3000 ns | 557 ns | ff_hot, cm 0.6 |
+| supply_fast | at most 60 uA | 46.1 uA | tt |
+| supply_lp | at most 3 uA | 2.37 uA | tt |
 | saturation_margin | at least 50 mV | 60.1 mV | ss_cold, cm 0, fast |
 | sizing_rules | 0 violations | 0 | every corner, both modes |
 | offset_sigma | at most 4 mV | 1.65 mV | tt, 30 samples |
-| residual | at most 2 mV | 1.00 mV | ff_hot, fast, 240 runs |
+| residual | at most 2 mV | 1.01 mV | ff_hot, low power, 240 runs |
 | trim_span | at least 18 mV | 18.9 mV | ss_cold, fast |
-| delay_lp_stretch (stretch) | at most 1500 ns | 540 ns | ff_hot, cm 0.6 |
+| delay_lp_stretch (stretch) | at most 1500 ns | 557 ns | ff_hot, cm 0.6 |
 
 The rows of the real-number model, the logic's sign-off bench and flow, the drift stretch row, the layout of the core and three planted faults are not built yet. They stand in `signoff/pending` with their reasons, so the verdict is SIGNOFF OPEN.
 

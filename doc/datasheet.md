@@ -2,7 +2,7 @@
 
 guided-trip compares INP with INN and drives OUT high when INP is above INN. A PMOS-input folded-cascode preamplifier feeds a common-source second stage and a current-starved inverter buffer, so the inputs work from 0 V up to 0.6 V of common mode. FAST selects a fast mode or a low-power mode, in which every current is 20 times smaller. The offset is cancelled by a 5-bit trim DAC whose code a search logic finds with the inputs shorted.
 
-The figures here are simulated on the schematic. Unless a line says otherwise they come from the sign-off run named in the README, and the typical values from the same benches at tt (1.8 V, 27 C).
+The figures here are simulated on the schematic. Unless a line says otherwise they come from the CI run named in the README, the typical values from its runs at tt (1.8 V, 27 C) and the worst values from all four corners. The plots come from `tclsh doc/plots.tcl` at tt.
 
 ## Pins
 
@@ -30,18 +30,19 @@ The figures here are simulated on the schematic. Unless a line says otherwise th
 
 | Parameter | Condition | Typical | Worst over the corners | Limit |
 |---|---|---|---|---|
-| Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 32 ns | 37 ns | 80 ns |
-| Delay at 20 mV overdrive | low-power mode | 470 ns | 540 ns | 3 us |
-| Delay at 0.4 mV overdrive | fast mode | 400 ns | | |
-| Supply current | fast mode, OUT in its worse state | 46 uA | | 60 uA |
+| Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 34 ns | 43 ns | 80 ns |
+| Delay at 20 mV overdrive | low-power mode | 528 ns | 557 ns | 3 us |
+| Delay at 0.4 mV overdrive | fast mode | 445 ns | 520 ns (ss_hot) | |
+| Delay at 0.4 mV overdrive | low-power mode | 6.3 us | 7.6 us (ss_cold) | |
+| Supply current | fast mode, OUT in its worse state | 46.1 uA | | 60 uA |
 | Supply current | low-power mode | 2.4 uA | | 3 uA |
 | Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.65 mV | | 4 mV |
 | Trim range on each side | fast mode | 23 mV | 18.9 mV (ss_cold) | 18 mV |
 | Trim step (range / 15) | | 1.54 mV | 1.96 mV (ff_hot, low power) | |
-| Residual offset after the search | 30 samples, cm 0.3 V, both modes | | 1.0 mV | 2 mV |
+| Residual offset after the search | 30 samples, cm 0.3 V, both modes | 0.91 mV (worst of 60 at tt) | 1.01 mV (ff_hot) | 2 mV |
 | Least saturation margin of a rule-bound device | at the trip point, cm 0 and 0.6 V, both modes | 94 mV | 60 mV (ss_cold) | 50 mV |
 
-The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period, which is 1 us in fast mode.
+The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power); the plan's target of half a period is missed by 20 ns on ss_hot in fast mode.
 
 ## Offset trim
 
