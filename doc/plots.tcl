@@ -12,10 +12,12 @@ proc fail {message} {
     exit 1
 }
 
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
+source [file join $root tests common.tcl]
+set header [file join $work header.spice]
+set reason [write_model_header $header]
+if {$reason ne ""} {
+    fail $reason
 }
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined continuous]
 set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 foreach cell {bias core second_stage output_buffer} {
     if {![file isfile [file join $root build netlist $cell.spice]]} {
@@ -23,18 +25,13 @@ foreach cell {bias core second_stage output_buffer} {
     }
 }
 
-set spiceinit [open [file join $work .spiceinit] w]
-puts $spiceinit "set num_threads=1\nset ngbehavior=hsa"
-close $spiceinit
+write_text [file join $work .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
 set env(SPICE_USERINIT_DIR) $work
 
 # Typical corner, with the comparator, its pin drivers and load
 proc circuit {fast code} {
-    global models cells root
-    set text "* plot deck\n.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
-    foreach file {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet models_bjt models_diodes models_resistors models_capacitors} {
-        append text ".include [file join $models $file.spice]\n"
-    }
+    global header cells root
+    set text "* plot deck\n.include $header\n"
     foreach cell {bias core second_stage output_buffer} {
         append text ".include [file join $root build netlist $cell.spice]\n"
     }
