@@ -115,7 +115,9 @@ module comparator_model #(
 
     // back end: OUT follows the sign of q after t0
     wire decision = q > 0.0;
-    always @(decision)
+    always begin
         out <= #(t0_ns[mode]) decision;
+        @(decision);
+    end
 
 endmodule
