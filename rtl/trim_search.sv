@@ -2,15 +2,17 @@
 // A rising edge of cal_start while idle sets the code to +0 with the half-step
 // unit (center) on, then decides the sign and magnitude bits 3 to 0 in turn.
 // Each trim bit takes comp through one synchroniser flop, so the bit is itself the
-// second stage and judges its own trial two edges after it was set. The final code
-// gets the same two cycles to settle before cal_done rises.
+// second stage and judges its own trial two edges after it was set. cal_start,
+// trim_load and the release of rst_n come from the firmware's clock, and each
+// passes two flops before the search sees it.
 //
 //   edge               action
-//   0 (sees request)   code +0, center and cal_busy high
+//   -2                 cal_start first sampled high
+//   0                  code +0, center and cal_busy high
 //   2                  sign decided, bit 3 trial
 //   4, 6, 8            bits 3, 2, 1 decided, next bit trial
 //   10                 bit 0 decided, center low
-//   12                 cal_busy low, cal_done high
+//   12                 cal_busy low, cal_done high (the final code settles)
 
 module trim_search (
     input  logic       clk,
@@ -25,31 +27,51 @@ module trim_search (
     output logic       cal_done
 );
 
-    logic       comp_sample;
-    logic       start_prev;
-    logic [3:0] cycle;
-
-    wire start_request = cal_start && !start_prev;
-    wire sign = trim[4];
+    // reset, asserted at once and released on the clock
+    logic [1:0] reset_sync;
+    wire        reset_n = reset_sync[1];
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    // synchronisers, then the previous value for the edge detectors
+    // The chains clear to 0, so a request that is high when reset is
+    // released counts as a rising edge rather than being lost.
+    logic [2:0] start_sync;
+    logic [2:0] load_sync;
+    logic       comp_sample;
+    logic [3:0] cycle;
+
+    wire start_request = start_sync[1] && !start_sync[2];
+    wire load_request  = load_sync[1] && !load_sync[2];
+    wire sign = trim[4];
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            start_sync  <= 3'b000;
+            load_sync   <= 3'b000;
             comp_sample <= 1'b0;
-            start_prev  <= 1'b0;
         end else begin
+            start_sync  <= {start_sync[1:0], cal_start};
+            load_sync   <= {load_sync[1:0], trim_load};
             comp_sample <= comp;
-            start_prev  <= cal_start;
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // search
+    // trim_in must be stable at the edge that sees load_request.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             trim     <= 5'd0;
             center   <= 1'b0;
             cal_busy <= 1'b0;
             cal_done <= 1'b0;
             cycle    <= 4'd0;
-        end else if (trim_load) begin
+        end else if (load_request) begin
             trim     <= trim_in;
             center   <= 1'b0;
             cal_busy <= 1'b0;

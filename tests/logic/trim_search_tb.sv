@@ -7,6 +7,7 @@ module trim_search_tb;
     parameter real ANSWER_DELAY_SHORT = 0.90;
     parameter real ANSWER_DELAY_LONG = 0.95;
     parameter int SEARCH_CYCLES = 12;
+    parameter int SYNC_CYCLES = 2;
     parameter int CENTER_CYCLES = 10;
     parameter int WAIT_LIMIT = 40;
 
@@ -108,13 +109,14 @@ module trim_search_tb;
             unknown_events++;
 
     // search sequence
-    // Starts on the next edge and checks the cycle profile edge by edge. With
-    // hold set, cal_start stays high after the start edge.
+    // Raises cal_start for one period and checks the cycle profile edge by edge
+    // from the edge that acts on it. With hold set, cal_start stays high.
     task automatic run_search(input bit hold, output int cycles);
         @(negedge clk);
         cal_start = 1'b1;
         @(negedge clk);
         if (!hold) cal_start = 1'b0;
+        repeat (SYNC_CYCLES) @(negedge clk);
         require(cal_busy === 1'b1 && center === 1'b1 && cal_done === 1'b0 && trim === 5'd0,
                 $sformatf("start_state=%b/%b/%b/%b", trim, center, cal_busy, cal_done));
         cycles = 0;
@@ -159,6 +161,7 @@ module trim_search_tb;
         trim_load = 1'b1;
         @(negedge clk);
         trim_load = 1'b0;
+        repeat (SYNC_CYCLES) @(negedge clk);
     endtask
 
     task automatic require_idle_for(input int count, input logic [4:0] code, input logic done, input string what);
@@ -213,7 +216,8 @@ module trim_search_tb;
         cal_start = 1'b1;
         @(negedge clk);
         cal_start = 1'b0;
-        repeat (5) @(negedge clk);
+        repeat (SYNC_CYCLES + 5) @(negedge clk);
+        require(cal_busy === 1'b1, "not_busy_before_reset");
         #(PERIOD / 4.0) rst_n = 1'b0;
         #1 require(trim === 5'd0 && center === 1'b0 && cal_busy === 1'b0 && cal_done === 1'b0,
                    "not_cleared_between_edges");
@@ -243,6 +247,8 @@ module trim_search_tb;
         end_case("cal_done stays high until trim_load clears it");
     endtask
 
+    // trim_load rises after search edge abort_cycle and acts SYNC_CYCLES + 1
+    // edges later, so the search must still be busy just before that edge.
     task automatic load_aborts_case(input int abort_cycle);
         begin_case();
         offset = 4.7;
@@ -250,9 +256,14 @@ module trim_search_tb;
         cal_start = 1'b1;
         @(negedge clk);
         cal_start = 1'b0;
-        repeat (abort_cycle) @(negedge clk);
+        repeat (SYNC_CYCLES + abort_cycle) @(negedge clk);
+        trim_in = 5'b01010;
+        trim_load = 1'b1;
+        @(negedge clk);
+        trim_load = 1'b0;
+        repeat (SYNC_CYCLES - 1) @(negedge clk);
         require(cal_busy === 1'b1, "not_busy_before_abort");
-        load_code(5'b01010);
+        @(negedge clk);
         require(trim === 5'b01010 && cal_busy === 1'b0 && center === 1'b0 && cal_done === 1'b0,
                 $sformatf("after_abort=%b/%b/%b/%b", trim, center, cal_busy, cal_done));
         require_idle_for(WAIT_LIMIT, 5'b01010, 1'b0, "after_abort");
@@ -267,6 +278,7 @@ module trim_search_tb;
         cal_start = 1'b1;
         @(negedge clk);
         trim_load = 1'b0;
+        repeat (SYNC_CYCLES) @(negedge clk);
         require(trim === 5'b10011 && cal_busy === 1'b0, "start_won");
         require_idle_for(WAIT_LIMIT, 5'b10011, 1'b0, "start_held_after_load");
         cal_start = 1'b0;
@@ -301,6 +313,7 @@ module trim_search_tb;
         cal_start = 1'b1;
         @(negedge clk);
         cal_start = 1'b0;
+        repeat (SYNC_CYCLES) @(negedge clk);
         cycles = 0;
         while (cal_done !== 1'b1 && cycles < WAIT_LIMIT) begin
             if (cycles == pulse_cycle) cal_start = 1'b1;
@@ -335,12 +348,12 @@ module trim_search_tb;
         load_clears_done_case();
         load_aborts_case(1);
         load_aborts_case(6);
-        load_aborts_case(11);
+        load_aborts_case(9);
         load_beats_start_case();
         held_start_case();
         start_while_busy_case(3, 1'b0);
         start_while_busy_case(8, 1'b1);
-        start_while_busy_case(11, 1'b1);
+        start_while_busy_case(9, 1'b1);
         reset_during_search_case();
 
         begin_case();
