@@ -63,7 +63,8 @@ module trim_search (
     end
 
     // search
-    // trim_in must be stable at the edge that sees load_request.
+    // trim_in is taken straight from the pins on load_request, so the firmware
+    // must hold it for three periods after raising trim_load.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             trim     <= 5'd0;

@@ -331,6 +331,36 @@ module trim_search_tb;
         end_case($sformatf("start edge after %0d busy cycles%s is ignored", pulse_cycle, note));
     endtask
 
+    // A start edge after search edge 10 reaches the logic once the search
+    // has ended, so a second search follows one cycle after cal_done.
+    task automatic start_at_end_case;
+        int cycles;
+        int done_cycles;
+        begin_case();
+        offset = -5.3;
+        @(negedge clk);
+        cal_start = 1'b1;
+        @(negedge clk);
+        cal_start = 1'b0;
+        repeat (SYNC_CYCLES) @(negedge clk);
+        cycles = 0;
+        done_cycles = 0;
+        while (cycles < 2 * SEARCH_CYCLES + 1) begin
+            if (cycles == SEARCH_CYCLES - 2) cal_start = 1'b1;
+            if (cycles == SEARCH_CYCLES) cal_start = 1'b0;
+            @(negedge clk);
+            cycles++;
+            if (cal_done === 1'b1) done_cycles++;
+            if (cycles == SEARCH_CYCLES)
+                require(cal_done === 1'b1 && cal_busy === 1'b0 && trim === nearest_code(offset), "first_search");
+            if (cycles == SEARCH_CYCLES + 1)
+                require(cal_busy === 1'b1 && center === 1'b1 && trim === 5'd0, "no_second_search");
+        end
+        require(cal_done === 1'b1 && trim === nearest_code(offset), "second_search");
+        require(done_cycles == 2, $sformatf("done_cycles=%0d", done_cycles));
+        end_case("start edge after 10 busy cycles starts the next search after cal_done");
+    endtask
+
     // run
     initial begin
         reset_case();
@@ -354,6 +384,7 @@ module trim_search_tb;
         start_while_busy_case(3, 1'b0);
         start_while_busy_case(8, 1'b1);
         start_while_busy_case(9, 1'b1);
+        start_at_end_case();
         reset_during_search_case();
 
         begin_case();
