@@ -1,4 +1,4 @@
-# trim_search logic: d_cosim library and Icarus testbench
+# trim_search logic: d_cosim library, Icarus testbench and the logic bench's runner tests
 
 BUILD ?= build
 
@@ -29,3 +29,4 @@ $(LOGIC_COSIM_LIB): $(LOGIC_RTL) $(LOGIC_COSIM_WRAPPER) mk/logic.mk
 
 logic-test:
 	tests/logic/run_trim_search_tb.sh $(LOGIC_TEST_DIR)
+	tclsh tests/logic/run_logic_tests.tcl -build $(LOGIC_TEST_DIR)/runner
