@@ -1,0 +1,6 @@
+# port budgets against the built tree, then the repair the flow skipped
+set ::clock_tree_built 1
+source $::env(TRIM_SEARCH_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose
