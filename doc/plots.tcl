@@ -1,196 +1,222 @@
 #!/usr/bin/env tclsh
-# Datasheet plots at the typical corner, with the core extracted from its
-# layout and the other blocks from their schematics (run `make build` and
-# `signoff extract signoff/core.toml core` first). The PNG files
-# doc/decision.png and doc/trim.png are its output.
+# Tables of the datasheet plots at tt, drawn by doc/plots/*.gp (make plots)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set work [file join $root build plots]
+set bench_name plots
+source [file join $root bench command.tcl]
+source [file join $root bench measure.tcl]
+source [file join $root tests common.tcl]
+source [file join $root doc plots readings.tcl]
+
+if {[llength $argv] != 2 || [lindex $argv 0] ne "-build"} {
+    puts stderr "usage: tclsh doc/plots.tcl -build FOLDER"
+    exit 2
+}
+set build [file normalize [lindex $argv 1]]
+set work [file join $build plots]
 file mkdir $work
 
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
-}
-
-source [file join $root tests common.tcl]
+# tt, core extracted, other blocks from their schematics
+set vdd 1.8
+set cm 0.3
 set header [file join $work header.spice]
 set reason [write_model_header $header]
 if {$reason ne ""} {
     fail $reason
 }
-set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set netlists {}
 foreach cell {bias second_stage output_buffer} {
-    lappend netlists [file join $root build netlist $cell.spice]
+    lappend netlists [need_file [file join $build netlist $cell.spice] "schematic netlist (make build)"]
 }
-lappend netlists [file join $root build extracted core.spice]
-foreach netlist $netlists {
-    if {![file isfile $netlist]} {
-        fail "$netlist is missing; run make build and signoff extract signoff/core.toml core"
+lappend netlists [need_file [file join $work extracted core.spice] "extracted core (make plots extracts it)"]
+lappend netlists [need_file [file join $root spice comparator.spice] "top-level netlist"]
+lappend netlists [kit_cell $work sky130_fd_sc_hd__buf_1]
+
+# A reading that fails ends the run with its reason
+proc reading {what script} {
+    if {[catch {uplevel 1 $script} result]} {
+        fail "$what: $result"
     }
+    return $result
 }
 
-write_text [file join $work .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+write_file [file join $work .spiceinit] "set num_threads=1\nset ngbehavior=hsa"
 set env(SPICE_USERINIT_DIR) $work
 
-# Typical corner, with the comparator, its pin drivers and load
-proc circuit {fast code} {
-    global header cells root netlists
-    set text "* plot deck\n.include $header\n"
+# Comparator and its surroundings, trim pins through kit buffers
+proc circuit {title fast code} {
+    global header netlists vdd
+    set text "* $title\n.include $header\n"
     foreach netlist $netlists {
         append text ".include $netlist\n"
     }
-    append text ".include [file join $root spice comparator.spice]\n.include $cells\n.temp 27\n"
-    set sign [expr {$code < 0}]
-    set magnitude [expr {abs($code)}]
-    set levels [list $sign [expr {($magnitude >> 3) & 1}] [expr {($magnitude >> 2) & 1}] [expr {($magnitude >> 1) & 1}] [expr {$magnitude & 1}]]
-    append text "xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center out comparator
-xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
-vdd vdd 0 1.8
-ibias vdd ibias dc 1u
-vfast fast 0 [expr {1.8*$fast}]
-vcenter center 0 0
-"
-    foreach bit {4 3 2 1 0} level $levels {
-        append text "vtrim$bit trim$bit 0 [expr {1.8*$level}]\n"
+    append text ".temp 27\n\n[comparator_surroundings $vdd $fast]\n"
+    foreach bit {4 3 2 1 0} level [code_levels $code] {
+        append text "vtrim$bit trimsrc$bit 0 [expr {$level*$vdd}]\n"
+        append text "xdrvt$bit trimsrc$bit 0 0 bench bench trim$bit sky130_fd_sc_hd__buf_1\n"
     }
+    append text "vlow low 0 0\nxdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1\n"
     return $text
 }
 
-proc run {name text} {
-    global work
-    set deck [file join $work $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    if {[catch {exec ngspice -b $deck > [file join $work $name.log] 2>@1} message]} {
-        fail "ngspice failed on $name.sp: $message"
-    }
-    set handle [open [file join $work $name.log]]
-    set log [read $handle]
-    close $handle
-    return $log
+# INP = INN + trip point + step, with the benches' servo
+proc inputs {step} {
+    global cm vdd
+    return "vinn innsrc 0 $cm
+vtrip tripsrc innsrc dc 0
+eservo servo tripsrc xdut.xbuffer.mid midsupply 1
+vmid midsupply 0 [expr {$vdd/2}]
+vstep inpsrc servo $step
+rinn innsrc inn 1k
+rinp inpsrc inp 1k
+"
 }
 
-proc value {log name} {
-    if {![regexp "\n$name = (\\S+)" $log -> number] || ![string is double -strict $number]} {
-        fail "no value of $name in the log"
-    }
-    return $number
-}
+# Trip point held, servo opened
+set servo_open {op
+let mid_error = abs(v(xdut.xbuffer.mid) - half)
+let trip = v(servo) - v(tripsrc)
+let trip_mv = trip*1000
+echo "mid_error_p0 = $&mid_error"
+echo "trip_p0 = $&trip_mv"
+alter eservo gain=0
+alter vtrip dc = $&trip}
 
-# One panel with axes, grid and lines in data coordinates, drawn by
-# ImageMagick from its own vector format (its SVG reader drops colours)
-proc plot {file title xlabel ylabel xrange yrange series} {
-    lassign $xrange x0 x1 xstep
-    lassign $yrange y0 y1 ystep
-    set width 560
-    set height 360
-    set left 70
-    set top 40
-    set plotw 470
-    set ploth 270
-    set sx [list apply {{x0 x1 left plotw x} {expr {$left + double($x - $x0)/($x1 - $x0)*$plotw}}} $x0 $x1 $left $plotw]
-    set sy [list apply {{y0 y1 top ploth y} {expr {$top + double($y1 - $y)/($y1 - $y0)*$ploth}}} $y0 $y1 $top $ploth]
-    set bottom [expr {$top + $ploth}]
-    set mvg "viewbox 0 0 $width $height\nfill white\nrectangle 0,0 $width,$height\n"
-    append mvg "font 'DejaVu-Sans'\nfont-size 12\nstroke '#d8d8d8'\nfill none\n"
-    for {set x $x0} {$x <= $x1 + 1e-9*abs($xstep)} {set x [expr {$x + $xstep}]} {
-        append mvg "line [{*}$sx $x],$top [{*}$sx $x],$bottom\n"
-    }
-    for {set y $y0} {$y <= $y1 + 1e-9*abs($ystep)} {set y [expr {$y + $ystep}]} {
-        append mvg "line $left,[{*}$sy $y] [expr {$left + $plotw}],[{*}$sy $y]\n"
-    }
-    append mvg "stroke black\nrectangle $left,$top [expr {$left + $plotw}],$bottom\n"
-    append mvg "stroke none\nfill black\ntext-anchor middle\n"
-    for {set x $x0} {$x <= $x1 + 1e-9*abs($xstep)} {set x [expr {$x + $xstep}]} {
-        append mvg "text [{*}$sx $x],[expr {$bottom + 16}] '[format %g $x]'\n"
-    }
-    append mvg "text [expr {$left + $plotw/2}],[expr {$height - 12}] '$xlabel'\n"
-    append mvg "text [expr {$width/2}],22 '$title'\n"
-    append mvg "text-anchor end\n"
-    for {set y $y0} {$y <= $y1 + 1e-9*abs($ystep)} {set y [expr {$y + $ystep}]} {
-        append mvg "text [expr {$left - 6}],[expr {[{*}$sy $y] + 4}] '[format %g $y]'\n"
-    }
-    append mvg "push graphic-context\ntext-anchor middle\ntranslate 18,[expr {$top + $ploth/2}]\nrotate -90\ntext 0,0 '$ylabel'\npop graphic-context\n"
-    set row 0
-    foreach {label colour points} $series {
-        set path {}
-        foreach {x y} $points {
-            lappend path "[format %.1f [{*}$sx $x]],[format %.1f [{*}$sy $y]]"
-        }
-        set ly [expr {$top + 16 + 16*$row}]
-        append mvg "fill none\nstroke '$colour'\nstroke-width 2\npolyline [join $path { }]\n"
-        append mvg "line [expr {$left + 12}],$ly [expr {$left + 36}],$ly\n"
-        append mvg "stroke none\nfill black\ntext-anchor start\ntext [expr {$left + 42}],[expr {$ly + 4}] '$label'\n"
-        incr row
-    }
-    set handle [open $file.mvg w]
-    puts -nonewline $handle $mvg
-    close $handle
-    if {[catch {exec convert mvg:$file.mvg $file.png} message]} {
-        fail "ImageMagick could not draw $file.mvg: $message"
-    }
-}
+set modes {1 fast 0 low_power}
 
-# Decision at 20 mV overdrive, fast mode, from 100 mV on the other side
-set text [circuit 1 0]
-append text "vinn inn 0 0.3
-vinp inp 0 pwl(0 0.2 1u 0.2 1.001u 0.32 1.4u 0.32 1.401u 0.4 2.4u 0.4 2.401u 0.28)
-.control
-tran 0.2n 2.8u
-wrdata [file join $work decision.txt] v(inp) v(out)
-quit
-.endc
-.end"
-run decision $text
-set rise {}
-set fall {}
-set inputs {}
-set handle [open [file join $work decision.txt]]
-foreach line [split [read $handle] \n] {
-    if {[llength $line] < 4} {
-        continue
+# Delay against overdrive, each decision from 100 mV on the other side as
+# in the delay bench, both edges. A unit is 1 us in fast mode and 20 times
+# longer in low power. The other side is held 2 units, an overdrive 1.
+set overdrives {0.4 0.8 1.5 3 5 10 20 50 100}
+foreach {fast mode} $modes {
+    set unit [expr {$fast ? 1e-6 : 20e-6}]
+    set segments {}
+    foreach overdrive $overdrives {
+        set volts [expr {$overdrive*1e-3}]
+        lappend segments -0.1 2 - $volts 1 rise 0.1 2 - -$volts 1 fall
     }
-    lassign $line time vinp - vout
-    if {$time >= 0.98e-6 && $time <= 1.1e-6} {
-        lappend rise [expr {($time - 1e-6)*1e9}] $vout
-        lappend inputs [expr {($time - 1e-6)*1e9}] [expr {($vinp - 0.3)*5 + 0.9}]
-    }
-    if {$time >= 2.38e-6 && $time <= 2.5e-6} {
-        lappend fall [expr {($time - 2.4e-6)*1e9}] $vout
-    }
-}
-close $handle
-plot [file join $work decision] "Decision at 20 mV overdrive, fast mode, tt" \
-    "time after the input step (ns)" "OUT (V)" {-20 100 20} {0 1.8 0.3} \
-    [list "OUT, -100 to +20 mV" "#1f5fa8" $rise "OUT, +100 to -20 mV" "#c0392b" $fall "INP, as 0.9 V + 5 x (INP - 0.3 V)" "#888888" $inputs]
-
-# Trip point against code, both modes, by the servo used in the benches
-foreach fast {1 0} {
     set points {}
-    for {set code -15} {$code <= 15} {incr code} {
-        set text [circuit $fast $code]
-        append text "vinn inn 0 0.3
-eservo inp inn xdut.xbuffer.mid mid 1
-vmid mid 0 0.9
-.control
-op
-let trip_mv = (v(inp) - v(inn))*1000
-print trip_mv
-quit
-.endc
-.end"
-        lappend points $code [value [run trim $text] trip_mv]
+    set measures {}
+    set time 0
+    set index 0
+    foreach {level length edge} $segments {
+        if {$time == 0} {
+            lappend points 0 $level
+        } else {
+            lappend points $time [lindex $points end] [expr {$time + 1e-9}] $level
+        }
+        if {$edge ne "-"} {
+            lappend measures ".meas tran ${edge}_[expr {$index/4}] trig at=[expr {$time + 0.5e-9}] targ v(out) val=[expr {$vdd/2}] td=$time $edge=1"
+        }
+        set time [expr {$time + $length*$unit}]
+        incr index
     }
-    set trim($fast) $points
+    set text [circuit "delay against overdrive, $mode" $fast 0]
+    set pwl {}
+    foreach {point level} $points {
+        append pwl "\n+ $point $level"
+    }
+    append text [inputs "dc 0 pwl($pwl)"]
+    append text "\n[join $measures \n]\n.csparam half=[expr {$vdd/2}]\n.control\n$servo_open\n"
+    append text "tran [expr {$unit/500}] $time\nquit\n.endc\n.end\n"
+    set log [run_deck $work delay_$mode $text]
+    reading "delay, $mode" {
+        held_trip $log p0
+        set index 0
+        foreach overdrive $overdrives {
+            lappend delay($fast) [decision_delays $log $index $unit]
+            incr index
+        }
+    }
 }
-plot [file join $work trim] "Trip point against trim code, tt, 0.3 V common mode" \
-    "trim code" "trip point (mV)" {-15 15 5} {-30 30 10} \
-    [list "fast mode" "#1f5fa8" $trim(1) "low-power mode" "#c0392b" $trim(0)]
+set rows {}
+foreach overdrive $overdrives fast_edges $delay(1) low_edges $delay(0) {
+    set row [list $overdrive]
+    foreach value [concat $fast_edges $low_edges] {
+        lappend row [format %.4g [expr {$value*1e9}]]
+    }
+    lappend rows $row
+}
+write_table [file join $work delay.dat] {overdrive_mv fast_rise_ns fast_fall_ns fast_ns low_power_rise_ns low_power_fall_ns low_power_ns} $rows
 
-foreach name {decision trim} {
-    file copy -force [file join $work $name.png] [file join $root doc $name.png]
+# Trip point against trim code, one operating point a code. Every plot is
+# destroyed first, so that an operating point that fails leaves no vectors
+# to be read in its place.
+set codes {}
+for {set code -15} {$code <= 15} {incr code} {
+    lappend codes $code
 }
-puts "plots: wrote doc/decision.png and doc/trim.png"
+foreach {fast mode} $modes {
+    set text [circuit "trip point against trim code, $mode" $fast 0]
+    append text [inputs 0]
+    append text ".csparam half=[expr {$vdd/2}]\n.control\n"
+    foreach code $codes {
+        set label [code_label $code]
+        foreach bit {4 3 2 1 0} level [code_levels $code] {
+            append text "alter vtrim$bit dc = [expr {$level*$vdd}]\n"
+        }
+        append text "destroy all
+op
+let mid_error = abs(v(xdut.xbuffer.mid) - half)
+let trip_mv = (v(inpsrc) - v(innsrc))*1000
+echo \"mid_error_$label = \$&mid_error\"
+echo \"trip_$label = \$&trip_mv\"
+"
+    }
+    append text "quit\n.endc\n.end\n"
+    set log [run_deck $work trim_$mode $text]
+    reading "trip points, $mode" {
+        foreach code $codes {
+            lappend trim($fast) [held_trip $log [code_label $code]]
+        }
+    }
+}
+set rows {}
+foreach code $codes fast_mv $trim(1) low_mv $trim(0) {
+    lappend rows [list $code [format %.4g $fast_mv] [format %.4g $low_mv]]
+}
+write_table [file join $work trim.dat] {code fast_mv low_power_mv} $rows
+
+# Supply current of the comparator alone (the pin drivers and the load run
+# from their own supply) against the input, swept through the trip point
+# at 0.3 V common mode by DC sweeps: coarse over +-50 mV and fine over
+# +-1 mV. ngspice solves every point of a DC sweep from scratch in its
+# HSPICE mode (about 0.5 s each), so the sweeps keep to few points.
+set sweeps {coarse {-0.05 0.05 0.005} 21 fine {-0.001 0.001 0.00005} 41}
+foreach {fast mode} $modes {
+    set text [circuit "supply current against input, $mode" $fast 0]
+    append text [inputs 0]
+    append text ".csparam half=[expr {$vdd/2}]\n.control\nset wr_singlescale\nset wr_vecnames\n$servo_open\n"
+    foreach {name range count} $sweeps {
+        set table [file join $work supply_${mode}_$name.txt]
+        file delete $table
+        append text "dc vstep $range
+let supply = vdd#branch
+let mid = v(xdut.xbuffer.mid)
+let level = v(out)
+wrdata $table supply mid level
+"
+    }
+    append text "quit\n.endc\n.end\n"
+    set log [run_deck $work supply_$mode $text]
+    reading "supply, $mode" {
+        held_trip $log p0
+    }
+    set points {}
+    foreach {name range count} $sweeps {
+        reading "supply, $mode, $name sweep" {
+            set columns [read_table [file join $work supply_${mode}_$name.txt] {supply mid level} $count]
+            lappend points {*}[supply_curve $columns $vdd]
+        }
+    }
+    foreach {offset current} $points {
+        dict set supply($fast) [expr {round(1000*$offset)}] $current
+    }
+}
+set rows {}
+foreach microvolts [lsort -integer [dict keys $supply(1)]] {
+    lappend rows [list [format %.3f [expr {$microvolts/1000.0}]] \
+        [format %.4g [dict get $supply(1) $microvolts]] [format %.4g [dict get $supply(0) $microvolts]]]
+}
+write_table [file join $work supply.dat] {input_mv fast_ua low_power_ua} $rows
+puts "plots: wrote delay.dat, trim.dat and supply.dat in $work"
