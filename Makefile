@@ -12,6 +12,7 @@ include mk/netlist.mk
 include mk/logic.mk
 include mk/rules.mk
 include mk/layout.mk
+include mk/plots.mk
 
 build: netlist $(BUILD)/netlist/core.spice cosim layout
 
@@ -38,7 +39,21 @@ crossings: build
 		done; \
 	done
 
-tests: logic-test rules-test bench-test loop-test
+tests: logic-test rules-test bench-test loop-test model-test flow-test plots-test
+
+# the model bench's arithmetic and the model's delay law
+.PHONY: model-test
+model-test:
+	tclsh tests/bench/run_model_tests.tcl -build $(BUILD)/model-test
+
+# figures read from a flow run
+.PHONY: flow-test flow
+flow-test:
+	tclsh tests/flow/run_tests.tcl
+
+# trim_search through the stock OpenROAD flow, outside sign-off
+flow:
+	tclsh flow/run.tcl $(BUILD)/flow
 
 bench-test: build
 	tclsh tests/bench/run_tests.tcl -build $(BUILD)/bench-test

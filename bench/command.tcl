@@ -33,18 +33,20 @@ proc write_file {path text} {
     close $channel
 }
 
-# Any ngspice error voids the run
+# Any ngspice error voids the run. Its notes go to stderr unbuffered and can
+# land inside a printed line, so stderr is kept apart.
 proc run_deck {folder name text} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    set errors [file join $folder $name.err]
     write_file $deck $text
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $name.sp ($message); see $log"
+    if {[catch {exec ngspice -b $deck > $log 2> $errors} message]} {
+        fail "ngspice failed on $name.sp ($message); see $log and $errors"
     }
     set output [read_file $log]
-    foreach line [split $output \n] {
+    foreach line [split "$output\n[read_file $errors]" \n] {
         if {[regexp {^\s*(Error|Fatal)\y} $line]} {
-            fail "ngspice reported '[string trim $line]' in $name.sp; see $log"
+            fail "ngspice reported '[string trim $line]' in $name.sp; see $log and $errors"
         }
     }
     return $output

@@ -36,7 +36,15 @@ module comparator_model #(
 
     // preamp output charge (fC) and the integration step (ns)
     real q = 0.0;
+    real last_q;
     real tick_ns;
+
+    // trip point (mV)
+    wire         mode = fast;
+    wire  real   sign = trim[4] ? -1.0 : 1.0;
+    wire  real   code = sign * trim[3:0];
+    wire  real   trip_mv = offset_mv[mode] + step_mv[mode] * code - (center ? sign * step_mv[mode] / 2.0 : 0.0);
+    wire  real   overdrive_mv = (inp - inn) * 1.0e3 - trip_mv;
 
     initial begin
         string path;
@@ -52,72 +60,72 @@ module comparator_model #(
         gm_us[0]     = LP_GM_US;
         if ($value$plusargs("comparator_params=%s", path))
             read_parameters(path);
-        for (int mode = 0; mode < 2; mode++)
-            if (!(step_mv[mode] > 0.0 && t0_ns[mode] > 0.0 && q_fc[mode] > 0.0 && gm_us[mode] > 0.0))
+        for (int index = 0; index < 2; index++)
+            if (!(step_mv[index] > 0.0 && t0_ns[index] > 0.0 && q_fc[index] > 0.0 && gm_us[index] > 0.0))
                 $fatal(1, "comparator_model: the %s parameters are not set (step %g mV, t0 %g ns, Q %g fC, gm %g uS)",
-                       mode ? "fast" : "low-power", step_mv[mode], t0_ns[mode], q_fc[mode], gm_us[mode]);
+                       index ? "fast" : "low-power", step_mv[index], t0_ns[index], q_fc[index], gm_us[index]);
+
+        // preamp: dq/dt = gm * overdrive, held within +-Q by the clamp
+        // (uS * mV * ns = 1e-18 C, hence the 1e-3 to fC)
+        // back end: OUT follows the sign of q, t0 after q crosses zero
+        out <= #(t0_ns[mode]) 1'b0;
+        forever begin
+            tick_ns = t0_ns[mode] / 50.0;
+            #(tick_ns);
+            last_q = q;
+            q = q + gm_us[mode] * overdrive_mv * tick_ns * 1.0e-3;
+            if (q > q_fc[mode])
+                q = q_fc[mode];
+            else if (q < -q_fc[mode])
+                q = -q_fc[mode];
+            if ((q > 0.0) != (last_q > 0.0))
+                out <= #(t0_ns[mode] - tick_ns * q / (q - last_q)) (q > 0.0);
+        end
     end
 
-    // every name must appear once, and nothing else may
+    // every name must appear once, and nothing else may; # starts a comment
     task automatic read_parameters(input string path);
         int    file;
         int    count;
         int    seen;
+        int    bit_index;
+        string line;
         string name;
+        string rest;
         real   value;
+        string names[10] = '{"fast.offset_mv", "fast.step_mv", "fast.t0_ns", "fast.q_fc", "fast.gm_us",
+                             "lp.offset_mv", "lp.step_mv", "lp.t0_ns", "lp.q_fc", "lp.gm_us"};
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "comparator_model: cannot read %s", path);
         seen = 0;
-        while (!$feof(file)) begin
-            count = $fscanf(file, "%s %f\n", name, value);
-            if (count == 2) begin
-                case (name)
-                    "fast.offset_mv": begin offset_mv[1] = value; seen |= 1 << 0; end
-                    "fast.step_mv":   begin step_mv[1]   = value; seen |= 1 << 1; end
-                    "fast.t0_ns":     begin t0_ns[1]     = value; seen |= 1 << 2; end
-                    "fast.q_fc":      begin q_fc[1]      = value; seen |= 1 << 3; end
-                    "fast.gm_us":     begin gm_us[1]     = value; seen |= 1 << 4; end
-                    "lp.offset_mv":   begin offset_mv[0] = value; seen |= 1 << 5; end
-                    "lp.step_mv":     begin step_mv[0]   = value; seen |= 1 << 6; end
-                    "lp.t0_ns":       begin t0_ns[0]     = value; seen |= 1 << 7; end
-                    "lp.q_fc":        begin q_fc[0]      = value; seen |= 1 << 8; end
-                    "lp.gm_us":       begin gm_us[0]     = value; seen |= 1 << 9; end
-                    default: $fatal(1, "comparator_model: %s has an unknown parameter %s", path, name);
-                endcase
-            end else if (count > 0 || !$feof(file)) begin
-                $fatal(1, "comparator_model: %s has a line that is not \"name value\"", path);
-            end
+        while ($fgets(line, file) > 0) begin
+            if ($sscanf(line, "%s", name) != 1 || name.substr(0, 0) == "#")
+                continue;
+            rest = "";
+            count = $sscanf(line, "%s %f %s", name, value, rest);
+            if (count != 2 && !(count == 3 && rest.substr(0, 0) == "#"))
+                $fatal(1, "comparator_model: %s has a line that is not \"name value\": %s", path, line);
+            bit_index = -1;
+            foreach (names[index])
+                if (name == names[index])
+                    bit_index = index;
+            if (bit_index < 0)
+                $fatal(1, "comparator_model: %s has an unknown parameter %s", path, name);
+            case (bit_index % 5)
+                0: offset_mv[bit_index < 5] = value;
+                1: step_mv[bit_index < 5]   = value;
+                2: t0_ns[bit_index < 5]     = value;
+                3: q_fc[bit_index < 5]      = value;
+                4: gm_us[bit_index < 5]     = value;
+            endcase
+            if (seen & (1 << bit_index))
+                $fatal(1, "comparator_model: %s gives %s twice", path, name);
+            seen |= 1 << bit_index;
         end
         $fclose(file);
         if (seen != 10'h3ff)
             $fatal(1, "comparator_model: %s lacks some of the ten parameters (found mask %h)", path, seen);
     endtask
-
-    // trip point (mV)
-    wire         mode = fast;
-    wire  real   sign = trim[4] ? -1.0 : 1.0;
-    wire  real   code = sign * trim[3:0];
-    wire  real   trip_mv = offset_mv[mode] + step_mv[mode] * code - (center ? sign * step_mv[mode] / 2.0 : 0.0);
-    wire  real   overdrive_mv = (inp - inn) * 1.0e3 - trip_mv;
-
-    // preamp: dq/dt = gm * overdrive, held within +-Q by the clamp
-    // (uS * mV * ns = 1e-18 C, hence the 1e-3 to fC)
-    always begin
-        tick_ns = t0_ns[mode] / 50.0;
-        #(tick_ns);
-        q = q + gm_us[mode] * overdrive_mv * tick_ns * 1.0e-3;
-        if (q > q_fc[mode])
-            q = q_fc[mode];
-        else if (q < -q_fc[mode])
-            q = -q_fc[mode];
-    end
-
-    // back end: OUT follows the sign of q after t0
-    wire decision = q > 0.0;
-    always begin
-        out <= #(t0_ns[mode]) decision;
-        @(decision);
-    end
 
 endmodule
