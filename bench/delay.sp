@@ -9,7 +9,7 @@ xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
 .param fast=1 cm=0.3
 * low power runs 20 times slower, so its timeline is scaled by 20
 .param unit={fast > 0.5 ? 1u : 20u}
-.param t1={2*unit} t2={4*unit} t3={6*unit} t4={8*unit} t5={10*unit} t6={12*unit} t7={14*unit} tend={16*unit}
+.param t1={unit} t2={2*unit} t3={3*unit} t4={4*unit} t5={5*unit} t6={6*unit} t7={7*unit} tend={8*unit}
 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
