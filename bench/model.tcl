@@ -318,7 +318,7 @@ vinn innsrc 0 $cm
 vtrip tripsrc innsrc dc 0
 eservo servo tripsrc xdut.xbuffer.mid midsupply 1
 vmid midsupply 0 $half
-vstep inpsrc servo dc 0 pwl(0 -0.1 2u -0.1 2.001u 0.02 4u 0.02 4.001u 0.1 6u 0.1 6.001u -0.02)
+vstep inpsrc servo dc 0 pwl(0 -0.1 1u -0.1 1.001u 0.02 2u 0.02 2.001u 0.1 3u 0.1 3.001u -0.02)
 rinn innsrc inn 1k
 rinp inpsrc inp 1k
 
@@ -330,9 +330,9 @@ if servo_error lt 0.1
   alter eservo gain=0
   alter vtrip dc = \$&trip
   save v(out)
-  tran 2n 8u
-  meas tran rise20 trig at=2.0005u targ v(out) val=$half td=2u rise=1
-  meas tran fall20 trig at=6.0005u targ v(out) val=$half td=6u fall=1
+  tran 2n 4u
+  meas tran rise20 trig at=1.0005u targ v(out) val=$half td=1u rise=1
+  meas tran fall20 trig at=3.0005u targ v(out) val=$half td=3u fall=1
   let rise20_ns = rise20*1e9
   let fall20_ns = fall20*1e9
   print rise20_ns fall20_ns
