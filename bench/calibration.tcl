@@ -1,18 +1,34 @@
 #!/usr/bin/env tclsh
 # calibration: trim search under d_cosim, then the trip point at the found code
+# (with -drift, a fast-mode search at cm 0.3 V and the trip point at -40 and
+# 85 C too)
 
 set here [file dirname [file normalize [info script]]]
 set bench_name calibration
 source [file join $here command.tcl]
 source [file join $here measure.tcl]
 
+set drift 0
+foreach argument $argv {
+    if {$argument ne "-drift"} {
+        fail "unknown argument '$argument'"
+    }
+    set bench_name drift
+    set drift 1
+}
+
 set root [file normalize [pwd]]
 set folder [need SIGNOFF_DIR]
 set header [need_file [need SIGNOFF_HEADER] "model header"]
 set netlist [need_file [need SIGNOFF_NETLIST] "cell netlist"]
 set vdd [need SIGNOFF_VDD]
-set fast [need SIGNOFF_FAST]
-set cm [need SIGNOFF_CM]
+if {$drift} {
+    set fast 1
+    set cm 0.3
+} else {
+    set fast [need SIGNOFF_FAST]
+    set cm [need SIGNOFF_CM]
+}
 set top [need_file [file join $root spice comparator.spice] "top-level netlist"]
 set cells [kit_cell $folder sky130_fd_sc_hd__buf_1]
 set library [need_file [file join $root build cosim trim_search_cosim.so] "search logic library (run make)"]
@@ -23,6 +39,18 @@ set fast [expr {$fast == 1}]
 
 # 1 MHz in fast mode, 50 kHz in low power
 set period [expr {$fast ? 1e-6 : 20e-6}]
+
+# The code found at the corner's temperature holds while the temperature moves
+set temperatures {}
+foreach {name temperature} {cold -40 hot 85} {
+    append temperatures "  option temp=$temperature
+  op
+  let trip_${name}_mv = (v(inpsrc) - v(cmsrc))*1000
+  print trip_${name}_mv
+  let servo_${name}_error = abs(v(xdut.xbuffer.mid) - [expr {$vdd/2}])
+  print servo_${name}_error
+"
+}
 
 # Search, then the trip point at the found code, in one run: each ngspice
 # start costs seconds of netlist expansion on the extracted core. While hold
@@ -112,7 +140,7 @@ let servo_error = abs(v(xdut.xbuffer.mid) - [expr {$vdd/2}])
 if servo_error lt 0.1
   let trip_mv = (v(inpsrc) - v(cmsrc))*1000
   print trip_mv
-else
+[expr {$drift ? $temperatures : ""}]else
   echo \"servo lost: the first buffer node is \$&servo_error V from mid-supply\"
 end
 quit
@@ -128,4 +156,23 @@ if {[catch {trip_from_log $run} trip_mv]} {
 }
 puts "code = $code"
 puts "trip_mv = $trip_mv"
-puts "residual_mv = [residual $trip_mv]"
+if {!$drift} {
+    puts "residual_mv = [residual $trip_mv]"
+    exit 0
+}
+
+# largest move of the trip point from the corner's temperature
+if {[catch {
+    set largest 0
+    foreach name {cold hot} {
+        if {[log_value $run servo_${name}_error] >= 0.1} {
+            error "the servo lost the first buffer node at the $name end"
+        }
+        set moved [expr {abs([log_value $run trip_${name}_mv] - $trip_mv)}]
+        puts "trip_${name}_mv = [log_value $run trip_${name}_mv]"
+        set largest [expr {max($largest, $moved)}]
+    }
+} message]} {
+    fail "$message; see [file join $folder search.log]"
+}
+puts "drift_mv = $largest"
