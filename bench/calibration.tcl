@@ -89,13 +89,13 @@ binp inpsrc 0 v = v(cmsrc) + v(hold)*v(servo)
 rinn cmsrc inn 1k
 rinp inpsrc inp 1k
 
-* Reset is released in the first period, and cal_start rises on a falling
-* clock edge, two periods in, where the reset synchroniser has just let go.
-* The logic samples it on the next rising edge, starts two edges later and
-* is done twelve edges after that.
-vclk clk 0 pulse(0 $vdd [expr {$period/2}] 1n 1n [expr {$period/2 - 1e-9}] $period)
-vreset reset 0 pwl(0 0 [expr {0.2*$period}] 0 [expr {0.2*$period + 1e-9}] $vdd)
-vstart start 0 pwl(0 0 [expr {2*$period}] 0 [expr {2*$period + 1e-9}] $vdd)
+* The clock rises a quarter period in. Reset is released before the first
+* edge and cal_start on the falling edge before the third, after the reset
+* synchroniser has let go. The logic samples it on that edge, starts two
+* edges later and is done twelve edges after that, 16.25 periods in.
+vclk clk 0 pulse(0 $vdd [expr {$period/4}] 1n 1n [expr {$period/2 - 1e-9}] $period)
+vreset reset 0 pwl(0 0 [expr {0.1*$period}] 0 [expr {0.1*$period + 1e-9}] $vdd)
+vstart start 0 pwl(0 0 [expr {1.75*$period}] 0 [expr {1.75*$period + 1e-9}] $vdd)
 vzero zero 0 0
 
 abridge_in \[clk reset start out zero zero zero zero zero zero\]
@@ -113,14 +113,14 @@ save code4 code3 code2 code1 code0 centersrc busy done out inpsrc cmsrc xdut.xbu
 * The print step bounds the time step. At a 25th of a period every code and
 * trip point of 30 samples matched a 50th (ff_hot and ss_cold in low power,
 * ss_hot and tt in fast mode), and a 50th had matched a 200th.
-tran [expr {$period/25}] [expr {18*$period}]
-meas tran sign find v(code4) at=[expr {17.5*$period}]
-meas tran bit3 find v(code3) at=[expr {17.5*$period}]
-meas tran bit2 find v(code2) at=[expr {17.5*$period}]
-meas tran bit1 find v(code1) at=[expr {17.5*$period}]
-meas tran bit0 find v(code0) at=[expr {17.5*$period}]
-meas tran finished find v(done) at=[expr {17.5*$period}]
-meas tran centered find v(centersrc) at=[expr {17.5*$period}]
+tran [expr {$period/25}] [expr {17*$period}]
+meas tran sign find v(code4) at=[expr {16.75*$period}]
+meas tran bit3 find v(code3) at=[expr {16.75*$period}]
+meas tran bit2 find v(code2) at=[expr {16.75*$period}]
+meas tran bit1 find v(code1) at=[expr {16.75*$period}]
+meas tran bit0 find v(code0) at=[expr {16.75*$period}]
+meas tran finished find v(done) at=[expr {16.75*$period}]
+meas tran centered find v(centersrc) at=[expr {16.75*$period}]
 
 * A bit between the levels is forced to one side here, and the search's
 * own check of the printed levels then fails the run.
