@@ -49,7 +49,7 @@ Review of the plan
      - The delay bench stepped back to 100 mV overdrive, so the falling 20 mV edge was never measured.
      - medium
      - The bench steps from 100 mV below to 20 mV above the trip point and from 100 mV above to 20 mV below it, and reports the worse edge.
-     - ``delay_fast``, ``delay_lp``; the bench's own test with unequal edges in both orders. ``model_delay`` is not built yet.
+     - ``delay_fast``, ``delay_lp``; the bench's own test with unequal edges in both orders; ``model_delay``, whose transistor run takes the same two steps
    * - 8
      - Speed budget: unclamped, the preamp output swings 1.5 V, so a 0.6 mV decision took 0.94 us of the 1 us search period.
      - medium
@@ -58,7 +58,7 @@ Review of the plan
    * - 9
      - CI time: the low-power search was feared to cost 15 to 130 s a run, 120 runs in all.
      - medium
-     - The found code is judged by a servo operating point with the code forced, and the DAC groups are single devices. On the extracted core one calibration run, search and trip point in one ngspice run, takes 8.4 s at ss_hot in low power timed alone, and the whole CI run took 29 min 42 s on two cores (see the design notes on CI time).
+     - The found code is judged by a servo operating point with the code forced, and the DAC groups are single devices. On the extracted core one calibration run, search and trip point in one ngspice run, takes 8.4 s at ss_hot in low power timed alone. The whole CI run, with the model, drift, logic and flow benches added, took 24 min 51 s on two cores (see the design notes on CI time).
      - CI wall time, in the closing record of each change
    * - 10
      - DAC nonlinearity: offset-binary steering put the major carry at code 0, where most samples land.
@@ -87,7 +87,7 @@ Second review of the plan
      - The residual is a signed trip point held only to an upper limit, so a search that always ended at -15 would pass.
      - high
      - ``residual_mv`` is the absolute trip point at the found code, and the bench also prints the code and the signed trip point.
-     - the bench tests feed a trip point of -3 mV and expect 3 mV; ``model_delay`` is not built yet, and its error must be absolute too (pending list)
+     - the bench tests feed a trip point of -3 mV and expect 3 mV; ``model_delay`` prints the absolute error, and its tests feed a model faster than the transistors and expect a positive error
    * - 3
      - A ``cal_start`` held high past ``cal_done`` started a second search on the live input.
      - medium
@@ -138,3 +138,23 @@ The first cut met every transistor row on the schematic at the four corners. A r
      - medium
      - Measured on the extracted core at every corner: at most 586 ns in fast mode (ss_hot, 0.59 of the period) and 9.4 us in low power (ss_cold, 0.47 of the 20 us period), so no capacitance was cut.
      - the delay bench's ``tpd04_ns`` at every corner
+
+Review of the search logic
+--------------------------
+
+The review of the first cut also read ``trim_search`` against the way firmware drives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - ``trim_search`` took ``cal_start``, ``trim_load`` and ``trim_in`` straight from the pins and released its reset without synchronising it. Firmware drives them from its bus clock, so an edge near a clock edge could start a search with ``cal_busy`` set while ``trim`` and the cycle count kept their old values.
+     - high
+     - Two-flop synchronisers on ``cal_start`` and ``trim_load`` ahead of the edge detectors, ``trim_in`` captured on the synchronised load edge, and the reset asserted at once and released after two clock edges. A search now ends 14 to 15 periods after ``cal_start`` rises, two more than before, and the calibration bench runs 17 periods instead of 16.
+     - ``logic_bench`` (requests at fixed-seed phases against the clock, latencies checked by edge count, ``trim_in`` changed right after its window), ``logic_reset``, ``make logic-test``

@@ -34,25 +34,34 @@ Every figure below comes from one CI run (`.ci/run`, which runs `make check`) on
 | residual | at most 2 mV | 0.98 mV | ff_hot, low power, 240 runs |
 | trim_span | at least 18 mV | 19.0 mV | ss_cold, fast, 240 runs |
 | clamp_stability | at least 45 degrees | no crossover (loop gain below 1) | pending |
+| model_delay | at most 20% | 12.4% | ss_hot (7.3% tt, 1.5% ss_cold, 3.7% ff_hot) |
+| logic_bench | 0 failures | 0 of 148 cases | Icarus, the search logic around the model |
+| logic_reset | 0 unknowns | 0 | Icarus |
+| flow_violations | 0 | 0 | stock OpenROAD flow, sky130hd, routed |
+| flow_setup_slack | at least 0 ns | 798 ns | slow and fast Liberty corners, 5% derate, 1 MHz |
+| flow_hold_slack | at least 0 ns | 0.10 ns | same run |
 | delay_lp_stretch (stretch) | at most 1500 ns | 959 ns | ff_hot, cm 0 |
+| drift (stretch) | at most 1.5 mV | 0.71 mV | tt, 30 samples, code found at 27 C in fast mode |
 | core: DRC, LVS, trim_span_core | clean, match, at least 18 mV | clean, match, 20.2 mV | signoff/core.toml, ss_cold |
 | core area | | 34,079 um2 | signoff/core.toml |
 
-The clamp loop's gain stays below unity at every frequency, so it has no phase margin to print and its row stays pending (see the design review). The rows of the real-number model, the logic's sign-off bench and flow, the drift stretch row, two planted faults and two process-skew crossings that miss the sizing rules are not done yet. They stand in `signoff/pending` with their reasons, so the verdict is SIGNOFF OPEN.
+The planted faults (a bias cascode drawn too long for the sizing rules, the second stage's bias pins swapped at the top level for the model's delay, a magnitude bit decided without its sign for the logic bench, and a DAC drain left unwired in the layout for LVS) were each caught in the same run. The CI run took 24 min 51 s on a clean clone held to two cores of an eight-core machine.
+
+The clamp loop's gain stays below unity at every frequency, so it has no phase margin to print and its row stays pending (see the design review). Two process-skew crossings outside the locked corners miss the sizing rules after four recorded attempts on the bias block (see the design notes). These three stand in `signoff/pending` with their reasons and best figures, so the verdict is SIGNOFF OPEN.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything failing is on the pending list. It also needs ngspice 45 with d_cosim and `vlnggen`, xschem, Magic (which draws the core), Icarus Verilog 13, Verilator 5, tclsh 8.6 and the sky130A kit under `PDK_ROOT`; `signoff` runs KLayout and Netgen for the core's DRC and LVS. ImageMagick draws the datasheet plots and KLayout's Python module the layout picture.
+The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything failing is on the pending list. It also needs ngspice 45 with d_cosim and `vlnggen`, xschem, Magic (which draws the core), Icarus Verilog 13 (the search logic's benches and the real-number model), Verilator 5, tclsh 8.6, the sky130A kit under `PDK_ROOT`, and OpenROAD with Yosys and the stock OpenROAD flow scripts under `FLOW_HOME` (the search logic's flow). `signoff` runs KLayout and Netgen for the core's DRC and LVS. gnuplot (Debian's gnuplot-nox, which `make plots` installs when it is missing) draws the datasheet plots and KLayout's Python module the layout picture.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the core's layout (build/layout/core.gds) and the search logic's simulation library, then runs the typical-corner function bench of the whole comparator |
-| `make check` | what CI runs: the tests of the search logic, the rule checker and the benches' measurements, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | what CI runs: the tests of the search logic, the rule checker, the benches' measurements, the model bench, the flow's report reader and the plots' readings, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make crossings` | the rules, function and trim benches at eight crossings of the ranges outside the locked corners, process skews among them (not in CI) |
-| `tclsh doc/plots.tcl` | redraws the datasheet's plots at tt after `make build` and `signoff extract signoff/core.toml core` |
-| `$PYTHON_EXE doc/layout_plot.py` | redraws the layout picture after `make layout` |
+| `make plots` | redraws the datasheet's plots at tt (core extracted from its layout) and the layout picture; about 5 minutes on one core, not in CI |
+| `make flow` | takes `trim_search` through the stock OpenROAD flow into build/flow, as the sign-off's flow bench does |
 
 ## Layout of the repository
 
@@ -62,8 +71,10 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `spice/` | the hand-written `core` and `comparator` levels |
 | `layout/` | `core.tcl`, the Magic script that draws the core |
 | `rtl/` | `trim_search.sv` |
-| `bench/` | the benches, the calibration command and the d_cosim wrapper |
+| `model/` | `comparator.sv`, the real-number model of the comparator |
+| `bench/` | the benches, the calibration, drift and model commands, the search logic's bench and reset test, and the d_cosim wrapper |
+| `flow/` | the stock OpenROAD flow's design configuration, constraints and hooks for `trim_search`, and the script that runs it and reads its reports |
 | `rules/` | the sizing-rule checker |
 | `signoff/` | the sign-off configurations (`comparator.toml`, `core.toml`), the locked limits and the pending list |
 | `tests/` | tests of the logic, the checker and the benches, test cases and the planted faults |
-| `doc/` | datasheet, design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes, the plots and their gnuplot scripts |

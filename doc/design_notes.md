@@ -76,6 +76,22 @@ On the extracted core the rule checker reported the dump diode's four fingers as
 
 Two faults of the bench showed only at codes -15 and +15. Its servo moved INP alone, so at cm 0 the input sat 25 to 30 mV below ground and the pair's source followed it. At ff, 85 C and 1.62 V in low power that left the pair 37 mV of margin, which a part trimmed to that code never sees. The servo now splits the input about the common mode. And its unit gain left the first buffer node off mid-supply by the trip voltage itself, which at ss_cold took the new output-stage cascode to 44.7 mV. A high-gain servo did not converge, so each trip point is now found twice, the second time with the first one's input held by a series source, and the node sits at mid-supply within microvolts.
 
+## Model charge from OUTA's capacitance
+
+The model's charge Q was first OUTA's capacitance, taken by AC at the speed of the transition with OUTA held at levels between a clamp and the threshold, and integrated over the swing. It predicts a rising OUT well, but OUT falls after OUTA leaves the lower clamp, where the NMOS cascode of the folding stage is in triode and the folding node FOLDP has been pulled down with OUTA. That node must recover before OUTA moves, and a capacitance read at a few levels cannot place that charge. A trapezoid over five levels met the transistors within 0.4% at tt in fast mode but was 40% slow in low power, and Gauss points clear of the ends were 22% fast at ss_hot and 30% fast at ss_cold (`signoff sim ... model` at each corner). The core's own step now sets Q: the core, loaded by the back end, is stepped from 100 mV on one side to 20 mV on the other, and the time OUTA takes to reach the threshold, times gm at 20 mV, is Q. The back end's t0 comes from a ramp through its threshold at the slope that OUTA has there in that step. The model's error is then 1.5 to 12.4% over the four corners (CI run of this version).
+
+## DC sweeps under the HSPICE mode
+
+With `ngbehavior=hsa`, which the kit's binning of fingered devices needs, ngspice solved every point of a DC sweep of the core by gmin stepping, about 0.4 s a point. The first model bench swept the input and OUTA and took 9.5 minutes for one corner. A servo operating point now gives each trip point, AC from the input gives gm, and the clamp levels are two operating points with OUTA let go, so the bench takes about 25 s a corner.
+
+## Model stuck at time zero
+
+The model's integration loop ran from time zero in its own `always` block and could start before the parameters were read, with t0 still zero. Its step of t0/50 was then zero and vvp looped forever at time zero, so the model bench hung. The loop now runs in the same `initial` block, after the parameters are read and checked.
+
+## Model error read as zero
+
+The model bench's tests fed the error calculation a model delay of 60 against 50 and got 0%, because Tcl divided the two integers as integers. The bench's own figures are real numbers and were not affected, but the calculation now converts to double.
+
 ## Schematic against the extracted core
 
 The core's estimated wire loads (10 fF on each folding node, 5 fF on OUTA) were far below what the layout gives: FOLDP and FOLDN carry about 105 fF each, mostly the metal2 tracks that run from the input pair rows to the sinks and on to the steering switches, OUTA 29 fF and the tail 130 fF. Every row's worst figure over the four corners, from `signoff sim` with and without `--schematic` on this version:
@@ -99,6 +115,8 @@ The first CI run with the core extracted took 28 min 14 s on two cores, close to
 
 The delay bench did not allow a coarser step: its 20 mV delays moved by up to 15% between a 500th and a 200th of its time unit, and by up to 10% between a 500th and a 1000th (46.0 against 49.9 ns at tt, fast, cm 0), because OUT's starved rising edge slews slowly through mid-supply. It keeps a 500th, and its figures carry that scatter.
 
+The model, drift, logic and flow benches and two more planted faults then had to fit into the same 30 minutes. The delay bench's segments were two time units long and the function bench's low-power decisions held 40 us, far longer than any decision takes. With one unit and 10 us the delay figures at tt came out identical to the last digit and the function row still held, and both benches take about 40% less time. The synchronisers add two periods to a search, and the calibration bench now starts its clock a quarter period in so that the search fits in 17 periods instead of 18. An ngspice start on the extracted core measured 0.8 s for parsing and one operating point on an idle machine in this round, so most of a calibration run is its transient. The CI run of this version took 24 min 51 s on a clean clone held to two cores, with the comparator's sign-off table at 1,314 s and its three faults at 117 s.
+
 ## Crossings
 
 `make crossings` runs the rules, function and trim benches at eight crossings of the ranges that the locked corners leave out, with the core extracted from its layout. The rules are checked at trim codes -15, 0 and +15. The figures below are from its run on this version.
@@ -116,6 +134,17 @@ The delay bench did not allow a coarser step: its 20 mV delays moved by up to 15
 
 The two process skews miss the sizing rules, and both stand in the pending list with these figures. The comparator still decides correctly at both, and the trim range holds. At sf, -40 C and 1.62 V the regular-Vt PMOS references pull PBIAS and PDAC down to 0.35 V, which squeezes the NMOS cascodes of the sinks that feed them (33.4 mV). The output-stage cascode has 33.4 mV there and the tail cascode 41.6 mV at cm 0.6, and in low power the folding sinks' Vds is 104 to 109 mV from the NBIAS reference's. At fs, 85 C and 1.98 V the low-power folding node sits too close to the input pair's source at cm 0, and the pair keeps 27.1 mV at code +15 and 35.3 mV at code 0. Both need the bias references reworked (low-Vt PMOS references or a cascode bias that tracks the PMOS threshold, and a lower low-power folding node), not a local fix.
 
+Four attempts on the bias block, each run with the rules bench at both crossings on a scratch copy (`signoff sim` on the crossings configuration, schematic bias block, extracted core), none of them committed:
+
+| Attempt | sf, -40 C, 1.62 V | fs, 85 C, 1.98 V |
+|---|---|---|
+| Reference-sink cascodes XMSNKPC and XMSNKDC five times narrower, so that they take more of the sinks' headroom | fast mode 6 violations (33.8 mV, output-stage cascode and tail cascode left); low power unchanged, 6 | not run |
+| The same, and the cascode-gate resistor RLVL 185 um long instead of 215, which lowers every reference's Vds by about 30 mV | low power clean; fast mode 12 violations, the sinks under the narrowed cascodes at 36.5 and 38.0 mV | not run |
+| Cascodes 2.5 times narrower, with the shorter RLVL | low power clean; fast mode 6 violations (33.6 mV, output-stage and tail cascodes) | fast mode breaks: the reference sinks fall to 0.4 mV margin (12 violations); low power 27.9 mV (6) |
+| The low-power triode bottom of the NCAS stack, XMNCB1, 11 um long instead of 15, which lowers the low-power folding node | low power worse: the folding sinks 118 mV from the reference's Vds (6) | low power 40.5 mV (5) |
+
+The two crossings pull the low-power folding node in opposite directions. At fs, hot and 1.98 V the input pair needs it lower, and at sf, cold and 1.62 V the folding sinks need it closer to the NBIAS reference's Vds, which is set by a fixed resistor lift. In fast mode at sf the output-stage cascode and the tail cascode share one PCAS with the PMOS sources above them, and no split of that headroom gives every device 50 mV. Meeting both crossings needs a reference whose Vds follows the folding node and low-Vt or tracking PMOS references, which changes the bias block's structure and the drawn core's tail. Both rows stay pending with their best figures.
+
 ## Departures from the plan
 
 These follow from the failures above or from the plan's own numbers. The first two change the block ports.
@@ -131,3 +160,5 @@ These follow from the failures above or from the plan's own numbers. The first t
 | The DAC's switches and local inverters are 0.26 um long | the kit's generator interleaves the gate contacts of shorter multi-finger devices |
 | A tied-off unit (MUCD) shares the half-step unit's drain stripe | pairs of units share drain stripes in the unit row |
 | The input pair is drawn as 32 fingers of 10 um a side and the folding sinks as 8 fingers of 3 um | four 80 um segments a side in the common-centroid cross, and an ABBA ABBA row of sinks |
+| A search ends 14 to 15 periods after cal_start rises, not 12 | two-flop synchronisers on cal_start and trim_load and a synchronised reset release, from the review of the search logic |
+| The model takes Q from the core's own 20 mV step and carries the slower edge's Q and t0 | OUTA's capacitance alone missed the folding node's recovery on the falling edge (see above) |
