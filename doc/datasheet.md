@@ -43,6 +43,15 @@ The figures here are simulated with the core (preamplifier and trim DAC) extract
 | Least saturation margin of a rule-bound device | at the trip point, cm 0 and 0.6 V, both modes, trim codes -15, 0 and +15 | 87 mV | 54 mV (ss_cold) | 50 mV |
 | Offset drift, -40 to 85 C | code found by the search at 27 C in fast mode, tt, cm 0.3 V, 30 samples | | 0.71 mV (largest of 30) | 1.5 mV (stretch) |
 
+Each corner in the CI run (delays are the worse edge and the worse of cm 0 and 0.6 V; residual and trim range over the 30 samples and both modes):
+
+| Corner | 20 mV delay, fast | 20 mV delay, low power | 0.4 mV, fast | 0.4 mV, low power | Least trim range | Worst residual | Least saturation margin |
+|---|---|---|---|---|---|---|---|
+| tt | 54.9 ns | 771 ns | 527 ns | 7.7 us | 21.8 mV | 0.91 mV | 87 mV |
+| ss_cold | 48.1 ns | 572 ns | 581 ns | 9.4 us | 19.0 mV | 0.91 mV | 54 mV |
+| ss_hot | 52.6 ns | 714 ns | 586 ns | 5.9 us | 22.6 mV | 0.94 mV | 82 mV |
+| ff_hot | 61.6 ns | 959 ns | 479 ns | 5.8 us | 23.8 mV | 0.98 mV | 74 mV |
+
 The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power), and it takes at most 0.59 of a period.
 
 The supply current is highest with the input held at the trip point, where both buffer inverters conduct their starving current. It was taken at every corner by the supply bench (`signoff sim signoff/comparator.toml supply --corner C`, this version), although only tt has a limit:
@@ -94,7 +103,7 @@ A search makes its five decisions in 10 cycles and raises cal_done 2 cycles late
 
 Each mode has its own code, because the offset moves between the modes (up to 0.75 mV over the 30 samples at tt). A production tester should run the search in both modes and store both codes, and the application must load the matching code with trim_load after every change of FAST. Start a search no earlier than 60 us after power-up or a change of FAST, so that the bias lines have settled; the function bench decides correctly 58 us after a change into low power.
 
-`trim_search` goes through the stock OpenROAD flow on sky130hd at its fastest clock, 1 MHz, with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate (`flow` in `signoff/comparator.toml`, `make flow`). In the CI run it routed with no violation, with a worst setup slack of 798 ns and a worst hold slack of 0.10 ns. Every input but clk is asynchronous and reaches a synchroniser, so the constraints bound those inputs to one period and give them no hold check.
+`trim_search` goes through the stock OpenROAD flow on sky130hd at its fastest clock, 1 MHz, with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate (`flow` in `signoff/comparator.toml`, `make flow`). In the CI run it routed with no violation. Setup slack was 798.2 ns at the slow corner and 799.3 ns at the fast one, and hold slack 0.26 ns and 0.10 ns, the flow having repaired hold to its 0.1 ns margin. Every input but clk is asynchronous and reaches a synchroniser, so the constraints bound those inputs to one period and give them no hold check.
 
 A self-checking testbench runs the logic around the real-number model (`logic` in `signoff/comparator.toml`): 148 cases of searches across the trim range and on both sides of every step boundary at both clock rates, loads, aborts, held and asynchronous requests, and a comparator that answers close to a period late. A reset test in Icarus checks that no output is unknown after reset and during the first clocks. Both found nothing in the CI run.
 
