@@ -52,8 +52,8 @@ foreach {name temperature} {cold -40 hot 85} {
 "
 }
 
-# Search, then the trip point at the found code, in one run: each ngspice
-# start costs seconds of netlist expansion on the extracted core. While hold
+# Search, then the trip point at the found code, in one run, so that the
+# extracted core is expanded and settled once. While hold
 # is low the search logic drives the code and the inputs are shorted at the
 # common mode; raised for the operating point, it forces the found code with
 # the half-step unit off and lets the servo set INP.

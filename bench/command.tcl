@@ -93,3 +93,14 @@ dclamp ibias vdd clampdiode
 vfast fastsrc 0 [expr {$fast * $vdd}]
 xdrvfast fastsrc 0 0 bench bench fast sky130_fd_sc_hd__buf_1"
 }
+
+# trim code 0 with the half-step unit off, through kit cells
+proc trim_pins_low {} {
+    return "vlow low 0 0
+xdrvt4 low 0 0 bench bench trim4 sky130_fd_sc_hd__buf_1
+xdrvt3 low 0 0 bench bench trim3 sky130_fd_sc_hd__buf_1
+xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
+xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
+xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
+xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1"
+}

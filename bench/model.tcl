@@ -46,14 +46,11 @@ proc value {log name deck} {
     return $value
 }
 
-# Back end: the second stage and output buffer with their own bias and load.
-# A servo holds the buffer's first node at mid-supply in an operating point,
-# which gives the threshold; with its gain at zero, the input is a ramp from
-# `from` to `to` that starts at `start`.
-proc back_end {control} {
-    global header netlist cells vdd half wires
-    return "* back end of the comparator
-.include $header
+# The back end (second stage and output buffer with their own bias, load
+# and wire estimate on OUT2), driven at `input`. Both block decks start here.
+proc back_end_blocks {input} {
+    global header netlist cells vdd wires
+    return ".include $header
 .include $netlist
 .include $cells
 
@@ -61,10 +58,19 @@ vdd vdd 0 $vdd
 vfast fast 0 $vdd
 ibias vdd ibias dc 1u
 xbias vdd 0 ibias fast nbias ncas pbias pcas pdac bias
-xstage vdd 0 in out2 pbias pcas second_stage
+xstage vdd 0 $input out2 pbias pcas second_stage
 xbuffer vdd 0 out2 out pbias pcas output_buffer
 xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
-cwire_out2 out2 0 [dict get $wires out2]
+cwire_out2 out2 0 [dict get $wires out2]"
+}
+
+# Back end alone. A servo holds the buffer's first node at mid-supply in an
+# operating point, which gives the threshold; with its gain at zero, the
+# input is a ramp from `from` to `to` that starts at `start`.
+proc back_end {control} {
+    global half
+    return "* back end of the comparator
+[back_end_blocks in]
 eservo in ramp xbuffer.mid midsupply -1000
 vmid midsupply 0 $half
 vfrom from 0 0
@@ -194,20 +200,9 @@ foreach {mode level span} $modes {
     append control [core_runs $mode $level $span]
 }
 set log [run_deck $folder core "* core of the comparator, loaded by the back end
-.include $header
-.include $netlist
-.include $cells
-
-vdd vdd 0 $vdd
-vfast fast 0 $vdd
-ibias vdd ibias dc 1u
-xbias vdd 0 ibias fast nbias ncas pbias pcas pdac bias
+[back_end_blocks outa]
 xcore vdd 0 inp inn outa t4 t3 t2 t1 t0 center nbias ncas pbias pcas pdac core
-xstage vdd 0 outa out2 pbias pcas second_stage
-xbuffer vdd 0 out2 out pbias pcas output_buffer
-xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
 cwire_outa outa 0 [dict get $wires outa]
-cwire_out2 out2 0 [dict get $wires out2]
 vinn inn 0 $cm
 hservo servo inn vsense 0
 vin inp step dc 0 ac 0
@@ -298,7 +293,6 @@ foreach edge {rise fall} {
 }
 
 # the transistors at 20 mV, as the delay bench steps them
-set unit 1e-6
 set run [run_deck $folder transistors "* delay at 20 mV overdrive, fast mode
 .include $header
 .include $netlist
@@ -306,13 +300,7 @@ set run [run_deck $folder transistors "* delay at 20 mV overdrive, fast mode
 .include $cells
 
 [comparator_surroundings $vdd 1]
-vlow low 0 0
-xdrvt4 low 0 0 bench bench trim4 sky130_fd_sc_hd__buf_1
-xdrvt3 low 0 0 bench bench trim3 sky130_fd_sc_hd__buf_1
-xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
-xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
-xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
-xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
+[trim_pins_low]
 
 vinn innsrc 0 $cm
 vtrip tripsrc innsrc dc 0

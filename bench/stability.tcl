@@ -63,13 +63,7 @@ set log [run_deck $folder loop "* stability: loop gain of the output clamp loop
 .include $cells
 
 [comparator_surroundings $vdd $fast]
-vlow low 0 0
-xdrvt4 low 0 0 bench bench trim4 sky130_fd_sc_hd__buf_1
-xdrvt3 low 0 0 bench bench trim3 sky130_fd_sc_hd__buf_1
-xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
-xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
-xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
-xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
+[trim_pins_low]
 
 * servo first: INP = INN + trip point, with the first buffer node at mid-supply
 vinn innsrc 0 $cm
