@@ -34,8 +34,3 @@ C {lab_pin.sym} 420 310 0 1 {name=lMAMPs lab=VSS}
 N 420 280 520 280 {lab=VSS}
 C {lab_pin.sym} 520 280 0 1 {name=lMAMPb lab=VSS}
 T {regular Vt keeps the folding cascode saturated} 600 270 0 0 0.25 0.25 {}
-
-C {capa.sym} 1000 140 0 0 {name=CWOUT m=1 value=3f}
-C {lab_pin.sym} 1000 110 0 1 {name=lCWOUTp lab=OUT}
-C {lab_pin.sym} 1000 170 0 1 {name=lCWOUTm lab=VSS}
-T {wire estimate} 1060 130 0 0 0.25 0.25 {}
