@@ -78,15 +78,3 @@ C {lab_pin.sym} 1120 450 0 1 {name=lMINV2Ns lab=VSS}
 N 1120 420 1220 420 {lab=VSS}
 C {lab_pin.sym} 1220 420 0 1 {name=lMINV2Nb lab=VSS}
 T {low Vt holds OUT low against one unit} 1300 410 0 0 0.25 0.25 {}
-
-T {wire loads} 1660 140 0 0 0.4 0.4 {}
-
-C {capa.sym} 1700 280 0 0 {name=CWMID m=1 value=2f}
-C {lab_pin.sym} 1700 250 0 1 {name=lCWMIDp lab=MID}
-C {lab_pin.sym} 1700 310 0 1 {name=lCWMIDm lab=VSS}
-T {wire estimate} 1760 270 0 0 0.25 0.25 {}
-
-C {capa.sym} 1700 420 0 0 {name=CWOUT m=1 value=3f}
-C {lab_pin.sym} 1700 390 0 1 {name=lCWOUTp lab=OUT}
-C {lab_pin.sym} 1700 450 0 1 {name=lCWOUTm lab=VSS}
-T {wire estimate} 1760 410 0 0 0.25 0.25 {}
