@@ -1,4 +1,4 @@
-# Loop gain of the output clamp loop: probe insertion, Tian's method and the phase margin
+# Loop gain of the output clamp loop: probe insertion, Tian's method, margins and the sensitivity peak
 
 # Complex numbers as {re im}
 
@@ -308,11 +308,10 @@ proc polar {response} {
     return [list $magnitudes $phases]
 }
 
-# Phase margin of a loop gain {frequency re im}: at each crossing of unity,
-# 180 degrees plus the phase, unwrapped from the lowest frequency; the worst
-# crossing counts. Returns a dict with phase_margin_deg, unity_hz (of the
-# worst crossing), crossings and low_gain (|T| at the lowest frequency).
-proc phase_margin {response} {
+# Unity crossings of a loop gain {frequency re im}: at each, the frequency
+# and the phase margin, 180 degrees plus the phase unwrapped from the lowest
+# frequency. The list is empty where |T| never crosses unity.
+proc unity_crossings {response} {
     lassign [polar $response] magnitudes phases
 
     # A loop gain that starts negative is positive feedback, or a probe
@@ -334,8 +333,17 @@ proc phase_margin {response} {
         set share [expr {log($before)/(log($before) - log($after))}]
         set frequency [expr {$low*pow($high/$low, $share)}]
         set phase [expr {[lindex $phases $index-1] + $share*([lindex $phases $index] - [lindex $phases $index-1])}]
-        lappend crossings [list [expr {180 + $phase}] $frequency]
+        lappend crossings [list $frequency [expr {180 + $phase}]]
     }
+    return $crossings
+}
+
+# Phase margin of a loop gain {frequency re im}: the worst of its unity
+# crossings. Returns a dict with phase_margin_deg, unity_hz (of the worst
+# crossing), crossings and low_gain (|T| at the lowest frequency).
+proc phase_margin {response} {
+    lassign [polar $response] magnitudes
+    set crossings [unity_crossings $response]
     set first [format %.4g [lindex $response 0 0]]
     set last [format %.4g [lindex $response end 0]]
     if {[llength $crossings] == 0} {
@@ -353,8 +361,34 @@ proc phase_margin {response} {
         error "the loop gain is still [format %.4g [lindex $magnitudes end]] at $last Hz, the end of the sweep"
     }
 
-    lassign [lindex [lsort -real -index 0 $crossings] 0] margin frequency
+    lassign [lindex [lsort -real -index 1 $crossings] 0] frequency margin
     return [dict create phase_margin_deg $margin unity_hz $frequency crossings $crossings low_gain [lindex $magnitudes 0]]
+}
+
+# Peak over the sweep of the sensitivity 1/|1 + T| of a loop gain
+# {frequency re im}, defined whether or not |T| crosses unity. The sweep must
+# reach where |T| has fallen below top_gain, or a peak beyond it is missed.
+# Returns a dict with peak, peak_hz and top_gain (|T| at the top).
+proc sensitivity_peak {response {top_gain 0.05}} {
+    lassign [polar $response] magnitudes
+    set top [lindex $magnitudes end]
+    if {$top >= $top_gain} {
+        error "the loop gain is still [format %.4g $top] at [format %.4g [lindex $response end 0]] Hz, the end of the sweep, not below $top_gain"
+    }
+    set peak 0
+    set peak_hz 0
+    foreach row $response {
+        lassign $row frequency re im
+        set distance [expr {hypot(1 + $re, $im)}]
+        if {$distance == 0} {
+            error "1 + T is zero at [format %.4g $frequency] Hz"
+        }
+        if {1/$distance > $peak} {
+            set peak [expr {1/$distance}]
+            set peak_hz $frequency
+        }
+    }
+    return [dict create peak $peak peak_hz $peak_hz top_gain $top]
 }
 
 # Gain margin of a loop gain {frequency re im}: where the phase, unwrapped

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# stability: phase margin of the output clamp loop with the upper clamp conducting
+# stability: sensitivity peak of the output clamp loop with the upper clamp conducting
 
 set here [file dirname [file normalize [info script]]]
 set bench_name stability
@@ -129,14 +129,25 @@ lassign [lindex $response 0] -> re im
 puts "clamp_ua = [format %.4g $clamp_ua]"
 puts "loop_gain = [format %.4g [expr {hypot($re, $im)}]]"
 
-# With no unity crossing there is no phase margin to print, so the run
-# fails, and its message gives the gain margin that stands in for it.
-if {[catch {phase_margin $response} margin]} {
-    if {[catch {gain_margin $response} gain]} {
-        fail "loop gain: $margin; $gain"
-    }
-    fail [format "loop gain: %s; gain margin %.1f dB at %.4g MHz" $margin \
-            [dict get $gain gain_margin_db] [expr {[dict get $gain phase_hz]/1e6}]]
+# The row holds the sensitivity peak, which is defined with or without a
+# unity crossing. The gain margin and each crossing's phase margin are
+# printed beside it where the loop gain has them.
+if {[catch {sensitivity_peak $response} sensitivity]} {
+    fail "loop gain: $sensitivity"
 }
-puts "phase_margin_deg = [format %.2f [dict get $margin phase_margin_deg]]"
-puts "unity_mhz = [format %.4g [expr {[dict get $margin unity_hz]/1e6}]]"
+if {[catch {unity_crossings $response} crossings]} {
+    fail "loop gain: $crossings"
+}
+puts "sensitivity_peak = [format %.4f [dict get $sensitivity peak]]"
+puts "peak_mhz = [format %.4g [expr {[dict get $sensitivity peak_hz]/1e6}]]"
+puts "top_gain = [format %.3g [dict get $sensitivity top_gain]]"
+if {![catch {gain_margin $response} gain]} {
+    puts "gain_margin_db = [format %.2f [dict get $gain gain_margin_db]]"
+    puts "phase_crossover_mhz = [format %.4g [expr {[dict get $gain phase_hz]/1e6}]]"
+}
+puts "unity_crossings = [llength $crossings]"
+foreach crossing $crossings {
+    lassign $crossing frequency margin
+    puts "unity_mhz = [format %.4g [expr {$frequency/1e6}]]"
+    puts "phase_margin_deg = [format %.2f $margin]"
+}

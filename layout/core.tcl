@@ -42,8 +42,8 @@ set strip_b [expr {$ab_bottom - 6.88}]
 device ptail $pmos 0 $strip_b {w 2.5 l 2 nf 12}
 device ptailc $pmos_lvt 30.62 $strip_b {w 4 l 1 nf 12}
 device pload $pmos 49.24 $strip_b {w 2.5 l 2 nf 20}
-device plnc $pmos_lvt 98.2 $strip_b {w 4 l 1 nf 10}
-device plpc $pmos_lvt 114.2 $strip_b {w 4 l 1 nf 10}
+device plnc $pmos_lvt 98.2 $strip_b {w 2 l 0.5 nf 10}
+device plpc $pmos_lvt 114.2 $strip_b {w 2 l 0.5 nf 10}
 
 # The cascodes sit midway between unit-row stripes, whose stubs pass them.
 device kc $pmos_lvt [expr {11 * 12.29 + 5.5}] $strip_b {w 0.42 l 1 nf 1} bottom
@@ -71,6 +71,8 @@ foreach {net number} {VSS 1 PCAS 2 B0B 3 B1B 4 B2B 5 B3B 6 SB 7 CB 8
 # Strip C: first input pair row (ABBA), DAC switches and the dump diode
 set strip_c [expr {$bc_bottom - 11.31}]
 device pair1 $pmos_lvt 0 $strip_c {w 10 l 1 nf 34}
+# The mirror's gate capacitor fills the gap beside the pair row.
+device pcapm $pmos_lvt 62 $strip_c {w 5 l 4 nf 2}
 device dselc $nmos 148 $strip_c {w 0.42 l 0.26 nf 2}
 device dsel01 $nmos 152 $strip_c {w 0.42 l 0.26 nf 4}
 device dsel23 $nmos 157 $strip_c {w 0.42 l 0.26 nf 4}
@@ -109,7 +111,7 @@ foreach {net number} {VSS 0 FOLDP 1 FOLDN 2 MIRR 3 OUTA 4 VDD 5} {
 
 foreach {names bottom top} [list dacu $strip_a $top_track \
         {ptail ptailc pload plnc plpc kc kb0 kb1 kb2 kb3 ip01 in01 ip23 in23 ipsc insc} $strip_b $ab_bottom \
-        {pair1 dselc dsel01 dsel23 dsteer ddump} $strip_c $bc_bottom \
+        {pair1 pcapm dselc dsel01 dsel23 dsteer ddump} $strip_c $bc_bottom \
         pair2 $strip_d $cd_bottom \
         {nsink ncasn ncasp nclh ncll} $strip_e $de_bottom] {
     foreach name $names {
@@ -173,6 +175,14 @@ foreach name {plnc plpc} {
     gate $name 5 ab PCAS
     tap $name left bc VDD
 }
+
+# Gate capacitor on MIRR, channel and ring on VDD
+for {set k 0} {$k <= 2} {incr k} {
+    sd pcapm $k cd VDD
+}
+bar pcapm 0 1
+gate pcapm 0 bc MIRR
+tap pcapm left cd VDD
 
 # DAC cascodes, source and drain up to the unit tracks
 foreach {name unit cascode} {kc UC KC kb0 UB0 KB0 kb1 UB1 KB1 kb2 UB2 KB2 kb3 UB3 KB3} {

@@ -561,6 +561,11 @@ proc find_groups {} {
             set device($name,role) disabled
             continue
         }
+        # drain and source on one net: a gate capacitor, with no channel current
+        if {$device($name,cd) eq $device($name,cs)} {
+            set device($name,role) capacitor
+            continue
+        }
         if {[info exists supply($device($name,cg))]
                 && $device($name,vgs) < $::switch_on_fraction * $device($name,vth)} {
             set device($name,role) "tied off"
@@ -890,7 +895,7 @@ proc report_section {least path} {
 
     foreach name [by_label $device(inside)] {
         set role $device($name,role)
-        if {[string match "switch*" $role] || $role in {"logic gate" disabled "tied off" clamp}} {
+        if {[string match "switch*" $role] || $role in {"logic gate" disabled "tied off" capacitor clamp}} {
             set text "$role $device($name,label) (gate $device($name,g))"
             if {$role eq "switch on" && $device($name,cd) eq $device($name,cs)} {
                 append text ", joins $device($name,d) and $device($name,s) into $device($name,cd)"

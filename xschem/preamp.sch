@@ -77,12 +77,12 @@ C {lab_pin.sym} 1720 0 0 1 {name=lMLOADNb lab=VDD}
 T {load mirror reference} 1800 -10 0 0 0.25 0.25 {}
 N 1620 30 1620 110 {lab=LOADN}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 140 0 0 {name=MLOADNC L=1 W=40 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 140 0 0 {name=MLOADNC L=0.5 W=20 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 140 0 0 {name=lMLOADNCg lab=PCAS}
 C {lab_pin.sym} 1620 170 0 1 {name=lMLOADNCd lab=MIRR}
 N 1620 140 1720 140 {lab=VDD}
 C {lab_pin.sym} 1720 140 0 1 {name=lMLOADNCb lab=VDD}
-T {PMOS cascode, 4 um per uA} 1800 130 0 0 0.25 0.25 {}
+T {PMOS cascode, 2 um per uA at L 0.5, so the clamp loop sees LOADN at a high pole} 1800 130 0 0 0.25 0.25 {}
 N 1620 170 1620 250 {lab=MIRR}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 280 0 0 {name=MCASN L=1 W=25 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 2320 0 0 1 {name=lMLOADPb lab=VDD}
 T {load mirror, regular Vt} 2400 -10 0 0 0.25 0.25 {}
 N 2220 30 2220 110 {lab=LOADP}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 140 0 0 {name=MLOADPC L=1 W=40 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 140 0 0 {name=MLOADPC L=0.5 W=20 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 140 0 0 {name=lMLOADPCg lab=PCAS}
 C {lab_pin.sym} 2220 170 0 1 {name=lMLOADPCd lab=OUTA}
 N 2220 140 2320 140 {lab=VDD}
 C {lab_pin.sym} 2320 140 0 1 {name=lMLOADPCb lab=VDD}
-T {PMOS cascode, 4 um per uA} 2400 130 0 0 0.25 0.25 {}
+T {PMOS cascode, same density and length as MLOADNC} 2400 130 0 0 0.25 0.25 {}
 N 2220 170 2220 250 {lab=OUTA}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 280 0 0 {name=MCASP L=1 W=25 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -135,3 +135,11 @@ C {lab_pin.sym} 2820 170 0 1 {name=lMCLAMPLs lab=OUTA}
 N 2820 140 2920 140 {lab=VSS}
 C {lab_pin.sym} 2920 140 0 1 {name=lMCLAMPLb lab=VSS}
 T {lower clamp, sources below the trip point} 3000 130 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 280 0 0 {name=MCAPM L=4 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 250 0 1 {name=lMCAPMd lab=VDD}
+C {lab_pin.sym} 2780 280 0 0 {name=lMCAPMg lab=MIRR}
+C {lab_pin.sym} 2820 310 0 1 {name=lMCAPMs lab=VDD}
+N 2820 280 2920 280 {lab=VDD}
+C {lab_pin.sym} 2920 280 0 1 {name=lMCAPMb lab=VDD}
+T {gate capacitor on MIRR, about 0.3 pF, makes the mirror pole dominant in the clamp loop; low Vt stays inverted in low power} 3000 270 0 0 0.25 0.25 {}

@@ -68,6 +68,11 @@ set cases {
         {report_line "outputs xdut.xm2 xdut.xm3"}}}
     {switches_without_logic_net exclusions {-fast 1} {} {} {
         {exit 0} {violations >= 1} {report_line "cascode1 nmos, gate en, over mirror1"}}}
+    {gate_capacitor gate_capacitor {-fast 1} {} {} {
+        {exit 0} {violations == 0} {report_line "capacitor xdut.xc1 (gate xdut.g), no rule"}
+        {report_line "references xdut.xm1"} {report_line "outputs xdut.xm2"}}}
+    {gate_capacitor_drain_moved gate_capacitor {-fast 1} {} {{replace listing.txt {(m\.xdut\.xc1\.msky130_fd_pr__pfet_01v8_lvt )vdd} {\1out}}} {
+        {exit 0} {violations >= 1} {report_line "outputs xdut.xc1 xdut.xm2"}}}
     {bank_fast bank_fast {-logic fast -fast 1} {} {} {
         {exit 0} {violations == 0}
         {report_line "disabled xdut.xb1 (gate xdut.glb), no rule"}

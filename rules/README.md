@@ -48,7 +48,7 @@ Net names are the listing's: top-level nets keep their own names and internal ne
 
 Only devices under the scope are looked at. Nets are first sorted into supplies and logic. A net is logic when it is given with `-logic`, or when it is the output of a static CMOS gate whose inputs are all logic, which we find by walking from the net through the channels of the devices on it. Local inverters and gates, such as those driving the DAC's steering switches, therefore need not be named.
 
-A device whose gate is on a logic net is a switch and carries no rule. A switch that conducts (Vgs above half its threshold) joins its drain and source nets for everything that follows. In low-power mode a mode switch that passes NBIAS to the gate line of the switched reference units puts them in the NBIAS mirror. In fast mode the switch that pulls that line to VSS leaves the units with gate and source on one net, and they are reported as disabled. A device with its gate on a supply that keeps it off is reported as tied off.
+A device whose gate is on a logic net is a switch and carries no rule. A switch that conducts (Vgs above half its threshold) joins its drain and source nets for everything that follows. In low-power mode a mode switch that passes NBIAS to the gate line of the switched reference units puts them in the NBIAS mirror. In fast mode the switch that pulls that line to VSS leaves the units with gate and source on one net, and they are reported as disabled. A device with its gate on a supply that keeps it off is reported as tied off. A device with its drain and source on one net carries no channel current. It is a gate capacitor (the one on the load mirror's gate, which damps the clamp loop) and is reported as such.
 
 An extracted netlist splits a multi-finger device into parallel devices with the same drain, gate and source. Such fingers (same polarity, base model and length) count as one device, which the first of them by name stands for; the others are listed as its fingers in the report. Without this a lone diode drawn in four fingers, such as the DAC's dump diode, would read as a mirror of four references.
 
