@@ -32,6 +32,23 @@ set gain_cases {
     {gain_below_unity below_unity.sp {error "never reaches -180 degrees"}}
 }
 
+# Sensitivity cases: name, deck, and either {peak VALUE HZ} with the peak of
+# 1/|1 + T| held to 0.2% and its frequency to 5% (the grid has 40 points a
+# decade), or {error TEXT}. The two-pole peak is 1.2648 at 891 kHz on the
+# sweep's grid.
+set sensitivity_cases {
+    {sensitivity_two_pole two_pole_wide.sp {peak 1.2648 891.3e3}}
+    {sensitivity_below_unity peaked_below_unity.sp {peak 1.2533 1.122e6}}
+    {sensitivity_top_too_high flat_gain.sp {error "not below 0.05"}}
+}
+
+# Sensitivity peaks of made-up loop gains {frequency re im}, the larger
+# peak first and then last
+set peak_cases {
+    {peak_first_worst {{100 0.5 0} {1e3 -0.3 0} {1e4 -0.2 0} {1e5 0.001 0}} {1.42857 1e3}}
+    {peak_last_worst {{100 0.5 0} {1e3 -0.2 0} {1e4 -0.3 0} {1e5 0.001 0}} {1.42857 1e4}}
+}
+
 # File cases: name, probe file, expected error
 set file_cases {
     {file_missing absent.txt "is missing"}
@@ -118,6 +135,22 @@ proc check_result {status result expect} {
             set got [dict get $result low_gain]
             if {abs($got/$low_gain - 1) > 0.005} {
                 lappend problems "low-frequency gain [format %.5g $got], expected $low_gain"
+            }
+            return $problems
+        }
+        peak {
+            lassign $expect -> peak frequency
+            if {$status} {
+                return [list "error '$result', expected a peak of $peak"]
+            }
+            set problems {}
+            set got [dict get $result peak]
+            if {abs($got/$peak - 1) > 0.002} {
+                lappend problems "peak [format %.5g $got], expected $peak"
+            }
+            set got [dict get $result peak_hz]
+            if {abs($got/$frequency - 1) > 0.05} {
+                lappend problems "peak at [format %.5g $got] Hz, expected $frequency"
             }
             return $problems
         }
@@ -250,6 +283,20 @@ foreach case $gain_cases {
         set problems [list "runner error: $problems"]
     }
     report $name $problems
+}
+foreach case $sensitivity_cases {
+    lassign $case name deck expect
+    if {$setup_error ne ""} {
+        set problems [list "cannot simulate: $setup_error"]
+    } elseif {[catch {run_loop_case $name $deck $expect sensitivity_peak} problems]} {
+        set problems [list "runner error: $problems"]
+    }
+    report $name $problems
+}
+foreach case $peak_cases {
+    lassign $case name rows expect
+    set status [catch {sensitivity_peak $rows} result]
+    report $name [check_result $status $result [list peak {*}$expect]]
 }
 foreach case $file_cases {
     lassign $case name file want
