@@ -67,6 +67,7 @@ set run [run_deck $folder search "* trim search and the trip point at the found 
 .include $netlist
 .include $top
 .include $cells
+[time_options]
 
 [comparator_surroundings $vdd $fast]
 xdrvt4 code4 0 0 bench bench trim4 sky130_fd_sc_hd__buf_1

@@ -52,6 +52,12 @@ proc run_deck {folder name text} {
     return $output
 }
 
+# Every bench whose figure is a time runs with this reltol. At the default
+# one, halving the time step moved a starved output edge by up to 16%.
+proc time_options {} {
+    return ".option reltol=1e-4"
+}
+
 # One cell of the kit's standard-cell SPICE library, written into the run
 # folder. Loading the whole library costs ngspice 0.6 s a run in expansion.
 proc kit_cell {folder cell} {

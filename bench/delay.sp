@@ -50,6 +50,10 @@ rinp inpsrc inp 1k
 .meas tran tpd_ns param='max(rise20, fall20)*1e9'
 .meas tran tpd04_ns param='max(rise04, fall04)*1e9'
 
+* With this reltol, halving the step moves every delay by less than 1%
+* (design notes, Time step); at the default one a 20 mV edge moved by 16%.
+.option reltol=1e-4
+
 .csparam half={vdd/2}
 .csparam tend={tend}
 .csparam tstep={unit/500}

@@ -46,6 +46,7 @@ rinn innsrc inn 1k
 rinp inpsrc inp 1k
 
 
+.option reltol=1e-4
 .tran 20n 182u uic
 
 * samples, expected 1 0 1 0 ...; a level between 10% and 90% of VDD counts as wrong

@@ -53,6 +53,7 @@ proc back_end_blocks {input} {
     return ".include $header
 .include $netlist
 .include $cells
+[time_options]
 
 vdd vdd 0 $vdd
 vfast fast 0 $vdd
@@ -254,7 +255,7 @@ alter vfrom dc = $start
 alter vto dc = $stop
 alter vstart dc = $begin
 alter vramp dc = $duration
-tran [expr {$end/1000}] $end
+tran [expr {$end/2000}] $end
 meas tran ${mode}_t0_$edge trig v(in) val=$vth2($mode) $direction=1 targ v(out) val=$half $edge=1
 "
     }
@@ -298,6 +299,7 @@ set run [run_deck $folder transistors "* delay at 20 mV overdrive, fast mode
 .include $netlist
 .include $top
 .include $cells
+[time_options]
 
 [comparator_surroundings $vdd 1]
 [trim_pins_low]
