@@ -10,49 +10,61 @@ if (!exists("STATS_records") || STATS_records < 2) {
     exit status 1
 }
 
-set terminal pngcairo size 640,400 font "DejaVu Sans,10"
+set terminal pngcairo size 640,560 font "DejaVu Sans,10"
 set output ARG2
 
-# The low-power axis is the fast one divided by 20, the ratio of the
-# modes' bias, so both limits fall on one line.
-fast_low = 40
-fast_high = 62
-set yrange [fast_low:fast_high]
-set y2range [fast_low/20.0:fast_high/20.0]
+# One row of panels a mode, each on its own current axis: the whole input
+# range on the left and the trip point on the right.
 set grid xtics ytics lc rgb "#d8d8d8"
 set style line 1 lw 2 pt 7 ps 0.4 lc rgb "#1f5fa8"
 set style line 2 lw 2 pt 7 ps 0.4 lc rgb "#c0392b"
 set style line 3 lw 1 dt 2 lc rgb "black"
+set ytics nomirror
+unset key
 
 set multiplot title "Supply current against input, tt, 1.8 V, 27 C, common mode 0.3 V"
 
-# whole range
-set lmargin at screen 0.10
-set rmargin at screen 0.50
-set tmargin at screen 0.88
-set bmargin at screen 0.14
+# fast mode
+set yrange [40:62]
+set tmargin at screen 0.90
+set bmargin at screen 0.56
+set lmargin at screen 0.12
+set rmargin at screen 0.52
 set xrange [-50:50]
 set xtics 25
-set xlabel "INP - INN - trip point (mV)"
+set format x ""
+set xlabel ""
 set ylabel "fast mode (uA)"
-set ytics nomirror
-unset y2tics
-set key bottom left
-plot ARG1 using 1:2 axes x1y1 with linespoints ls 1 title "fast mode", \
-     ARG1 using 1:3 axes x1y2 with linespoints ls 2 title "low-power mode", \
-     60 axes x1y1 with lines ls 3 title "limit, 60 uA and 3 uA"
+set label 1 "limit 60 uA" at graph 0.03, first 58.8 front
+plot ARG1 using 1:2 with linespoints ls 1, 60 with lines ls 3
+unset label 1
 
-# around the trip point
-set lmargin at screen 0.56
-set rmargin at screen 0.90
+set lmargin at screen 0.58
+set rmargin at screen 0.96
 set xrange [-1:1]
 set xtics 0.5
 set ylabel ""
-set format y ""
-set y2tics
-set y2label "low-power mode (uA)"
-unset key
-plot ARG1 using 1:2 axes x1y1 with linespoints ls 1, \
-     ARG1 using 1:3 axes x1y2 with linespoints ls 2, \
-     60 axes x1y1 with lines ls 3
+plot ARG1 using 1:2 with linespoints ls 1, 60 with lines ls 3
+
+# low-power mode
+set yrange [2.0:3.1]
+set tmargin at screen 0.46
+set bmargin at screen 0.12
+set lmargin at screen 0.12
+set rmargin at screen 0.52
+set xrange [-50:50]
+set xtics 25
+set format x "%g"
+set xlabel "INP - INN - trip point (mV)"
+set ylabel "low-power mode (uA)"
+set label 2 "limit 3 uA" at graph 0.03, first 2.94 front
+plot ARG1 using 1:3 with linespoints ls 2, 3 with lines ls 3
+unset label 2
+
+set lmargin at screen 0.58
+set rmargin at screen 0.96
+set xrange [-1:1]
+set xtics 0.5
+set ylabel ""
+plot ARG1 using 1:3 with linespoints ls 2, 3 with lines ls 3
 unset multiplot
