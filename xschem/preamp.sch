@@ -24,7 +24,7 @@ C {lab_pin.sym} 380 0 0 0 {name=lMTAILg lab=PBIAS}
 C {lab_pin.sym} 420 30 0 1 {name=lMTAILd lab=TAILS}
 N 420 0 520 0 {lab=VDD}
 C {lab_pin.sym} 520 0 0 1 {name=lMTAILb lab=VDD}
-T {12 uA in 12 units} 600 -10 0 0 0.25 0.25 {}
+T {12 PBIAS units, 12.0 uA at tt and 12.1 uA at ss_cold} 600 -10 0 0 0.25 0.25 {}
 N 420 30 420 110 {lab=TAILS}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 140 0 0 {name=MTAILC L=1 W=48 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 380 420 0 0 {name=lMSINKPg lab=NBIAS}
 C {lab_pin.sym} 420 450 0 1 {name=lMSINKPs lab=VSS}
 N 420 420 520 420 {lab=VSS}
 C {lab_pin.sym} 520 420 0 1 {name=lMSINKPb lab=VSS}
-T {16 uA, above the tail plus the DAC} 600 410 0 0 0.25 0.25 {}
+T {8 fingers of 3 um, each 2.17 NBIAS units of 1.5 um (narrow-width effect), so 17.3 uA at tt and 18.1 uA at ss_cold, above the tail plus the DAC} 600 410 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 280 0 0 {name=MINN L=1 W=320 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 250 0 1 {name=lMINNs lab=TAIL}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1580 280 0 0 {name=lMCASNg lab=NCAS}
 C {lab_pin.sym} 1620 310 0 1 {name=lMCASNs lab=FOLDN}
 N 1620 280 1720 280 {lab=VSS}
 C {lab_pin.sym} 1720 280 0 1 {name=lMCASNb lab=VSS}
-T {folding cascode, 10 uA} 1800 270 0 0 0.25 0.25 {}
+T {folding cascode, 11.3 uA at tt and 12.0 uA at ss_cold} 1800 270 0 0 0.25 0.25 {}
 
 T {output side} 2160 -140 0 0 0.4 0.4 {}
 
@@ -116,7 +116,7 @@ C {lab_pin.sym} 2180 280 0 0 {name=lMCASPg lab=NCAS}
 C {lab_pin.sym} 2220 310 0 1 {name=lMCASPs lab=FOLDP}
 N 2220 280 2320 280 {lab=VSS}
 C {lab_pin.sym} 2320 280 0 1 {name=lMCASPb lab=VSS}
-T {folding cascode, 10 uA} 2400 270 0 0 0.25 0.25 {}
+T {folding cascode, 11.3 uA at tt and 12.0 uA at ss_cold} 2400 270 0 0 0.25 0.25 {}
 
 T {output clamps} 2760 -140 0 0 0.4 0.4 {}
 

@@ -119,7 +119,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=lMUCg lab=PDAC}
 C {lab_pin.sym} 1620 30 0 1 {name=lMUCd lab=UC}
 N 1620 0 1720 0 {lab=VDD}
 C {lab_pin.sym} 1720 0 0 1 {name=lMUCb lab=VDD}
-T {1 unit, 1.2/12} 1800 -10 0 0 0.25 0.25 {}
+T {1 unit, 1.2/12, 86 nA fast and 6.4 nA low power at tt} 1800 -10 0 0 0.25 0.25 {}
 N 1620 30 1620 110 {lab=UC}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 140 0 0 {name=MKC L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
