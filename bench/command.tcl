@@ -33,9 +33,10 @@ proc write_file {path text} {
     close $channel
 }
 
-# Any ngspice error voids the run. Its notes go to stderr unbuffered and can
-# land inside a printed line, so stderr is kept apart.
-proc run_deck {folder name text} {
+# Any ngspice error voids the run, but for those that match a pattern of
+# `expected` (measures that may find no edge). Its notes go to stderr
+# unbuffered and can land inside a printed line, so stderr is kept apart.
+proc run_deck {folder name text {expected {}}} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set errors [file join $folder $name.err]
@@ -46,6 +47,15 @@ proc run_deck {folder name text} {
     set output [read_file $log]
     foreach line [split "$output\n[read_file $errors]" \n] {
         if {[regexp {^\s*(Error|Fatal)\y} $line]} {
+            set allowed 0
+            foreach pattern $expected {
+                if {[regexp $pattern $line]} {
+                    set allowed 1
+                }
+            }
+            if {$allowed} {
+                continue
+            }
             fail "ngspice reported '[string trim $line]' in $name.sp; see $log and $errors"
         }
     }

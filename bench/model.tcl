@@ -293,7 +293,10 @@ foreach edge {rise fall} {
     }
 }
 
-# the transistors at 20 mV, as the delay bench steps them
+# the transistors at 20 mV, as the delay bench steps them, each edge in a
+# segment from 0.5 ns after its step to the next step
+set segment_ns 1999.5
+array set edge_name {rise rising fall falling}
 set run [run_deck $folder transistors "* delay at 20 mV overdrive, fast mode
 .include $header
 .include $netlist
@@ -321,6 +324,9 @@ if servo_error lt 0.1
   alter vtrip dc = \$&trip
   save v(out)
   tran 2n 4u
+  * an edge missing from its segment leaves its delay at -1
+  let rise20 = -1
+  let fall20 = -1
   meas tran rise20 trig at=1.0005u targ v(out) val=$half td=1u rise=1
   meas tran fall20 trig at=3.0005u targ v(out) val=$half td=3u fall=1
   let rise20_ns = rise20*1e9
@@ -331,10 +337,16 @@ else
 end
 quit
 .endc
-.end"]
+.end" {{^\s*Error: measure\s+(rise20|fall20)\s}}]
+set bound 0
 foreach edge {rise fall} {
-    if {[catch {log_value $run ${edge}20_ns} transistor_$edge]} {
-        fail "transistors: [set transistor_$edge]; see [file join $folder transistors.log]"
+    if {[catch {edge_or_bound [log_value $run ${edge}20_ns] $segment_ns} reading]} {
+        fail "transistors: $reading; see [file join $folder transistors.log]"
+    }
+    lassign $reading transistor_$edge missing
+    if {$missing} {
+        puts "transistors: no $edge_name($edge) edge within $segment_ns ns of its step, so their delay and the error are lower bounds"
+        set bound 1
     }
 }
 
@@ -342,7 +354,7 @@ foreach edge {rise fall} {
 if {[catch {
     set model_delay [worse_edge $model_rise $model_fall "the model"]
     set transistor_delay [worse_edge $transistor_rise $transistor_fall "the transistors"]
-    set error_pct [delay_error_pct $model_delay $transistor_delay]
+    set error_pct [bounded_error_pct $model_delay $transistor_delay $bound]
 } message]} {
     fail $message
 }

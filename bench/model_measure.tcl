@@ -75,3 +75,27 @@ proc delay_error_pct {model transistors} {
     }
     return [expr {abs(double($model) - $transistors)/$transistors*100.0}]
 }
+
+# Delay of one transistor edge in ns, or where the edge never came within its
+# segment (the deck leaves a negative value), the segment itself as a lower
+# bound. Returns the delay and 1 if it is a bound.
+proc edge_or_bound {value segment} {
+    if {![string is double -strict $value] || ![is_finite $value] || $value == 0} {
+        error "the transistors have a delay of '$value'"
+    }
+    if {$value < 0} {
+        return [list $segment 1]
+    }
+    return [list $value 0]
+}
+
+# Error of the model against a transistor delay that may be a lower bound.
+# Against a bound the error is a lower bound too, as long as the model is
+# faster than the bound; otherwise nothing can be said.
+proc bounded_error_pct {model transistors bound} {
+    if {$bound && $model >= $transistors} {
+        error "the transistors gave no edge within [format %.4g $transistors] ns, and the model's [format %.4g $model] ns is no faster, so the error is unknown"
+    }
+    return [delay_error_pct $model $transistors]
+}
+

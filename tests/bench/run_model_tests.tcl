@@ -75,6 +75,15 @@ refused garbled_edge {worse_edge 50 abc x} "*delay of 'abc'*"
 refused zero_transistors {delay_error_pct 40 0} "*transistors*"
 refused garbled_model {delay_error_pct abc 50} "*model*"
 
+# a transistor edge missing from its segment gives a lower bound
+check edge_present [expr {[edge_or_bound 45.0 1999.5] eq {45.0 0}}] [edge_or_bound 45.0 1999.5]
+check edge_missing [expr {[edge_or_bound -1e9 1999.5] eq {1999.5 1}}] [edge_or_bound -1e9 1999.5]
+refused edge_zero {edge_or_bound 0 1999.5} "*delay of '0'*"
+refused edge_garbled {edge_or_bound 4x5 1999.5} "*delay of '4x5'*"
+check bound_error [near [bounded_error_pct 59.4 1999.5 1] 97.029 0.001] [bounded_error_pct 59.4 1999.5 1]
+check measured_model_slower [near [bounded_error_pct 60 50 0] 20.0 1e-9] [bounded_error_pct 60 50 0]
+refused bound_model_slower {bounded_error_pct 2500 1999.5 1} "*error is unknown*"
+
 # the model itself, fed the bench's steps: t0 + Q/(gm Vod) = 20 + 100/(100*20) us
 set model [file join $root model comparator.sv]
 set testbench [file join $root bench model_tb.sv]
