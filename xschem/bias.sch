@@ -107,16 +107,6 @@ N 1020 280 1120 280 {lab=VSS}
 C {lab_pin.sym} 1120 280 0 1 {name=lMREF1b lab=VSS}
 T {unit, 1 uA fast, 50 nA low power} 1200 270 0 0 0.25 0.25 {}
 
-C {capa.sym} 1020 480 0 0 {name=CWIBIAS m=1 value=20f}
-C {lab_pin.sym} 1020 450 0 1 {name=lCWIBIASp lab=IBIAS}
-C {lab_pin.sym} 1020 510 0 1 {name=lCWIBIASm lab=VSS}
-T {wire estimate} 1080 470 0 0 0.25 0.25 {}
-
-C {capa.sym} 1020 620 0 0 {name=CWREF m=1 value=10f}
-C {lab_pin.sym} 1020 590 0 1 {name=lCWREFp lab=NBIAS}
-C {lab_pin.sym} 1020 650 0 1 {name=lCWREFm lab=VSS}
-T {wire estimate inside the bank} 1080 610 0 0 0.25 0.25 {}
-
 T {switched units, on in low power only} 1560 -140 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MREFC2 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

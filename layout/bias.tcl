@@ -1,0 +1,476 @@
+# Bias block layout: NMOS reference bank, PMOS references, cascode bias
+# stacks, mode switches and the level-shift resistor
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+layout_begin bias
+
+# Floorplan, top to bottom: the DAC reference row, then the NMOS cascode row
+# beside the PMOS references, the PMOS switches, the resistor and the DAC
+# reference cascode, then the NMOS unit row beside the NMOS switches and the
+# NCAS stack. The DAC row has its gates at the bottom, so its sources and
+# drains go up to the top channel and only its gate line reaches the
+# channel below.
+
+set pmos sky130_fd_pr__pfet_01v8
+set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
+set nmos sky130_fd_pr__nfet_01v8
+
+# Local procedures
+
+# Join stripe k of a device with its gates at the bottom straight to stripe
+# j of the device above it, which has its gates on top
+proc link {lower k upper j} {
+    global dev
+    set x [stripe $lower $k]
+    if {abs($x - [stripe $upper $j]) > 0.001} {
+        error "stripes of $lower and $upper are not in line"
+    }
+    lassign $dev($lower,diffusion) bottom top
+    lassign $dev($upper,diffusion) upper_bottom
+    rect metal1 [expr {$x - 0.13}] [expr {$top - 0.3}] [expr {$x + 0.13}] [expr {$upper_bottom + 0.3}]
+}
+
+# Tie a dummy finger's gate to stripe k beside it (gates at the bottom)
+proc tie {name finger k} {
+    global dev
+    lassign [lindex $dev($name,pads) $finger] px py
+    set x [stripe $name $k]
+    lassign $dev($name,diffusion) bottom
+    rect metal1 [expr {min($x, $px) - 0.13}] [expr {$py - 0.13}] [expr {max($x, $px) + 0.13}] [expr {$py + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$py - 0.13}] [expr {$x + 0.13}] [expr {$bottom + 0.3}]
+}
+
+# Strap stripe k to the side of the device's own ring
+proc strap {name k side} {
+    global dev
+    set x [stripe $name $k]
+    lassign $dev($name,ring) x1 y1 x2 y2
+    lassign $dev($name,diffusion) bottom top
+    set edge [expr {$side eq "left" ? $x1 + 0.085 : $x2 - 0.085}]
+    set y [expr {($bottom + $top) / 2}]
+    rect metal1 [expr {min($x, $edge) - 0.13}] [expr {$y - 0.13}] [expr {max($x, $edge) + 0.13}] [expr {$y + 0.13}]
+}
+
+# Place a high-po resistor of equal segments turned a quarter turn, so its
+# segments run along x, with its fixed box's lower-left corner at (x, y).
+# The kit's generator leaves the segments unjoined. Its guard ring gets
+# metal on the segments' long sides only, so both ends can leave across a
+# short side. Heads are kept bottom to top as {y x_left x_right}.
+proc resistor {name x y parameters} {
+    global dev
+    set before [cellname list children $::layout_cell]
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$parameters \
+        guard 1 viagl 100 viagr 100 viagt 0 viagb 0
+    set cell ""
+    foreach child [cellname list children $::layout_cell] {
+        if {$child ni $before} {
+            set cell $child
+        }
+    }
+    if {$cell eq ""} {
+        error "resistor $name: the generator made no cell"
+    }
+    # Magic turns the selection about its lower-left corner, which stays at (x, y).
+    load $::layout_cell
+    select cell $name
+    rotate 90
+    select clear
+    set shapes [generated_shapes $cell]
+    lassign [dict get $shapes fixed] fx1 fy1 fx2 fy2
+    set cu [expr {($fx1 + $fx2) / 2}]
+    set cv [expr {($fy1 + $fy2) / 2}]
+    set cx [expr {$x + ($fy2 - $fy1) / 2}]
+    set cy [expr {$y + ($fx2 - $fx1) / 2}]
+
+    # The cell is symmetric about both axes, so the turn's sense does not
+    # matter: a point (u, v) of the cell lands at (cx + v, cy - u).
+    set heads [dict create]
+    foreach r [dict get $shapes xpolycontact] {
+        lassign $r a b c d
+        set hy [format %.3f [expr {$cy - (($a + $c) / 2 - $cu)}]]
+        dict lappend heads $hy [expr {$cx + ($b + $d) / 2 - $cv}]
+    }
+    set rows {}
+    foreach hy [lsort -real [dict keys $heads]] {
+        lappend rows [list $hy {*}[lsort -real [dict get $heads $hy]]]
+    }
+    lassign [bounds [concat [dict get $shapes psubdiff] [dict get $shapes psubdiffcont]]] rx1 ry1 rx2 ry2
+    set dev($name,heads) $rows
+    set dev($name,box) [list $x $y [expr {$x + $fy2 - $fy1}] [expr {$y + $fx2 - $fx1}]]
+    set dev($name,ring) [list [expr {$cx + $ry1 - $cv}] [expr {$cy - ($rx2 - $cu)}] \
+        [expr {$cx + $ry2 - $cv}] [expr {$cy - ($rx1 - $cu)}]]
+}
+
+# Join the heads of segments i and j on one end ("left" or "right")
+proc head_link {name i j end} {
+    global dev
+    set first [lindex $dev($name,heads) $i]
+    set second [lindex $dev($name,heads) $j]
+    set x [lindex $first [expr {$end eq "left" ? 1 : 2}]]
+    rect metal1 [expr {$x - 0.13}] [lindex $first 0] [expr {$x + 0.13}] [lindex $second 0]
+}
+
+# A dummy segment's two heads to the nearer long side of the ring
+proc head_dummy {name i} {
+    global dev
+    lassign [lindex $dev($name,heads) $i] y left right
+    lassign $dev($name,ring) x1 y1 x2 y2
+    set edge [expr {$i == 0 ? $y1 + 0.085 : $y2 - 0.085}]
+    foreach x [list $left $right] {
+        rect metal1 [expr {$x - 0.13}] [expr {min($y, $edge)}] [expr {$x + 0.13}] [expr {max($y, $edge)}]
+    }
+}
+
+# A terminal head out past the ring's short side at x, then to a track
+proc head_out {name i x channel_name net} {
+    global dev
+    lassign [lindex $dev($name,heads) $i] y left
+    set target [reach $channel_name $net $x]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] $left [expr {$y + 0.13}]
+    if {$target < $y} {
+        rect metal1 [expr {$x - 0.13}] [expr {$target - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$target + 0.23}]
+    }
+    via1 $x $target
+}
+
+# The ring's lower long side to a track below it at x
+proc ring_down {name x channel_name net} {
+    global dev
+    lassign $dev($name,ring) x1 y1
+    set target [reach $channel_name $net $x]
+    rect metal1 [expr {$x - 0.13}] [expr {$target - 0.23}] [expr {$x + 0.13}] [expr {$y1 + 0.15}]
+    via1 $x $target
+}
+
+# Channels and strips
+
+set top_bottom [channel top 0 2]
+slot top VDD 0
+slot top DREF 1
+
+# Strip A: the DAC reference, 35 units with a dummy at each end
+set strip_a [expr {$top_bottom - 2.51}]
+device dref $pmos 0 $strip_a {w 1.2 l 12 nf 37} bottom
+
+set ab_bottom [channel ab $strip_a 5]
+foreach {net number} {PDAC 0 IBIAS 1 NCSW 2 VDD 3 PBIAS 4 NCAS 4} {
+    slot ab $net $number
+}
+foreach {net number} {PREF 1 PCX 1 DREF 1 FAST 1 SRCN 2 PCAS 2 FASTB 2} {
+    slot ab $net $number
+}
+
+# Strip B, left to right: the NMOS cascode row, the PMOS references and
+# cascode stacks (gates at the bottom, hung from the strip's top), the PMOS
+# switches over their NMOS partners, the NCAS cascode copy, the resistor
+# and the DAC reference cascode
+set strip_b [expr {$ab_bottom - 5.63}]
+set strip_b_top $ab_bottom
+
+set bc_bottom [channel bc $strip_b 7]
+foreach {net number} {NBIAS 0 PBIAS 1 PDAC 2 PCAS 3 SNKP 4 SNKD 5 VSS 6} {
+    slot bc $net $number
+}
+foreach {net number} {NBSW 1 FASTB 1 NCASF 1 IBIAS 2 PCASF 4 NCY 4 NCSW 5 NCAS 5 NCX 5} {
+    slot bc $net $number
+}
+
+# Strip C: the NMOS unit row, then the NMOS switches and the NCAS stack
+set strip_c [expr {$bc_bottom - 2.76}]
+
+channel bottom $strip_c 2
+foreach {net number} {NBIAS 0 FAST 0 NCAS 0 NBSW 1 FASTB 1 NCASF 1} {
+    slot bottom $net $number
+}
+
+# NMOS reference bank
+
+# Roles in the unit row: S a switched unit (XMREF2 to XMREF20), A the live
+# unit XMREF1, P a finger of the PBIAS sink, C the PCAS sink, D a whole unit
+# of the DAC sink that is on in both modes, E its low-power unit, F its
+# narrow unit, X a dummy. Positions mirrored about the row's centre hold
+# like roles where the counts allow, so A sits at the centroid of all 20
+# units and P, D and E with F balance about it. F is narrower, so its ring
+# stands 0.5 um from its neighbours' instead of sharing their sides.
+set bank {X S S S S S E S S D S S P C A D S P S S D S S F S S S S S X}
+set pitch_unit 5.43
+set unit_gap 0.5
+
+# Cascodes sit over their units, stripe for stripe: each unit's drain is
+# its cascode's source. The DAC sink's two cascode fingers sit over its
+# two outer whole units.
+set count(S) 1
+set count(P) 0
+set count(D) 0
+set x 0
+set position 0
+foreach role $bank {
+    if {$role eq "F"} {
+        set x [expr {$x + $unit_gap}]
+    }
+    switch $role {
+        X {set unit [expr {$position == 0 ? "dummy_left" : "dummy_right"}]; set cascode ""}
+        S {set unit ref[incr count(S)]; set cascode refc$count(S)}
+        A {set unit ref1; set cascode refc1}
+        P {set unit snkp[incr count(P)]; set cascode snkpc$count(P)}
+        C {set unit snkc; set cascode snkcc}
+        D {set unit snkd[incr count(D)]; set cascode [lindex {"" snkdc1 "" snkdc2} $count(D)]}
+        E {set unit snkd4; set cascode ""}
+        F {set unit snkd5; set cascode ""}
+    }
+    set width [expr {$role eq "F" ? 0.75 : 1.5}]
+    device $unit $nmos $x $strip_c [list w $width l 4 nf 1] bottom
+    fits $unit $strip_c $bc_bottom
+    set bank_unit($position) $unit
+    set bank_cascode($position) $cascode
+    if {$cascode ne ""} {
+        set width [expr {$role eq "D" ? 3.75 : 2.5}]
+        device $cascode $nmos $x $strip_b [list w $width l 1 nf 1]
+        fits $cascode $strip_b $strip_b_top
+    }
+    set x [expr {$x + $pitch_unit + ($role eq "F" ? $unit_gap : 0)}]
+    incr position
+}
+set bank_right $x
+
+# Unit gates, drains and sources
+for {set position 0} {$position < [llength $bank]} {incr position} {
+    set role [lindex $bank $position]
+    set unit $bank_unit($position)
+    set cascode $bank_cascode($position)
+    switch $role {
+        X {
+            tie $unit 0 0
+            sd $unit 0 bc VSS
+        }
+        S - E - F {gate $unit 0 bottom NBSW}
+        default {gate $unit 0 bottom NBIAS}
+    }
+    switch $role {
+        S - A - C {link $unit 0 $cascode 0}
+        P {sd $unit 0 bc SNKP}
+        D - E - F {sd $unit 0 bc SNKD}
+    }
+    sd $unit 1 bc VSS
+}
+
+# Cascode gates and drains, each ring tapped on its own
+for {set position 0} {$position < [llength $bank]} {incr position} {
+    set cascode $bank_cascode($position)
+    if {$cascode eq ""} {
+        continue
+    }
+    switch [lindex $bank $position] {
+        S {gate $cascode 0 ab NCSW; sd $cascode 1 bc NBIAS}
+        A {gate $cascode 0 ab IBIAS; sd $cascode 1 bc NBIAS}
+        P {gate $cascode 0 ab IBIAS; sd $cascode 0 bc SNKP; sd $cascode 1 bc PBIAS}
+        C {gate $cascode 0 ab IBIAS; sd $cascode 1 bc PCAS}
+        D {gate $cascode 0 ab IBIAS; sd $cascode 0 bc SNKD; sd $cascode 1 bc PDAC}
+    }
+    tap $cascode left bc VSS
+}
+
+# The unit rings: the run to the left of F, F, and the run to its right
+set narrow [lsearch $bank F]
+foreach position [list 0 $narrow [expr {$narrow + 1}]] {
+    tap $bank_unit($position) left bc VSS
+}
+
+# The two PBIAS units in a common-centroid group: XMSRCN between the two
+# fingers of XMPREF, a dummy at each end, every drain on the left
+set x [expr {$bank_right + 1.1}]
+set pref_top [expr {$strip_b_top - 3.81}]
+foreach {name role} {pref_dummy_left X pref_a A srcn B pref_b A pref_dummy_right X} {
+    device $name $pmos $x $pref_top {w 2.5 l 2 nf 1} bottom
+    fits $name $strip_b $strip_b_top
+    switch $role {
+        X {tie $name 0 0; sd $name 0 ab VDD}
+        A {gate $name 0 bc PBIAS; sd $name 0 ab PREF}
+        B {gate $name 0 bc PBIAS; sd $name 0 ab SRCN}
+    }
+    sd $name 1 ab VDD
+    set x [expr {$x + [width $name]}]
+}
+tap pref_dummy_left left ab VDD
+
+# Cascodes of the two PBIAS branches and the PCAS diode, sharing ring sides
+set x [expr {$x + 1.85}]
+set casc_top [expr {$strip_b_top - 5.31}]
+device prefc $pmos_lvt $x $casc_top {w 4 l 1 nf 2} bottom
+device srcnc $pmos_lvt [expr {$x + [width prefc]}] $casc_top {w 4 l 1 nf 1} bottom
+device pct $pmos_lvt [expr {$x + [width prefc] + [width srcnc]}] $casc_top {w 4 l 1 nf 1} bottom
+foreach {name nets} {prefc {PREF PBIAS PREF} srcnc {SRCN NCAS} pct {PCX PCAS}} {
+    fits $name $strip_b $strip_b_top
+    set k 0
+    foreach net $nets {
+        sd $name $k ab $net
+        incr k
+    }
+    gate $name 0 bc PCAS
+}
+bar prefc 0 1
+tap prefc left ab VDD
+
+# PCAS stack bottom: the long triode device and the fast-mode one
+set x [expr {$x + [width prefc] + [width srcnc] + [width pct] + 1.85}]
+set bottom_top [expr {$strip_b_top - 2.31}]
+device pcb $pmos_lvt $x $bottom_top {w 1 l 10 nf 1} bottom
+device pcf $pmos_lvt [expr {$x + [width pcb]}] $bottom_top {w 1 l 4 nf 1} bottom
+foreach name {pcb pcf} {
+    fits $name $strip_b $strip_b_top
+    sd $name 0 ab PCX
+    sd $name 1 ab VDD
+}
+gate pcb 0 bc PCAS
+gate pcf 0 bc PCASF
+tap pcb left ab VDD
+
+# Mode switches: eight NMOS in strip C and six PMOS over their partners in
+# strip B, so each transmission gate's stripes meet on the same tracks.
+# Columns: device, its stripe nets and gate net; the PMOS row has no device
+# in the first and last columns.
+set column_left [expr {$x + [width pcb] + [width pcf] + 1.85 - 1.58}]
+set columns {
+    swbd {VSS NBSW} FAST     {}    {}           {}
+    swbn {NBSW NBIAS} FASTB  swbp  {NBSW NBIAS} FAST
+    fastn {VSS FASTB} FAST   fastp {VDD FASTB}  FAST
+    swcn {IBIAS NCSW} FASTB  swcp  {IBIAS NCSW} FAST
+    swcd {NCSW VSS} FAST     swpu  {PCASF VDD}  FAST
+    swpn {PCASF PCAS} FAST   swpp  {PCASF PCAS} FASTB
+    swnn {NCAS NCASF} FAST   swnp  {NCAS NCASF} FASTB
+    swnd {NCASF VSS} FASTB   {}    {}           {}
+}
+set x $column_left
+foreach {lower lower_nets lower_gate upper upper_nets upper_gate} $columns {
+    device $lower $nmos $x $strip_c {w 0.42 l 0.15 nf 1} bottom
+    fits $lower $strip_c $bc_bottom
+    set k 0
+    foreach net $lower_nets {
+        sd $lower $k bc $net
+        incr k
+    }
+    gate $lower 0 bottom $lower_gate
+    if {$upper ne ""} {
+        device $upper $pmos $x $strip_b {w 0.84 l 0.15 nf 1}
+        fits $upper $strip_b $strip_b_top
+        set k 0
+        foreach net $upper_nets {
+            # The PMOS sources carry no DC current and reach VDD through
+            # their own ring.
+            if {$net eq "VDD"} {
+                strap $upper $k [expr {$k == 0 ? "left" : "right"}]
+            } else {
+                sd $upper $k bc $net
+            }
+            incr k
+        }
+        gate $upper 0 ab $upper_gate
+    }
+    set x [expr {$x + 1.58}]
+}
+tap swbd left bc VSS
+tap swbp left ab VDD
+
+# NCAS stack bottom in strip C, after the switches' ring: the two triode
+# devices share it, the fast-mode one has its own
+device ncb2 $nmos $x $strip_c {w 0.42 l 4 nf 1} bottom
+device ncb1 $nmos [expr {$x + [width ncb2]}] $strip_c {w 0.42 l 15 nf 1} bottom
+set x [expr {$x + [width ncb2] + [width ncb1] + 0.5}]
+device ncf $nmos $x $strip_c {w 0.5 l 8 nf 1} bottom
+foreach {name nets gate_net} {ncb2 {VSS NCY} NCAS ncb1 {NCY NCX} NCAS ncf {NCX VSS} NCASF} {
+    fits $name $strip_c $bc_bottom
+    set k 0
+    foreach net $nets {
+        sd $name $k bc $net
+        incr k
+    }
+    gate $name 0 bottom $gate_net
+}
+tap ncf left bc VSS
+
+# NCAS cascode copy in strip B, over the middle of the long triode device,
+# whose stripes are far apart
+set x [expr {[lindex $dev(ncb1,box) 0] + 5}]
+device nct $nmos $x $strip_b {w 2.5 l 1 nf 1}
+fits nct $strip_b $strip_b_top
+sd nct 0 bc NCAS
+sd nct 1 bc NCX
+gate nct 0 ab NCAS
+tap nct left bc VSS
+
+# Level-shift resistor: four 53.75 um segments in series between a dummy
+# segment at each end. Both ends leave on its left, the upper one past the
+# lower one.
+set x [expr {[lindex $dev(nct,box) 2] + 2.2}]
+resistor rlvl $x $strip_b {w 0.35 l 53.75 nx 6}
+fits rlvl $strip_b $strip_b_top
+head_link rlvl 1 2 right
+head_link rlvl 2 3 left
+head_link rlvl 3 4 right
+head_dummy rlvl 0
+head_dummy rlvl 5
+set ring_left [lindex $dev(rlvl,ring) 0]
+head_out rlvl 1 [expr {$ring_left - 0.5}] bc IBIAS
+head_out rlvl 4 [expr {$ring_left - 1.2}] bc NBIAS
+ring_down rlvl [expr {$ring_left + 20}] bc VSS
+
+# DAC reference cascode, taller than strip B: it hangs from the strip's top
+# into the channel below at the block's right, where no via lies under it,
+# and its gate reaches the PCAS track below its ring
+set x [expr {[lindex $dev(rlvl,box) 2] + 1.0}]
+device drefc $pmos_lvt $x [expr {$strip_b_top - 7.91}] {w 6.6 l 1 nf 2} bottom
+fits drefc [expr {[track_y bc 3] + 0.15}] $strip_b_top
+foreach {k net} {0 DREF 1 PDAC 2 DREF} {
+    sd drefc $k ab $net
+}
+bar drefc 0 1
+gate drefc 0 bc PCAS
+tap drefc left ab VDD
+
+# DAC reference row: dummies tied to their outer stripes
+sd dref 0 top VDD
+for {set k 1} {$k <= 36} {incr k} {
+    sd dref $k top [expr {$k % 2 ? "VDD" : "DREF"}]
+}
+sd dref 37 top DREF
+bar dref 1 35
+# finger 24 lies over the cascode
+gate dref 24 ab PDAC
+tie dref 0 0
+tie dref 36 37
+tap dref left top VDD
+
+# Jumpers between channels
+
+jump VDD [expr {$bank_right + 0.3}] top ab
+jump DREF [expr {[stripe drefc 1] + 0.15}] top ab
+jump PDAC [expr {[stripe snkdc2 1] + 1.5}] bc ab
+# IBIAS and NCSW go down over the right dummy, which has no cascode.
+set spare [lindex $dev(dummy_right,box) 0]
+jump IBIAS [expr {$spare - 0.5}] ab bc
+jump NCSW [expr {$spare + 0.5}] ab bc
+jump NBIAS [expr {[stripe snkdc2 1] + 3.0}] bc bottom
+jump PBIAS [expr {[stripe prefc 1] + 0.6}] bc ab
+jump PCAS [expr {[stripe pct 1] + 0.6}] bc ab
+jump NBSW [expr {$column_left - 0.45}] bc bottom
+jump FAST [expr {$column_left + 0.35}] bottom ab
+foreach pair {{bottom bc} {bc ab}} {
+    jump FASTB [expr {[stripe fastn 1] + 0.6}] {*}$pair
+}
+jump NCASF [expr {[stripe swnd 0] + 1.45}] bc bottom
+foreach pair {{bottom bc} {bc ab}} {
+    jump NCAS [expr {[lindex $dev(nct,box) 0] - 2.0}] {*}$pair
+}
+
+draw_tracks
+
+# Ports
+foreach {net channel_name} {VDD top VSS bc IBIAS ab FAST bottom NBIAS bc NCAS ab
+        PBIAS bc PCAS bc PDAC ab} {
+    pin $net $channel_name $net
+}
+
+layout_end
