@@ -426,7 +426,7 @@ C {lab_pin.sym} 4580 420 0 0 {name=lMSNKPg lab=NBIAS}
 C {lab_pin.sym} 4620 450 0 1 {name=lMSNKPs lab=VSS}
 N 4620 420 4720 420 {lab=VSS}
 C {lab_pin.sym} 4720 420 0 1 {name=lMSNKPb lab=VSS}
-T {2 units for the PMOS reference} 4800 410 0 0 0.25 0.25 {}
+T {2 units for the PMOS reference, 2.0 uA fast and 0.10 uA low power} 4800 410 0 0 0.25 0.25 {}
 
 T {PCAS stack} 5160 -140 0 0 0.4 0.4 {}
 
@@ -504,7 +504,7 @@ C {lab_pin.sym} 6380 0 0 0 {name=lMDREFg lab=PDAC}
 C {lab_pin.sym} 6420 30 0 1 {name=lMDREFd lab=DREF}
 N 6420 0 6520 0 {lab=VDD}
 C {lab_pin.sym} 6520 0 0 1 {name=lMDREFb lab=VDD}
-T {35 DAC units, 1.2/12 each, sets the base unit} 6600 -10 0 0 0.25 0.25 {}
+T {35 DAC units, 1.2/12 each, sets the base unit: 3.0 uA fast (86 nA a unit) and 0.22 uA low power (6.4 nA a unit) at tt} 6600 -10 0 0 0.25 0.25 {}
 N 6420 30 6420 110 {lab=DREF}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 140 0 0 {name=MDREFC L=1 W=13.2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -560,7 +560,7 @@ C {lab_pin.sym} 6380 980 0 0 {name=lMSNKD5g lab=NBSW}
 C {lab_pin.sym} 6420 1010 0 1 {name=lMSNKD5s lab=VSS}
 N 6420 980 6520 980 {lab=VSS}
 C {lab_pin.sym} 6520 980 0 1 {name=lMSNKD5b lab=VSS}
-T {narrow low-power trim, 0.42 unit, lifts the low-power span 10%} 6600 970 0 0 0.25 0.25 {}
+T {narrow low-power trim, 0.75 um carries 0.42 of a 1.5 um unit (narrow-width effect), lifts the low-power span 10%} 6600 970 0 0 0.25 0.25 {}
 
 T {NCAS stack} 6960 -140 0 0 0.4 0.4 {}
 
