@@ -67,7 +67,6 @@ set run [run_deck $folder search "* trim search and the trip point at the found 
 .include $netlist
 .include $top
 .include $cells
-[time_options]
 
 [comparator_surroundings $vdd $fast]
 xdrvt4 code4 0 0 bench bench trim4 sky130_fd_sc_hd__buf_1
@@ -111,10 +110,10 @@ abridge_out \[d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_center d_busy d_done\]
 
 .control
 save code4 code3 code2 code1 code0 centersrc busy done out inpsrc cmsrc xdut.xbuffer.mid
-* The print step bounds the time step. At a 25th of a period every code and
-* trip point of 30 samples matched a 50th (ff_hot and ss_cold in low power,
-* ss_hot and tt in fast mode), and a 50th had matched a 200th.
-tran [expr {$period/25}] [expr {17*$period}]
+* Steps of up to a fifth of a period between the clock edges. Every code and
+* trip point matched the run with both steps halved (design notes, Time step),
+* so the search keeps ngspice's default reltol.
+tran [expr {$period/25}] [expr {17*$period}] 0 [expr {$period/5}]
 meas tran sign find v(code4) at=[expr {16.75*$period}]
 meas tran bit3 find v(code3) at=[expr {16.75*$period}]
 meas tran bit2 find v(code2) at=[expr {16.75*$period}]
