@@ -121,8 +121,8 @@ The first cut met every transistor row on the schematic at the four corners. A r
    * - 3
      - Stability of the clamp loop (OUTA, clamp, FOLDN, folding cascode, load mirror) was estimated, not shown.
      - medium
-     - A ``stability`` bench breaks the loop at the clamp's source by Tian's double injection, finding the clamp by its connections so that it serves the extracted core. The loop is a current loop through the 1:1 load mirror and its gain stays below unity at every frequency (at most 0.99), at every corner in both modes, so it has no crossover and no phase margin. Its peak loop gain is 0.971 to 0.991 and its gain margin at the -180 degree crossover 11.9 to 14.2 dB over the four corners and both modes (stability bench, ``signoff sim`` at every corner on this version). The locked row asks for a phase margin, so it stays pending and its restatement (gain margin, or peak loop gain below unity) is asked for.
-     - ``clamp_stability`` (pending, the bench's message gives the peak loop gain and the gain margin); the loop-gain tests on loops with known margins
+     - A ``stability`` bench breaks the loop at the clamp's source by Tian's double injection, finding the clamp by its connections so that it serves the extracted core. The loop is a current loop through the 1:1 load mirror whose gain sits near unity at low frequency (0.97 to 0.99 on the nominal netlists). On the nominal netlists it stays below unity, but on mismatch samples it can cross, so a phase margin is defined on some samples and not on others. The row was restated as the peak of 1/abs(1+T), and the loop was damped to meet it (see the review of the signed-off version below).
+     - ``clamp_stability`` at every corner in both modes; the loop-gain tests on loops with known margins and sensitivity peaks
    * - 4
      - Rules only at code 0: every DAC unit sat on the dump node, so a steered state was never checked, and the clamp class (Vgs below Vth) swallowed live bias devices in moderate inversion (the NCAS diode at ss_cold).
      - medium
@@ -158,3 +158,43 @@ The review of the first cut also read ``trim_search`` against the way firmware d
      - high
      - Two-flop synchronisers on ``cal_start`` and ``trim_load`` ahead of the edge detectors, ``trim_in`` captured on the synchronised load edge, and the reset asserted at once and released after two clock edges. A search now ends 14 to 15 periods after ``cal_start`` rises, two more than before, and the calibration bench runs 17 periods instead of 16.
      - ``logic_bench`` (requests at fixed-seed phases against the clock, latencies checked by edge count, ``trim_in`` changed right after its window), ``logic_reset``, ``make logic-test``
+
+Review of the signed-off version
+--------------------------------
+
+The version that signed off the specification on the extracted core was read again before the other blocks were drawn. Figures after the fixes are from the CI run of this version, with every block extracted from its layout, unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Clamp stability restated. The row asked for a phase margin, which exists only where the loop gain crosses unity: it did not on the nominal netlists and did on 4 of 12 samples at ss_hot in low power. The pending row said the gain stays below unity, which is untrue on samples. Judged by the peak of 1/abs(1+T), the loop reached 1.42 at tt in fast mode (extracted core), above the 1.3 that keeps 45 degrees at any crossing.
+     - medium
+     - The row now holds the sensitivity peak, and the stability bench prints it with the gain margin and each crossing's phase margin, and fails when abs(T) at the top of the sweep is not below 0.05. The load cascodes are 20/0.5 instead of 40/1 (same density, a quarter of the gate area on LOADN and LOADP), and a 10/4 low-Vt PMOS gate capacitor on the mirror gate makes the mirror pole dominant. The peak is now at most 1.285 over the corners and both modes, and at most 1.290 on 12 samples at ff_hot (design notes, Clamp loop).
+     - ``clamp_stability`` at every corner in both modes; ``signoff sim ... stability --samples 12`` at ff_hot; the loop tests with known peaks
+   * - 2
+     - Comments and budgets disagreed with the currents. The folding sinks were said to carry 16 uA and the folding branches 10 uA, but a 3 um sink finger carries 2.17 times a 1.5 um NBIAS unit, so each sink carries 17.3 uA at tt and 18.1 uA at ss_cold, and each branch 11.3 and 12.0 uA.
+     - low
+     - No device changed. The schematics' comments and the datasheet's current budget give the operating-point currents at the trip point (code 0, cm 0), with the real ratio where a mirror's fingers differ in width from its reference (the sinks, and XMSNKD5 at 0.42 of a unit). Every other mirror of the bias bank copies a unit of its own width.
+     - the rules bench's operating-point tables at tt and ss_cold in both modes, extracted
+   * - 3
+     - Process skews. The sizing rules missed at sf, -40 C, 1.62 V (33.4 mV, 12 violations in fast mode) and at fs, 85 C, 1.98 V (27.1 mV, 6 violations in low power).
+     - medium
+     - Three recorded attempts on a bias whose reference Vds follows the folding node met the fs crossing or the low-power half of the sf one, but none met both without taking a locked corner below its least margin (design notes, Crossings). The fast-mode misses at sf are PMOS headroom, which no bias structure gives back. The bias is drawn as it stood, and both crossings stay pending with their best figures.
+     - ``make crossings``; the pending list
+   * - 4
+     - Delays that depended on the time step. With its largest step at a 500th of its time unit, the delay bench gave 45.9 ns at tt in fast mode for the falling 20 mV edge, and 51.9 ns with the step 40 times shorter.
+     - high
+     - Every bench whose figure is a time runs with reltol 1e-4, at which halving the step moves every delay by less than 0.8% at the worst corner of each mode (0.13% and 0.26% on the 20 mV rows). The model's back-end ramp takes a 2000th of its span. The search keeps the default reltol with steps of up to a fifth of a period between clock edges, because every code and trip point of 48 runs came out the same with both steps halved (design notes, Time step).
+     - ``delay_fast``, ``delay_lp``, ``model_delay``, ``residual``; the convergence runs in the design notes
+   * - 5
+     - The supply plot drew the low-power curve against the fast-mode axis, so 53.5 read as microamperes of low-power current.
+     - low
+     - One row of panels a mode, each on its own axis, with its limit drawn in.
+     - ``make plots``

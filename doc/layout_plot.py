@@ -7,7 +7,7 @@ import sys
 import klayout.lay as lay
 
 # block and picture width in pixels, about 4 pixels a micrometre
-BLOCKS = [("core", 1600), ("bias", 900), ("second_stage", 400), ("output_buffer", 400)]
+BLOCKS = [("core", 1600), ("bias", 1600), ("second_stage", 400), ("output_buffer", 400)]
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 missing = [cell for cell, _ in BLOCKS

@@ -16,7 +16,7 @@ set build [file normalize [lindex $argv 1]]
 set work [file join $build plots]
 file mkdir $work
 
-# tt, core extracted, other blocks from their schematics
+# tt, every block extracted from its layout
 set vdd 1.8
 set cm 0.3
 set header [file join $work header.spice]
@@ -25,10 +25,9 @@ if {$reason ne ""} {
     fail $reason
 }
 set netlists {}
-foreach cell {bias second_stage output_buffer} {
-    lappend netlists [need_file [file join $build netlist $cell.spice] "schematic netlist (make build)"]
+foreach cell {bias core second_stage output_buffer} {
+    lappend netlists [need_file [file join $work extracted $cell.spice] "extracted $cell (make plots extracts it)"]
 }
-lappend netlists [need_file [file join $work extracted core.spice] "extracted core (make plots extracts it)"]
 lappend netlists [need_file [file join $root spice comparator.spice] "top-level netlist"]
 lappend netlists [kit_cell $work sky130_fd_sc_hd__buf_1]
 
@@ -50,7 +49,7 @@ proc circuit {title fast code} {
     foreach netlist $netlists {
         append text ".include $netlist\n"
     }
-    append text ".temp 27\n\n[comparator_surroundings $vdd $fast]\n"
+    append text ".temp 27\n[time_options]\n\n[comparator_surroundings $vdd $fast]\n"
     foreach bit {4 3 2 1 0} level [code_levels $code] {
         append text "vtrim$bit trimsrc$bit 0 [expr {$level*$vdd}]\n"
         append text "xdrvt$bit trimsrc$bit 0 0 bench bench trim$bit sky130_fd_sc_hd__buf_1\n"

@@ -1,4 +1,4 @@
-# Datasheet plots at tt and the layout picture, outside CI
+# Datasheet plots at tt and the layout pictures, outside CI
 
 BUILD ?= build
 PLOTS_DIR := $(BUILD)/plots
@@ -16,11 +16,11 @@ plots-tools:
 	@gnuplot -e 'set terminal pngcairo' || { echo "plots: gnuplot has no pngcairo terminal" >&2; exit 1; }
 	@test -n "$$PYTHON_EXE" || { echo "plots: PYTHON_EXE (KLayout's Python) is not set" >&2; exit 1; }
 
-# The core is extracted into the plots' own folder, so that a sign-off
+# The blocks are extracted into the plots' own folder, so that a sign-off
 # report under build/signoff is left alone.
 plots: build plots-tools
 	rm -rf $(PLOTS_DIR)
-	signoff extract signoff/core.toml core --out $(PLOTS_DIR)/extract --to $(PLOTS_DIR)/extracted
+	signoff extract signoff/comparator.toml bias core second_stage output_buffer --out $(PLOTS_DIR)/extract --to $(PLOTS_DIR)/extracted
 	tclsh doc/plots.tcl -build $(BUILD)
 	@for plot in $(PLOTS); do \
 		echo "gnuplot -c doc/plots/$$plot.gp $(PLOTS_DIR)/$$plot.dat doc/$$plot.png"; \

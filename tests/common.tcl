@@ -34,6 +34,15 @@ proc write_model_header {path} {
         }
         lappend lines ".include \"$file\""
     }
+    # the extracted bias block's poly resistor is a subcircuit of these
+    set rescap [file join $::env(PDK_ROOT) sky130A libs.tech combined rescap]
+    foreach name {res_typical__cap_typical.spice res_typical__cap_typical__lin.spice} {
+        set file [file join $rescap $name]
+        if {![file readable $file]} {
+            return "model file $file is missing"
+        }
+        lappend lines ".include \"$file\""
+    }
     write_text $path "[join $lines \n]\n"
     return ""
 }

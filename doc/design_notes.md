@@ -145,6 +145,64 @@ Four attempts on the bias block, each run with the rules bench at both crossings
 
 The two crossings pull the low-power folding node in opposite directions. At fs, hot and 1.98 V the input pair needs it lower, and at sf, cold and 1.62 V the folding sinks need it closer to the NBIAS reference's Vds, which is set by a fixed resistor lift. In fast mode at sf the output-stage cascode and the tail cascode share one PCAS with the PMOS sources above them, and no split of that headroom gives every device 50 mV. Meeting both crossings needs a reference whose Vds follows the folding node and low-Vt or tracking PMOS references, which changes the bias block's structure and the drawn core's tail. Both rows stay pending with their best figures.
 
+Three more attempts then reworked the bias as proposed above, each run with the rules bench at both crossings and the four locked corners on a scratch copy (bias block from its schematic, `signoff sim` on the crossings configuration; the core extracted for the first two and from its schematic for the third), none of them committed:
+
+| Attempt | sf, -40 C, 1.62 V | fs, 85 C, 1.98 V | Locked corners |
+|---|---|---|---|
+| NCAS taken from the reference's cascode gate (the IBIAS node), so that the folding node follows the reference's Vds in both modes | low power clean; fast mode 22.0 mV, 15 violations (the folding cascode at 28.4 mV besides the devices above) | low power 29.3 mV (6, input pair); fast mode clean | 50.8 mV at ss_cold in fast mode, below the 54.5 mV of the signed-off version |
+| The same, with RLVL 175 um long instead of 215 (about 40 mV less lift) | low power clean; fast mode 33.4 mV (6) | low power clean (55.0 mV); fast mode 28.0 mV (18, the folding sinks at 85 C) | 38.2 mV at ff_hot in fast mode (18 violations) |
+| The same, with the lift switched by the mode (215 um in fast mode, 175 um in low power through a transmission gate across 40 um) and the output inverter's PMOS twice as wide | low power clean; fast mode 30.4 mV (12) | clean, 53.1 mV | 48.0 mV at ss_cold in fast mode (1 violation); with 200 and 180 um instead, 57.6 mV, but fs in fast mode 45.0 mV (2) and sf 38.4 mV (7) |
+
+A reference that follows the folding node settles the low-power half of both crossings, but fast mode wants a lift that grows with temperature, because the sinks' Vdsat at 85 C sets the floor of the folding node and the folding cascode at -40 C sets its ceiling. The poly resistor's lift falls with temperature instead. The fast-mode misses at sf are also PMOS headroom that no bias structure gives back: a slow regular-Vt PMOS at -40 C needs 1.27 V of Vsg at 100 mV of overdrive, which leaves the reference-cascode sinks 0.35 V, and the tail stack at cm 0.6 and the output inverter's stack (its gate at mid-supply) have 0.31 V for a mirror device and a cascode that need 0.30 V with their 50 mV margins. The bias is drawn as it stood, and both crossings stay pending with the best figures above.
+
+## Clamp loop at its stability bound
+
+The clamp loop (OUTA, upper clamp, FOLDN, folding cascode, load mirror) is a 1:1 current loop whose gain sits at 0.98 at low frequency. Its phase fell from -36 degrees at 10 MHz to -218 degrees at 100 MHz at tt in fast mode, so 1/abs(1+T) peaked at 1.42 (56 MHz, extracted core), above the 1.3 that the restated row allows. Adding 100 fF to one node at a time on the schematic showed where the phase came from: on LOADN the peak rose from 1.38 to 1.49, on LOADP to 1.42 and on FOLDN to 1.39, while on MIRR it fell to 1.33 and on OUTA to 1.32. The diode side of the load mirror is a cascoded diode, whose gate is taken from the cascode's drain, so LOADN and MIRR form a second-order local loop, and the cascodes' 40 um2 of gate each put a pole on LOADN and LOADP near the loop's crossover. A larger clamp did nothing (1.37 at four times the width).
+
+The load cascodes are now 20/0.5 um instead of 40/1 um, the same density for PCAS with a quarter of the gate area, which brought the peak to 1.29 on the schematic. A 10/4 um low-Vt PMOS with drain, source and body on VDD adds about 0.3 pF on MIRR and makes the mirror pole dominant: 1.22 on the schematic and at most 1.285 extracted over the corners and modes, with 1.282 to 1.290 on 12 samples at ff_hot in fast mode and 1.274 to 1.288 in low power, where some samples cross unity (`signoff sim ... stability --samples 12`). The low-Vt device stays inverted with the mirror's small Vsg in low power. An ideal 1 pF on MIRR would have damped more (1.16), but it slowed the falling 20 mV edge from 37 to 61 ns at tt. With the 0.3 pF the falling edge at tt on the schematic went from 43.3 to 45.3 ns. The rule checker now reports a device with drain and source on one net as a gate capacitor with no rule, where it had read it as a mirror output with no Vds.
+
+## Time step
+
+The delay bench ran its transient with the step capped at a 500th of its time unit. Rerun with only the cap changed (tt, fast mode, cm 0.3, extracted core, before the clamp loop was damped), the falling 20 mV delay was 45.9 ns at a 500th, 53.3 ns at a 1000th, 52.0 ns at a 5000th and 51.9 ns at a 20000th, which took 20 times as long. Gear integration at a 500th gave 48.3 ns. With reltol 1e-4 at a 500th it was 51.8 ns, and the run took 50 s instead of 32. Every bench whose figure is a time now runs with reltol 1e-4 (delay, function and model). Halving the cap then, on this version with every block extracted:
+
+| Corner | Figure | A 500th of the unit | A 1000th | Change |
+|---|---|---|---|---|
+| ff_hot, fast, cm 0.6 | 20 mV rise / fall | 60.18 / 61.15 ns | 60.11 / 61.20 ns | 0.13% / 0.08% |
+| ff_hot, fast, cm 0.6 | 0.4 mV rise / fall | 483.8 / 457.6 ns | 484.4 / 457.8 ns | 0.14% / 0.05% |
+| ff_hot, low power, cm 0 | 20 mV rise / fall | 1007 / 783.8 ns | 1004 / 790.0 ns | 0.26% / 0.79% |
+| ff_hot, low power, cm 0 | 0.4 mV rise / fall | 4.855 / 5.965 us | 4.861 / 5.970 us | 0.12% / 0.08% |
+| ss_cold, fast, cm 0.6 | 20 mV rise / fall | 32.17 / 49.79 ns | 32.24 / 49.98 ns | 0.20% / 0.39% |
+| ss_cold, low power, cm 0.6 | 0.4 mV rise / fall | 4.231 / 9.646 us | 4.245 / 9.654 us | 0.35% / 0.08% |
+
+ff_hot holds the worst 20 mV delay of each mode and ss_cold the slowest 0.4 mV decisions. In the model bench, halving the core's step (a 2000th of its span), the back end's ramp and the transistors' 2 ns cap moved every t0, Q and delay by less than 0.35% at tt and ss_cold, once the back end's ramp went from a 1000th to a 2000th of its span (at a 1000th its low-power t0 at ss_cold moved by 1.2%). The function bench's decisions are sampled late in each segment and its errors stayed 0.
+
+The search is the one time bench that keeps ngspice's default reltol. Its figures are a code and a trip point from an operating point at that code, and a decision can only change where the comparator is still moving at the sampling edge. With the step capped at a 25th of a period and at most a fifth of a period between clock edges, and again with both halved, every code and trip point of 48 runs (6 samples at tt, ss_cold, ss_hot and ff_hot in both modes) came out the same to the last printed digit. The tighter reltol would have cost the search a third more time, and the search is half of CI.
+
+## Model bench voided by a missing edge
+
+The planted fault that swaps the second stage's bias pins must make the model's delay miss the transistors'. After the clamp loop was damped, the faulty comparator at ff_hot gave no rising edge within the 2 us segment of the model bench's transistor run, the failed measure voided the run, and signoff counted the fault as a crash, not a catch. An edge missing from its segment now counts as a delay of at least the segment, so the error is a lower bound on the real one (97% here), and a model slower than such a bound fails the run, because the error is then unknown.
+
+## Planted fault hidden by the drawn bias block
+
+The fault that draws XMSRCN 2.5 um long patched only the bias block's schematic. Once the block was drawn, every row ran on the extracted layout, which the patch did not touch, and the fault went uncaught. It now patches the layout script as well, the way a designer would edit both, and the rules bench finds 3 to 7 violations at each corner.
+
+## Second stage threshold
+
+The second stage's own row holds its threshold (IN where OUT crosses mid-supply) to the plan's 0.45 to 0.7 V. The drawn stage gives 0.419 V at ff_hot in low power and 0.689 V at ss_cold in fast mode. In low power the amplifier runs in weak inversion, 20 times below its fast-mode current, so its threshold drops by 0.12 to 0.15 V between the modes, and temperature and process add another 0.13 V. Three attempts on the amplifier's size (`signoff sim signoff/second_stage.toml stage --schematic` at ff_hot, ss_cold and tt):
+
+| Amplifier | ff_hot, low power | ss_cold, fast | Spread |
+|---|---|---|---|
+| 10/1 um in 4 fingers, as drawn | 0.420 V | 0.688 V | 0.268 V |
+| 5/1 um in 2 fingers | 0.453 V | 0.724 V | 0.271 V |
+| 10/2 um in 4 fingers | 0.430 V | 0.707 V | 0.277 V |
+| 2.5/1 um in 1 finger | 0.487 V | 0.767 V | 0.280 V |
+
+A size moves the window but not its 0.27 V spread, which is wider than the plan's 0.25 V, so no size meets it everywhere. The window stands for the headroom of the folding cascode and the PMOS cascode on OUTA, which the sizing rules check directly at every corner and hold. The device stays as drawn, and the row stays pending.
+
+## CI time with every block drawn
+
+The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit.
+
 ## Departures from the plan
 
 These follow from the failures above or from the plan's own numbers. The first two change the block ports.
@@ -162,3 +220,7 @@ These follow from the failures above or from the plan's own numbers. The first t
 | The input pair is drawn as 32 fingers of 10 um a side and the folding sinks as 8 fingers of 3 um | four 80 um segments a side in the common-centroid cross, and an ABBA ABBA row of sinks |
 | A search ends 14 to 15 periods after cal_start rises, not 12 | two-flop synchronisers on cal_start and trim_load and a synchronised reset release, from the review of the search logic |
 | The model takes Q from the core's own 20 mV step and carries the slower edge's Q and t0 | OUTA's capacitance alone missed the folding node's recovery on the falling edge (see above) |
+| The load cascodes are 20/0.5 um and a 10/4 um low-Vt gate capacitor (MCAPM) sits on the mirror gate | the clamp loop's sensitivity peak (see above) |
+| The second stage's threshold spans 0.42 to 0.69 V, not 0.45 to 0.7 V | one common-source device spreads by 0.27 V over the modes and corners (see above) |
+| The bias is drawn as planned, without a reference whose Vds follows the folding node | three attempts at one met neither skew crossing whole without taking a locked corner below its margin (see Crossings) |
+| The search runs at the default reltol, the other time benches at 1e-4 | its codes and trip points do not move with the step, and the search is half of CI (see Time step) |
