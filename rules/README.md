@@ -4,6 +4,8 @@
 
 The recognition follows "The Sizing Rules Method for CMOS and Bipolar Analog Integrated Circuit Synthesis" (Massier, Graeb, Schlichtmann): building blocks from connectivity (section III), a dominance order for devices that fit more than one block (section IV), and the CMOS rules (section V).
 
+The checker is split by what it does: `sizing_rules.tcl` takes the options and runs each table, `read.tcl` reads the listing and the operating-point tables, `recognise.tcl` finds the logic nets, switches and building blocks, and `judge.tcl` applies the rules and writes the report.
+
 ## Inputs
 
 The rules bench holds the comparator at its trip point and writes the listing once and an operating-point table at each of the trim codes 0, +15 and -15 into its run folder:
