@@ -2,7 +2,7 @@
 # Tests of the model bench's arithmetic and of the model's delay law
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root bench model_measure.tcl]
+source [file join $root bench model model_measure.tcl]
 
 set build [file join $root build model-test]
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-build"} {
@@ -86,7 +86,7 @@ refused bound_model_slower {bounded_error_pct 2500 1999.5 1} "*error is unknown*
 
 # the model itself, fed the bench's steps: t0 + Q/(gm Vod) = 20 + 100/(100*20) us
 set model [file join $root model comparator.sv]
-set testbench [file join $root bench model_tb.sv]
+set testbench [file join $root bench model model_tb.sv]
 set program [file join $build model_tb.vvp]
 if {[catch {exec iverilog -g2012 -o $program $testbench $model 2>@1} message]} {
     check model_compiles 0 $message

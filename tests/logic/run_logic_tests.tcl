@@ -3,9 +3,9 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tests common.tcl]
-source [file join $root bench logic_results.tcl]
+source [file join $root bench logic logic_results.tcl]
 set cases_folder [file join $root tests cases logic]
-set runner [file join $root bench logic.tcl]
+set runner [file join $root bench logic logic.tcl]
 
 set build ""
 foreach {option value} $argv {

@@ -3,7 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set bench_name model
-source [file join $here command.tcl]
+source [file join $here .. command.tcl]
 source [file join $here model_measure.tcl]
 
 set root [file normalize [pwd]]

@@ -3,7 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set bench_name logic
-source [file join $here command.tcl]
+source [file join $here .. command.tcl]
 source [file join $here logic_results.tcl]
 
 set root [file normalize [pwd]]

@@ -1,6 +1,6 @@
 # Readings and arithmetic of the model bench
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. measure.tcl]
 
 # One mode's parameters from its block readings. Each edge has its own charge
 # and back-end delay, and the model carries the edge that is slower at the
