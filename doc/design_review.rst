@@ -179,9 +179,9 @@ The version that signed off the specification on the extracted core was read aga
      - The row now holds the sensitivity peak, and the stability bench prints it with the gain margin and each crossing's phase margin, and fails when abs(T) at the top of the sweep is not below 0.05. The load cascodes are 20/0.5 instead of 40/1 (same density, a quarter of the gate area on LOADN and LOADP), and a 10/4 low-Vt PMOS gate capacitor on the mirror gate makes the mirror pole dominant. The peak is now at most 1.285 over the corners and both modes, and at most 1.290 on 12 samples at ff_hot (design notes, Clamp loop).
      - ``clamp_stability`` at every corner in both modes; ``signoff sim ... stability --samples 12`` at ff_hot; the loop tests with known peaks
    * - 2
-     - Comments and budgets disagreed with the currents. The folding sinks were said to carry 16 uA and the folding branches 10 uA, but a 3 um sink finger carries 2.17 times a 1.5 um NBIAS unit, so each sink carries 17.3 uA at tt and 18.1 uA at ss_cold, and each branch 11.3 and 12.0 uA.
+     - Comments and budgets disagreed with the currents. The folding sinks were said to carry 16 uA and the folding branches 10 uA, but a 3 um sink finger carries 2.17 times a 1.5 um NBIAS unit, so each sink carried 17.3 uA at tt and 18.1 uA at ss_cold (core alone drawn), and each branch 11.3 and 12.1 uA.
      - low
-     - No device changed. The schematics' comments and the datasheet's current budget give the operating-point currents at the trip point (code 0, cm 0), with the real ratio where a mirror's fingers differ in width from its reference (the sinks, and XMSNKD5 at 0.42 of a unit). Every other mirror of the bias bank copies a unit of its own width.
+     - No device changed. The schematics' comments and the datasheet's current budget give the operating-point currents at the trip point (code 0, cm 0, every block drawn: 17.3 and 18.0 uA a sink, 11.3 and 12.0 uA a branch), with the real ratio where a mirror's fingers differ in width from its reference (the sinks, and XMSNKD5 at 0.42 of a unit). Every other mirror of the bias bank copies a unit of its own width.
      - the rules bench's operating-point tables at tt and ss_cold in both modes, extracted
    * - 3
      - Process skews. The sizing rules missed at sf, -40 C, 1.62 V (33.4 mV, 12 violations in fast mode) and at fs, 85 C, 1.98 V (27.1 mV, 6 violations in low power).

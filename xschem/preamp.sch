@@ -48,7 +48,7 @@ C {lab_pin.sym} 380 420 0 0 {name=lMSINKPg lab=NBIAS}
 C {lab_pin.sym} 420 450 0 1 {name=lMSINKPs lab=VSS}
 N 420 420 520 420 {lab=VSS}
 C {lab_pin.sym} 520 420 0 1 {name=lMSINKPb lab=VSS}
-T {8 fingers of 3 um, each 2.17 NBIAS units of 1.5 um (narrow-width effect), so 17.3 uA at tt and 18.1 uA at ss_cold, above the tail plus the DAC} 600 410 0 0 0.25 0.25 {}
+T {8 fingers of 3 um, each 2.17 NBIAS units of 1.5 um (narrow-width effect), so 17.3 uA at tt and 18.0 uA at ss_cold, above the tail plus the DAC} 600 410 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 280 0 0 {name=MINN L=1 W=320 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 250 0 1 {name=lMINNs lab=TAIL}

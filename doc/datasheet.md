@@ -2,7 +2,7 @@
 
 guided-trip compares INP with INN and drives OUT high when INP is above INN. A PMOS-input folded-cascode preamplifier feeds a common-source second stage and a current-starved inverter buffer, so the inputs work from 0 V up to 0.6 V of common mode. FAST selects a fast mode or a low-power mode, in which every current is 20 times smaller. The offset is cancelled by a 5-bit trim DAC whose code a search logic finds with the inputs shorted.
 
-The figures here are simulated with the core (preamplifier and trim DAC) extracted from its layout and the bias, second stage and output buffer from their schematics. Unless a line says otherwise they come from the CI run named in the README, the typical values from its runs at tt (1.8 V, 27 C) and the worst values from all four corners. The plots come from `make plots` on this version, at tt with the common mode at 0.3 V.
+The figures here are simulated with every block (bias, core, second stage and output buffer) extracted from its layout and the wires between the blocks estimated. Unless a line says otherwise they come from the CI run named in the README, the typical values from its runs at tt (1.8 V, 27 C) and the worst values from all four corners. The plots come from `make plots` on this version, at tt with the common mode at 0.3 V.
 
 ## Pins
 
@@ -30,44 +30,61 @@ The figures here are simulated with the core (preamplifier and trim DAC) extract
 
 | Parameter | Condition | Typical | Worst over the corners | Limit |
 |---|---|---|---|---|
-| Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 55 ns | 62 ns (ff_hot) | 80 ns |
-| Delay at 20 mV overdrive | low-power mode | 771 ns | 959 ns (ff_hot) | 3 us |
-| Delay at 0.4 mV overdrive | fast mode | 527 ns | 586 ns (ss_hot) | |
-| Delay at 0.4 mV overdrive | low-power mode | 7.7 us | 9.4 us (ss_cold) | |
+| Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 57 ns | 61 ns (ff_hot) | 80 ns |
+| Delay at 20 mV overdrive | low-power mode | 777 ns | 1007 ns (ff_hot) | 3 us |
+| Delay at 0.4 mV overdrive | fast mode | 554 ns | 586 ns (ss_cold) | |
+| Delay at 0.4 mV overdrive | low-power mode | 7.9 us | 9.6 us (ss_cold) | |
 | Supply current | fast mode, worst of OUT low, OUT high and the input at the trip point | 53.3 uA | | 60 uA |
 | Supply current | low-power mode, same states | 2.82 uA | | 3 uA |
-| Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.72 mV | | 4 mV |
-| Trim range on each side | 30 samples a corner, both modes | 21.8 mV (least at tt) | 19.0 mV (ss_cold, fast) | 18 mV |
-| Trim step (range / 15) | | 1.5 mV | 2.3 mV (ff_hot, low power) | |
-| Residual offset after the search | 30 samples, cm 0.3 V, both modes | 0.91 mV (worst of 60 at tt) | 0.98 mV (ff_hot) | 2 mV |
-| Least saturation margin of a rule-bound device | at the trip point, cm 0 and 0.6 V, both modes, trim codes -15, 0 and +15 | 87 mV | 54 mV (ss_cold) | 50 mV |
-| Offset drift, -40 to 85 C | code found by the search at 27 C in fast mode, tt, cm 0.3 V, 30 samples | | 0.71 mV (largest of 30) | 1.5 mV (stretch) |
+| Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.86 mV | | 4 mV |
+| Trim range on each side | 30 samples a corner, both modes | 21.3 mV (least at tt) | 19.2 mV (ss_cold, fast) | 18 mV |
+| Trim step (range / 15) | | 1.5 mV | 2.1 mV (ff_hot, low power) | |
+| Residual offset after the search | 30 samples, cm 0.3 V, both modes | 0.96 mV (worst of 60 at tt) | 0.98 mV (ss_hot) | 2 mV |
+| Least saturation margin of a rule-bound device | at the trip point, cm 0 and 0.6 V, both modes, trim codes -15, 0 and +15 | 89 mV | 59 mV (ss_cold) | 50 mV |
+| Clamp loop, peak of 1/abs(1+T) | upper clamp conducting, both modes | 1.282 | 1.285 (ff_hot, fast) | 1.3 |
+| Offset drift, -40 to 85 C | code found by the search at 27 C in fast mode, tt, cm 0.3 V, 30 samples | | 0.68 mV (largest of 30) | 1.5 mV (stretch) |
 
 Each corner in the CI run (delays are the worse edge and the worse of cm 0 and 0.6 V; residual and trim range over the 30 samples and both modes):
 
 | Corner | 20 mV delay, fast | 20 mV delay, low power | 0.4 mV, fast | 0.4 mV, low power | Least trim range | Worst residual | Least saturation margin |
 |---|---|---|---|---|---|---|---|
-| tt | 54.9 ns | 771 ns | 527 ns | 7.7 us | 21.8 mV | 0.91 mV | 87 mV |
-| ss_cold | 48.1 ns | 572 ns | 581 ns | 9.4 us | 19.0 mV | 0.91 mV | 54 mV |
-| ss_hot | 52.6 ns | 714 ns | 586 ns | 5.9 us | 22.6 mV | 0.94 mV | 82 mV |
-| ff_hot | 61.6 ns | 959 ns | 479 ns | 5.8 us | 23.8 mV | 0.98 mV | 74 mV |
+| tt | 57.0 ns | 777 ns | 554 ns | 7.9 us | 21.3 mV | 0.96 mV | 89 mV |
+| ss_cold | 49.8 ns | 713 ns | 586 ns | 9.6 us | 19.2 mV | 0.74 mV | 59 mV |
+| ss_hot | 55.1 ns | 753 ns | 576 ns | 6.3 us | 22.8 mV | 0.98 mV | 89 mV |
+| ff_hot | 61.1 ns | 1007 ns | 484 ns | 6.1 us | 22.8 mV | 0.95 mV | 76 mV |
 
-The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power), and it takes at most 0.59 of a period.
+The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power), and it takes at most 0.59 of a period in fast mode and 0.48 in low power.
 
 The supply current is highest with the input held at the trip point, where both buffer inverters conduct their starving current. It was taken at every corner by the supply bench (`signoff sim signoff/comparator.toml supply --corner C`, this version), although only tt has a limit:
 
 | Corner | Fast mode, trip point | OUT low | OUT high | Low power, trip point | OUT low | OUT high |
 |---|---|---|---|---|---|---|
-| tt | 53.3 uA | 50.4 uA | 43.7 uA | 2.82 uA | 2.68 uA | 2.36 uA |
-| ss_cold | 54.9 uA | 52.0 uA | 45.2 uA | 2.88 uA | 2.73 uA | 2.39 uA |
-| ss_hot | 54.4 uA | 51.4 uA | 44.8 uA | 2.92 uA | 2.79 uA | 2.46 uA |
-| ff_hot | 52.1 uA | 49.8 uA | 43.2 uA | 2.76 uA | 2.66 uA | 2.40 uA |
+| tt | 53.3 uA | 50.4 uA | 43.6 uA | 2.82 uA | 2.68 uA | 2.36 uA |
+| ss_cold | 54.7 uA | 51.8 uA | 45.1 uA | 2.86 uA | 2.72 uA | 2.39 uA |
+| ss_hot | 54.2 uA | 51.3 uA | 44.7 uA | 2.91 uA | 2.78 uA | 2.46 uA |
+| ff_hot | 52.2 uA | 49.8 uA | 43.2 uA | 2.77 uA | 2.67 uA | 2.40 uA |
 
 ![Supply current across the input range](supply.png)
 
 The peak is narrow. Within 0.05 mV above the trip point the current has fallen to the OUT-high level, and it drifts down slowly beyond that.
 
-The output clamp closes a loop through the folding stage's 1:1 load mirror while it conducts. Its loop gain stays below unity at every frequency (at most 0.99), so it cannot ring, and its gain margin at the -180 degree crossover is 11.9 to 13.6 dB in fast mode and 13.7 to 14.2 dB in low power over the corners (stability bench).
+The current goes to the branches below at the trip point (operating points of the rules bench at code 0 and cm 0 in the CI run, in uA). The folding sinks and cascodes carry current that the tail and the load mirror bring, so they are not counted again in the total. Each sink is 8 fingers of 3 um, and a 3 um finger carries 2.17 times a 1.5 um NBIAS unit, because the kit models the narrow-width effect.
+
+| Branch | Fast, tt | Fast, ss_cold | Low power, tt | Low power, ss_cold |
+|---|---|---|---|---|
+| preamplifier tail | 12.0 | 12.0 | 0.60 | 0.60 |
+| load mirror, both folding branches | 22.6 | 24.1 | 1.15 | 1.19 |
+| trim DAC units, into the dump node at code 0 | 2.66 | 2.66 | 0.20 | 0.20 |
+| second stage | 6.0 | 6.0 | 0.30 | 0.30 |
+| output buffer, both inverters | 3.0 | 3.0 | 0.15 | 0.15 |
+| bias: PMOS reference | 2.0 | 2.0 | 0.10 | 0.10 |
+| bias: PCAS and NCAS generators | 2.0 | 2.0 | 0.10 | 0.10 |
+| bias: DAC reference | 3.0 | 3.0 | 0.22 | 0.22 |
+| total | 53.3 | 54.7 | 2.82 | 2.86 |
+| each folding sink (not in the total) | 17.3 | 18.0 | 0.87 | 0.90 |
+| each folding cascode (not in the total) | 11.3 | 12.0 | 0.57 | 0.60 |
+
+The output clamp closes a loop through the folding stage's 1:1 load mirror while it conducts. Its loop gain is 0.97 to 0.99 at low frequency, below unity on the nominal netlists but above it on some mismatch samples, so the loop is judged by the peak of 1/abs(1+T), which stays defined either way. A gate capacitor on the mirror's gate makes the mirror pole dominant. The peak is 1.258 to 1.285 over the corners and modes (1.282 fast and 1.272 in low power at tt), with gain margins of 16.1 to 17.2 dB, and 1.274 to 1.290 on 12 samples at ff_hot in both modes (`signoff sim signoff/comparator.toml stability --samples 12`), where some low-power samples cross unity. A peak of 1.3 keeps a phase margin of at least 45 degrees at any crossing.
 
 ## Offset trim
 
@@ -111,7 +128,7 @@ A self-checking testbench runs the logic around the real-number model (`logic` i
 
 ![Delay against overdrive](delay.png)
 
-The delay falls with overdrive as the preamplifier's output current grows, from 520 ns at 0.4 mV to 46 ns at 20 mV and 30 ns at 100 mV in fast mode, and from 7.6 us to 766 ns and 575 ns in low power (worse edge, from 100 mV on the other side).
+The delay falls with overdrive as the preamplifier's output current grows, from 546 ns at 0.4 mV to 57 ns at 20 mV and 29 ns at 100 mV in fast mode, and from 7.9 us to 779 ns and 612 ns in low power (worse edge, from 100 mV on the other side).
 
 The preamplifier output is clamped about 0.4 V above and below its trip point, so an overdrive of 100 mV does not leave it far from where the next decision starts.
 
@@ -127,34 +144,51 @@ where code is the signed trim code and sign its sign. The preamplifier output is
 
     delay = t0 + Q / (gm * overdrive)
 
-Each mode has its own five parameters, which `+comparator_params=FILE` reads as `name value` lines (for example `fast.q_fc 76.0`) or which can be set as module parameters. The model bench (`model` in `signoff/comparator.toml`) takes them from block runs at each corner, with the core extracted. The back end (second stage and output buffer, with its own bias and load) gives its threshold and t0. The core, loaded by the back end, gives the trip points at codes 0 and +-15 and gm from a servo operating point with OUTA held at that threshold. Q is gm at 20 mV times the time the core takes to bring OUTA from its clamp to the threshold after a step from 100 mV on one side to 20 mV on the other. Each edge has its own Q and t0, and the model carries the slower edge. The parameters from the CI run, at cm 0.3 V:
+Each mode has its own five parameters, which `+comparator_params=FILE` reads as `name value` lines (for example `fast.q_fc 76.0`) or which can be set as module parameters. The model bench (`model` in `signoff/comparator.toml`) takes them from block runs at each corner, with every block extracted. The back end (second stage and output buffer, with its own bias and load) gives its threshold and t0. The core, loaded by the back end, gives the trip points at codes 0 and +-15 and gm from a servo operating point with OUTA held at that threshold. Q is gm at 20 mV times the time the core takes to bring OUTA from its clamp to the threshold after a step from 100 mV on one side to 20 mV on the other. Each edge has its own Q and t0, and the model carries the slower edge. The parameters from the CI run, at cm 0.3 V:
 
 | Corner | Mode | offset (mV) | step (mV) | t0 (ns) | Q (fC) | gm (uS) |
 |---|---|---|---|---|---|---|
-| tt | fast | -0.004 | 1.531 | 15.2 | 76.0 | 111.1 |
-| tt | low power | 0.083 | 1.731 | 509 | 35.7 | 7.49 |
-| ss_cold | fast | -0.319 | 1.349 | 8.1 | 87.7 | 123.6 |
-| ss_cold | low power | -0.046 | 1.486 | 247 | 65.2 | 8.32 |
-| ss_hot | fast | -0.075 | 1.579 | 12.9 | 72.4 | 106.3 |
-| ss_hot | low power | 0.079 | 1.847 | 439 | 39.7 | 6.80 |
-| ff_hot | fast | 0.166 | 1.662 | 36.0 | 48.3 | 103.7 |
-| ff_hot | low power | 0.185 | 2.022 | 721 | 34.4 | 6.62 |
+| tt | fast | -0.003 | 1.533 | 16.4 | 84.5 | 111.0 |
+| tt | low power | 0.084 | 1.731 | 351 | 61.1 | 7.49 |
+| ss_cold | fast | -0.305 | 1.396 | 9.1 | 93.2 | 122.0 |
+| ss_cold | low power | -0.049 | 1.579 | 265 | 68.6 | 8.13 |
+| ss_hot | fast | -0.080 | 1.620 | 14.4 | 80.6 | 105.2 |
+| ss_hot | low power | 0.083 | 1.930 | 339 | 52.6 | 6.68 |
+| ff_hot | fast | 0.172 | 1.622 | 21.6 | 79.1 | 104.6 |
+| ff_hot | low power | 0.195 | 1.934 | 747 | 36.3 | 6.73 |
 
 The model's fast-mode delay at 20 mV, run in Icarus with the delay bench's two steps, against the transistors' in the same run (`model.delay_error_pct`, at most 20%):
 
 | Corner | Model | Transistors | Error |
 |---|---|---|---|
-| tt | 49.3 ns | 45.9 ns | 7.3% |
-| ss_cold | 43.5 ns | 44.2 ns | 1.5% |
-| ss_hot | 46.9 ns | 53.5 ns | 12.4% |
-| ff_hot | 59.2 ns | 61.5 ns | 3.7% |
+| tt | 54.4 ns | 56.6 ns | 4.0% |
+| ss_cold | 47.2 ns | 49.2 ns | 4.2% |
+| ss_hot | 52.6 ns | 54.9 ns | 4.2% |
+| ff_hot | 59.2 ns | 60.8 ns | 2.8% |
 
-In low power the law gives 748 ns at tt, 640 ns at ss_cold, 731 ns at ss_hot and 980 ns at ff_hot, against 771, 572, 714 and 959 ns from the delay bench at cm 0 and 0.6 (a comparison of this datasheet, not a sign-off row). The offset is the nominal one. Mismatch moves it by about 1.7 mV (1 sigma), so a chip-level run should draw its own offset. The law takes its Q at 20 mV and does not hold near the trip point. At 0.4 mV the transistors decide in 512 ns and the law gives 1.7 us (tt, fast mode), so the model is pessimistic there.
+In low power the law gives 759 ns at tt, 687 ns at ss_cold, 733 ns at ss_hot and 1016 ns at ff_hot, against 777, 713, 753 and 1007 ns from the delay bench at cm 0 and 0.6 (a comparison of this datasheet, not a sign-off row). The offset is the nominal one. Mismatch moves it by about 1.9 mV (1 sigma), so a chip-level run should draw its own offset. The law takes its Q at 20 mV and does not hold near the trip point. At 0.4 mV the transistors decide in 546 ns and the law gives 1.9 us (tt, fast mode), so the model is pessimistic there.
 
 ## Area
 
-The core (preamplifier and trim DAC) is 419 um by 81 um, 34,079 um2 (`core.area_um2` of `signoff run signoff/core.toml`). Its width is set by the DAC's unit row, 31 units of 1.2/12 um with a tied-off unit and two dummies at a 12.29 um pitch. The input pair's common-centroid cross, the folding stage and the DAC's cascodes, switches and inverters sit under the left 240 um of that row.
+Each block is drawn by its own Magic script from the kit's device generators (`make layout`), and its area is `CELL.area_um2` of `signoff run signoff/CELL.toml` in the CI run.
+
+| Block | Width by height | Area |
+|---|---|---|
+| bias | 456 um by 23.7 um | 10,799 um2 |
+| core (preamplifier and trim DAC) | 423 um by 80.6 um | 34,079 um2 |
+| second stage | 16.3 um by 14.3 um | 233 um2 |
+| output buffer | 15.3 um by 18.3 um | 279 um2 |
+
+The core's width is set by the DAC's unit row, 31 units of 1.2/12 um with a tied-off unit and two dummies at a 12.29 um pitch. The input pair's common-centroid cross, the folding stage, the mirror's gate capacitor and the DAC's cascodes, switches and inverters sit under the left 240 um of that row.
 
 ![Core layout](core_layout.png)
 
-The picture comes from `make plots`, which draws it with KLayout's Python module from the GDS that `make layout` writes.
+The bias block's width is set by the DAC reference, 35 units of 1.2/12 um in one row with a dummy at each end. Beside it, the 20 NMOS reference units and the NBIAS mirror outputs of the block are interdigitated in one row with a dummy at each end and their cascodes in the same order above them, the two PBIAS units sit in a common-centroid group, and RLVL is a serpentine of four high-po segments with a dummy segment at each end.
+
+![Bias layout](bias_layout.png)
+
+![Second stage layout](second_stage_layout.png)
+
+![Output buffer layout](output_buffer_layout.png)
+
+The pictures come from `make plots`, which draws them with KLayout's Python module from the GDS that `make layout` writes.

@@ -109,6 +109,28 @@ The core's estimated wire loads (10 fF on each folding node, 5 fF on OUTA) were 
 
 The delays and decisions grow with the folding-node and OUTA capacitance, which the small-overdrive decisions integrate on for longest. The offset sigma falls because the extracted pair is 64 fingers, each with its own mismatch draw, where the schematic has two devices; with 30 samples the estimate itself is good only to about 13%.
 
+## Blocks drawn against their schematics
+
+The bias block, the second stage and the output buffer were simulated from their schematics, with five estimated wire loads (20 fF on IBIAS, 10 fF on NBIAS, 3 fF on the stage's output, 2 and 3 fF on the buffer's MID and OUT), until they were drawn. Their extractions carry 870, 43 and 51 fF of wiring. Every row's worst figure over the four corners, from `signoff run --only spec` on this version with those three blocks on their schematics (core extracted) and from the CI run with every block extracted:
+
+| Row | Three blocks on their schematics | Every block drawn | Change |
+|---|---|---|---|
+| 20 mV delay, fast mode | 60.2 ns (ff_hot) | 61.1 ns (ff_hot) | +2% |
+| 20 mV delay, low power | 970 ns (ff_hot) | 1007 ns (ff_hot) | +4% |
+| 0.4 mV decision, fast mode | 556 ns (ss_hot) | 586 ns (ss_cold) | +5% |
+| 0.4 mV decision, low power | 8.96 us (ss_cold) | 9.65 us (ss_cold) | +8% |
+| supply, fast mode, tt | 53.31 uA | 53.27 uA | 0% |
+| supply, low power, tt | 2.821 uA | 2.820 uA | 0% |
+| least saturation margin | 60.1 mV (ss_cold) | 59.2 mV (ss_cold) | -2% |
+| clamp loop, peak of 1/abs(1+T) | 1.276 (ff_hot) | 1.285 (ff_hot) | +1% |
+| offset sigma, tt, 30 samples | 1.87 mV | 1.86 mV | -1% |
+| residual, 240 runs | 0.95 mV (ff_hot) | 0.98 mV (ss_hot) | +3% |
+| least trim span, 240 runs | 19.18 mV (ss_cold) | 19.15 mV (ss_cold) | 0% |
+| model error | 4.6% (tt) | 4.2% (ss_cold) | -0.4 points |
+| drift, 30 samples | 0.52 mV | 0.68 mV | +32% |
+
+No change reaches 10% but the drift's. Its 30 figures are differences of trip points at -40, 27 and 85 C on mismatch samples, and the extracted bias block has 129 devices where its schematic has 78 (dummies and split fingers), so every sample draws a different mismatch. The largest of 30 such differences moves with the draw, and 0.68 mV stays well inside the 1.5 mV stretch row. The small-overdrive decisions grow most, because they integrate longest on the bias lines' and the buffer's wiring.
+
 ## CI time with the extracted core
 
 The first CI run with the core extracted took 28 min 14 s on two cores, close to the 30 minutes allowed, and the 240 calibration runs took half of it. Each ngspice start spends about 2.6 s expanding and parsing the extracted core's per-finger devices and their mismatch models, and each calibration run started ngspice twice, for the search and for the trip point. The trip point now follows the search in the same run: a bench-side selector takes the code from the search logic during the transient and forces the found code for the operating point, and only then does the servo drive INP. The search's print step, which bounds the time step, went from a 200th to a 25th of a clock period, and the command benches load the one kit buffer cell they use instead of the whole library. Every code and residual of the 30 samples at the corners compared (ff_hot and ss_cold in low power, ss_hot and tt in fast mode) came out the same, to 0.5 nV, and a run takes 8.4 s instead of 13 (ss_hot, low power, alone on the machine). The CI run of this version took 29 min 42 s on a clean clone held to two cores of an eight-core machine, with the 240 calibration runs at 13.3 min and the 240 trim runs at about 8 min. That is inside the 30 minutes but with little margin: most of every run is ngspice expanding the extracted core's 210 per-finger devices and their mismatch models, 2.6 to 4 s each time.
@@ -201,7 +223,7 @@ A size moves the window but not its 0.27 V spread, which is wider than the plan'
 
 ## CI time with every block drawn
 
-The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit.
+The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit. The CI run of this version took 20 min 27 s on a clean clone on eight cores, with the comparator's sign-off table at 937 s and its three faults at 175 s, and every figure of the table came out as in the first run with every block drawn.
 
 ## Departures from the plan
 
