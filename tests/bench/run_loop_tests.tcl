@@ -266,32 +266,17 @@ file mkdir [file join $build init]
 write_text [file join $build init .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
 
 set failures 0
-foreach case $loop_cases {
-    lassign $case name deck expect
-    if {$setup_error ne ""} {
-        set problems [list "cannot simulate: $setup_error"]
-    } elseif {[catch {run_loop_case $name $deck $expect} problems]} {
-        set problems [list "runner error: $problems"]
+# each list of simulated cases with the measurement it checks
+foreach {cases measure} [list $loop_cases phase_margin $gain_cases gain_margin $sensitivity_cases sensitivity_peak] {
+    foreach case $cases {
+        lassign $case name deck expect
+        if {$setup_error ne ""} {
+            set problems [list "cannot simulate: $setup_error"]
+        } elseif {[catch {run_loop_case $name $deck $expect $measure} problems]} {
+            set problems [list "runner error: $problems"]
+        }
+        report $name $problems
     }
-    report $name $problems
-}
-foreach case $gain_cases {
-    lassign $case name deck expect
-    if {$setup_error ne ""} {
-        set problems [list "cannot simulate: $setup_error"]
-    } elseif {[catch {run_loop_case $name $deck $expect gain_margin} problems]} {
-        set problems [list "runner error: $problems"]
-    }
-    report $name $problems
-}
-foreach case $sensitivity_cases {
-    lassign $case name deck expect
-    if {$setup_error ne ""} {
-        set problems [list "cannot simulate: $setup_error"]
-    } elseif {[catch {run_loop_case $name $deck $expect sensitivity_peak} problems]} {
-        set problems [list "runner error: $problems"]
-    }
-    report $name $problems
 }
 foreach case $peak_cases {
     lassign $case name rows expect
