@@ -62,8 +62,8 @@ proc run_deck {folder name text {expected {}}} {
     return $output
 }
 
-# Every bench whose figure is a time runs with this reltol. At the default
-# one, halving the time step moved a starved output edge by up to 16%.
+# The benches that time an edge run with this reltol. At the default one,
+# halving the time step moved a starved output edge by up to 16%.
 proc time_options {} {
     return ".option reltol=1e-4"
 }
