@@ -24,20 +24,17 @@ proc write_model_header {path} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         return "PDK_ROOT is not set"
     }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set lines {".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"}
     foreach name {parameters_fet_tt.spice parameters_res_nom.spice parameters_cap_nom.spice models_global.spice
             models_fet.spice models_bjt.spice models_diodes.spice models_resistors.spice models_capacitors.spice} {
-        set file [file join $models $name]
-        if {![file readable $file]} {
-            return "model file $file is missing"
-        }
-        lappend lines ".include \"$file\""
+        lappend files [file join $combined continuous $name]
     }
-    # the extracted bias block's poly resistor is a subcircuit of these
-    set rescap [file join $::env(PDK_ROOT) sky130A libs.tech combined rescap]
+    # the subcircuit of the extracted bias block's poly resistor
     foreach name {res_typical__cap_typical.spice res_typical__cap_typical__lin.spice} {
-        set file [file join $rescap $name]
+        lappend files [file join $combined rescap $name]
+    }
+    foreach file $files {
         if {![file readable $file]} {
             return "model file $file is missing"
         }
