@@ -33,18 +33,22 @@ vunit unitd 0 0.4
 
 .control
 * An operating point counts only while all of IBIAS flows through the level
-* resistor (200 kOhm, so 0.1 to 0.3 V across it) and the switched gate line
-* sits where the mode puts it: at VSS in fast mode, on NBIAS in low power.
+* resistor (200 kOhm, so 0.1 to 0.3 V across it), the switched gate line
+* sits where the mode puts it (at VSS in fast mode, on NBREF in low power)
+* and NBIAS sits on NBREF, because the filter between them carries no DC
+* current.
 op
-let drop = v(ibias) - v(nbias)
-let held = (drop gt 0.1) * (drop lt 0.3) * (v(xdut.nbsw) lt 0.05)
+let drop = v(ibias) - v(xdut.nbref)
+let filter = abs(v(nbias) - v(xdut.nbref))
+let held = (drop gt 0.1) * (drop lt 0.3) * (filter lt 1e-3) * (v(xdut.nbsw) lt 0.05)
 let sink = -i(vsink)
 let tail = i(vtail)
 let unit = i(vunit)
 alter vfast dc = 0
 op
-let drop = v(ibias) - v(nbias)
-let held = (drop gt 0.1) * (drop lt 0.3) * (abs(v(xdut.nbsw) - v(nbias)) lt 0.01)
+let drop = v(ibias) - v(xdut.nbref)
+let filter = abs(v(nbias) - v(xdut.nbref))
+let held = (drop gt 0.1) * (drop lt 0.3) * (filter lt 1e-3) * (abs(v(xdut.nbsw) - v(xdut.nbref)) lt 0.01)
 let sink = -i(vsink)
 let tail = i(vtail)
 let unit = i(vunit)

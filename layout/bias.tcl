@@ -1,15 +1,15 @@
 # Bias block layout: NMOS reference bank, PMOS references, cascode bias
-# stacks, mode switches and the level-shift resistor
+# stacks, mode switches, the level-shift resistor and the NBIAS filter
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 layout_begin bias
 
 # Floorplan, top to bottom: the DAC reference row, then the NMOS cascode row
-# beside the PMOS references, the PMOS switches, the resistor and the DAC
-# reference cascode, then the NMOS unit row beside the NMOS switches and the
-# NCAS stack. The DAC row has its gates at the bottom, so its sources and
-# drains go up to the top channel and only its gate line reaches the
-# channel below.
+# beside the PMOS references, the PMOS switches, the level-shift resistor,
+# the DAC reference cascode and the NBIAS filter, then the NMOS unit row
+# beside the NMOS switches and the NCAS stack. The DAC row has its gates at
+# the bottom, so its sources and drains go up to the top channel and only
+# its gate line reaches the channel below.
 
 set pmos sky130_fd_pr__pfet_01v8
 set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
@@ -122,12 +122,15 @@ proc head_dummy {name i} {
     }
 }
 
-# A terminal head out past the ring's short side at x, then to a track
+# A terminal head out past the ring's short side at x, then to a track.
+# The segment leaves from its head on the side of x.
 proc head_out {name i x channel_name net} {
     global dev
-    lassign [lindex $dev($name,heads) $i] y left
+    lassign [lindex $dev($name,heads) $i] y left right
+    set head [expr {abs($x - $left) < abs($x - $right) ? $left : $right}]
+    set outer [expr {$head > $x ? $x - 0.13 : $x + 0.13}]
     set target [reach $channel_name $net $x]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] $left [expr {$y + 0.13}]
+    rect metal1 $outer [expr {$y - 0.13}] $head [expr {$y + 0.13}]
     if {$target < $y} {
         rect metal1 [expr {$x - 0.13}] [expr {$target - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     } else {
@@ -165,16 +168,16 @@ foreach {net number} {PREF 1 PCX 1 DREF 1 FAST 1 SRCN 2 PCAS 2 FASTB 2} {
 
 # Strip B, left to right: the NMOS cascode row, the PMOS references and
 # cascode stacks (gates at the bottom, hung from the strip's top), the PMOS
-# switches over their NMOS partners, the NCAS cascode copy, the resistor
-# and the DAC reference cascode
+# switches over their NMOS partners, the NCAS cascode copy, the resistor,
+# the DAC reference cascode and the NBIAS filter
 set strip_b [expr {$ab_bottom - 5.63}]
 set strip_b_top $ab_bottom
 
 set bc_bottom [channel bc $strip_b 7]
-foreach {net number} {NBIAS 0 PBIAS 1 PDAC 2 PCAS 3 SNKP 4 SNKD 5 VSS 6} {
+foreach {net number} {NBREF 0 PBIAS 1 PDAC 2 PCAS 3 SNKP 4 SNKD 5 VSS 6} {
     slot bc $net $number
 }
-foreach {net number} {NBSW 1 FASTB 1 NCASF 1 IBIAS 2 PCASF 4 NCY 4 NCSW 5 NCAS 5 NCX 5} {
+foreach {net number} {NBIAS 0 NBSW 1 FASTB 1 NCASF 1 IBIAS 2 PCASF 4 NCY 4 NCSW 5 NCAS 5 NCX 5} {
     slot bc $net $number
 }
 
@@ -182,7 +185,7 @@ foreach {net number} {NBSW 1 FASTB 1 NCASF 1 IBIAS 2 PCASF 4 NCY 4 NCSW 5 NCAS 5
 set strip_c [expr {$bc_bottom - 2.76}]
 
 channel bottom $strip_c 2
-foreach {net number} {NBIAS 0 FAST 0 NCAS 0 NBSW 1 FASTB 1 NCASF 1} {
+foreach {net number} {NBREF 0 FAST 0 NCAS 0 NBSW 1 FASTB 1 NCASF 1} {
     slot bottom $net $number
 }
 
@@ -247,7 +250,7 @@ for {set position 0} {$position < [llength $bank]} {incr position} {
             sd $unit 0 bc VSS
         }
         S - E - F {gate $unit 0 bottom NBSW}
-        default {gate $unit 0 bottom NBIAS}
+        default {gate $unit 0 bottom NBREF}
     }
     switch $role {
         S - A - C {link $unit 0 $cascode 0}
@@ -264,8 +267,8 @@ for {set position 0} {$position < [llength $bank]} {incr position} {
         continue
     }
     switch [lindex $bank $position] {
-        S {gate $cascode 0 ab NCSW; sd $cascode 1 bc NBIAS}
-        A {gate $cascode 0 ab IBIAS; sd $cascode 1 bc NBIAS}
+        S {gate $cascode 0 ab NCSW; sd $cascode 1 bc NBREF}
+        A {gate $cascode 0 ab IBIAS; sd $cascode 1 bc NBREF}
         P {gate $cascode 0 ab IBIAS; sd $cascode 0 bc SNKP; sd $cascode 1 bc PBIAS}
         C {gate $cascode 0 ab IBIAS; sd $cascode 1 bc PCAS}
         D {gate $cascode 0 ab IBIAS; sd $cascode 0 bc SNKD; sd $cascode 1 bc PDAC}
@@ -335,7 +338,7 @@ tap pcb left ab VDD
 set column_left [expr {$x + [width pcb] + [width pcf] + 1.85 - 1.58}]
 set columns {
     swbd {VSS NBSW} FAST     {}    {}           {}
-    swbn {NBSW NBIAS} FASTB  swbp  {NBSW NBIAS} FAST
+    swbn {NBSW NBREF} FASTB  swbp  {NBSW NBREF} FAST
     fastn {VSS FASTB} FAST   fastp {VDD FASTB}  FAST
     swcn {IBIAS NCSW} FASTB  swcp  {IBIAS NCSW} FAST
     swcd {NCSW VSS} FAST     swpu  {PCASF VDD}  FAST
@@ -414,7 +417,7 @@ head_dummy rlvl 0
 head_dummy rlvl 5
 set ring_left [lindex $dev(rlvl,ring) 0]
 head_out rlvl 1 [expr {$ring_left - 0.5}] bc IBIAS
-head_out rlvl 4 [expr {$ring_left - 1.2}] bc NBIAS
+head_out rlvl 4 [expr {$ring_left - 1.2}] bc NBREF
 ring_down rlvl [expr {$ring_left + 20}] bc VSS
 
 # DAC reference cascode, taller than strip B: it hangs from the strip's top
@@ -429,6 +432,25 @@ foreach {k net} {0 DREF 1 PDAC 2 DREF} {
 bar drefc 0 1
 gate drefc 0 bc PCAS
 tap drefc left ab VDD
+
+# NBIAS filter: five 54 um segments in series between a dummy segment at
+# each end. Seven segments are taller than strip B, so the resistor hangs
+# from the strip's top over the channel's first slot, which is free at the
+# block's right end. NBREF enters on the left and NBIAS leaves on the right.
+set x [expr {[lindex $dev(drefc,box) 2] + 2.2}]
+resistor rfilt $x [expr {$strip_b_top - 6.46}] {w 0.35 l 54 nx 7}
+fits rfilt [expr {[track_y bc 1] + 0.15}] $strip_b_top
+head_link rfilt 1 2 right
+head_link rfilt 2 3 left
+head_link rfilt 3 4 right
+head_link rfilt 4 5 left
+head_dummy rfilt 0
+head_dummy rfilt 6
+set ring_left [lindex $dev(rfilt,ring) 0]
+set ring_right [lindex $dev(rfilt,ring) 2]
+head_out rfilt 1 [expr {$ring_left - 0.5}] bc NBREF
+head_out rfilt 5 [expr {$ring_right + 0.5}] bc NBIAS
+ring_down rfilt [expr {$ring_left + 20}] bc VSS
 
 # DAC reference row: dummies tied to their outer stripes
 sd dref 0 top VDD
@@ -452,7 +474,7 @@ jump PDAC [expr {[stripe snkdc2 1] + 1.5}] bc ab
 set spare [lindex $dev(dummy_right,box) 0]
 jump IBIAS [expr {$spare - 0.5}] ab bc
 jump NCSW [expr {$spare + 0.5}] ab bc
-jump NBIAS [expr {[stripe snkdc2 1] + 3.0}] bc bottom
+jump NBREF [expr {[stripe snkdc2 1] + 3.0}] bc bottom
 jump PBIAS [expr {[stripe prefc 1] + 0.6}] bc ab
 jump PCAS [expr {[stripe pct 1] + 0.6}] bc ab
 jump NBSW [expr {$column_left - 0.45}] bc bottom

@@ -35,20 +35,20 @@ T {minimum inverter for switch gates} 600 130 0 0 0.25 0.25 {}
 T {low-power switches} 360 220 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=MSWBN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 310 0 1 {name=lMSWBNd lab=NBIAS}
+C {lab_pin.sym} 420 310 0 1 {name=lMSWBNd lab=NBREF}
 C {lab_pin.sym} 380 340 0 0 {name=lMSWBNg lab=FASTB}
 C {lab_pin.sym} 420 370 0 1 {name=lMSWBNs lab=NBSW}
 N 420 340 520 340 {lab=VSS}
 C {lab_pin.sym} 520 340 0 1 {name=lMSWBNb lab=VSS}
-T {passes NBIAS in low power} 600 330 0 0 0.25 0.25 {}
+T {passes NBREF in low power} 600 330 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MSWBP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 450 0 1 {name=lMSWBPs lab=NBSW}
 C {lab_pin.sym} 380 480 0 0 {name=lMSWBPg lab=FAST}
-C {lab_pin.sym} 420 510 0 1 {name=lMSWBPd lab=NBIAS}
+C {lab_pin.sym} 420 510 0 1 {name=lMSWBPd lab=NBREF}
 N 420 480 520 480 {lab=VDD}
 C {lab_pin.sym} 520 480 0 1 {name=lMSWBPb lab=VDD}
-T {passes NBIAS in low power} 600 470 0 0 0.25 0.25 {}
+T {passes NBREF in low power} 600 470 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 620 0 0 {name=MSWBD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 590 0 1 {name=lMSWBDd lab=NBSW}
@@ -86,11 +86,11 @@ T {reference unit} 960 -140 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1020 0 2 0 {name=RLVL W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=lRLVLm lab=IBIAS}
-C {lab_pin.sym} 1020 30 0 1 {name=lRLVLp lab=NBIAS}
+C {lab_pin.sym} 1020 30 0 1 {name=lRLVLp lab=NBREF}
 N 1040 0 1120 0 {lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=lRLVLb lab=VSS}
 T {200 kOhm lifts the cascode gate} 1200 -10 0 0 0.25 0.25 {}
-N 1020 30 1020 110 {lab=NBIAS}
+N 1020 30 1020 110 {lab=NBREF}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 140 0 0 {name=MREFC1 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 140 0 0 {name=lMREFC1g lab=IBIAS}
@@ -101,7 +101,7 @@ T {unit cascode, 2.5 um per uA} 1200 130 0 0 0.25 0.25 {}
 N 1020 170 1020 250 {lab=REF1}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 280 0 0 {name=MREF1 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 280 0 0 {name=lMREF1g lab=NBIAS}
+C {lab_pin.sym} 980 280 0 0 {name=lMREF1g lab=NBREF}
 C {lab_pin.sym} 1020 310 0 1 {name=lMREF1s lab=VSS}
 N 1020 280 1120 280 {lab=VSS}
 C {lab_pin.sym} 1120 280 0 1 {name=lMREF1b lab=VSS}
@@ -110,7 +110,7 @@ T {unit, 1 uA fast, 50 nA low power} 1200 270 0 0 0.25 0.25 {}
 T {switched units, on in low power only} 1560 -140 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MREFC2 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=lMREFC2d lab=NBIAS}
+C {lab_pin.sym} 1620 -30 0 1 {name=lMREFC2d lab=NBREF}
 C {lab_pin.sym} 1580 0 0 0 {name=lMREFC2g lab=NCSW}
 C {lab_pin.sym} 1620 30 0 1 {name=lMREFC2s lab=REF2}
 N 1620 0 1720 0 {lab=VSS}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1720 140 0 1 {name=lMREF2b lab=VSS}
 T {switched unit} 1800 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MREFC3 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 290 0 1 {name=lMREFC3d lab=NBIAS}
+C {lab_pin.sym} 1620 290 0 1 {name=lMREFC3d lab=NBREF}
 C {lab_pin.sym} 1580 320 0 0 {name=lMREFC3g lab=NCSW}
 C {lab_pin.sym} 1620 350 0 1 {name=lMREFC3s lab=REF3}
 N 1620 320 1720 320 {lab=VSS}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1720 460 0 1 {name=lMREF3b lab=VSS}
 T {switched unit} 1800 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 640 0 0 {name=MREFC4 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 610 0 1 {name=lMREFC4d lab=NBIAS}
+C {lab_pin.sym} 1620 610 0 1 {name=lMREFC4d lab=NBREF}
 C {lab_pin.sym} 1580 640 0 0 {name=lMREFC4g lab=NCSW}
 C {lab_pin.sym} 1620 670 0 1 {name=lMREFC4s lab=REF4}
 N 1620 640 1720 640 {lab=VSS}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1720 780 0 1 {name=lMREF4b lab=VSS}
 T {switched unit} 1800 770 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 960 0 0 {name=MREFC5 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 930 0 1 {name=lMREFC5d lab=NBIAS}
+C {lab_pin.sym} 1620 930 0 1 {name=lMREFC5d lab=NBREF}
 C {lab_pin.sym} 1580 960 0 0 {name=lMREFC5g lab=NCSW}
 C {lab_pin.sym} 1620 990 0 1 {name=lMREFC5s lab=REF5}
 N 1620 960 1720 960 {lab=VSS}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1720 1100 0 1 {name=lMREF5b lab=VSS}
 T {switched unit} 1800 1090 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MREFC6 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 1 {name=lMREFC6d lab=NBIAS}
+C {lab_pin.sym} 2220 -30 0 1 {name=lMREFC6d lab=NBREF}
 C {lab_pin.sym} 2180 0 0 0 {name=lMREFC6g lab=NCSW}
 C {lab_pin.sym} 2220 30 0 1 {name=lMREFC6s lab=REF6}
 N 2220 0 2320 0 {lab=VSS}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 2320 140 0 1 {name=lMREF6b lab=VSS}
 T {switched unit} 2400 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 320 0 0 {name=MREFC7 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 290 0 1 {name=lMREFC7d lab=NBIAS}
+C {lab_pin.sym} 2220 290 0 1 {name=lMREFC7d lab=NBREF}
 C {lab_pin.sym} 2180 320 0 0 {name=lMREFC7g lab=NCSW}
 C {lab_pin.sym} 2220 350 0 1 {name=lMREFC7s lab=REF7}
 N 2220 320 2320 320 {lab=VSS}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 2320 460 0 1 {name=lMREF7b lab=VSS}
 T {switched unit} 2400 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 640 0 0 {name=MREFC8 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 610 0 1 {name=lMREFC8d lab=NBIAS}
+C {lab_pin.sym} 2220 610 0 1 {name=lMREFC8d lab=NBREF}
 C {lab_pin.sym} 2180 640 0 0 {name=lMREFC8g lab=NCSW}
 C {lab_pin.sym} 2220 670 0 1 {name=lMREFC8s lab=REF8}
 N 2220 640 2320 640 {lab=VSS}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 2320 780 0 1 {name=lMREF8b lab=VSS}
 T {switched unit} 2400 770 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 960 0 0 {name=MREFC9 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 930 0 1 {name=lMREFC9d lab=NBIAS}
+C {lab_pin.sym} 2220 930 0 1 {name=lMREFC9d lab=NBREF}
 C {lab_pin.sym} 2180 960 0 0 {name=lMREFC9g lab=NCSW}
 C {lab_pin.sym} 2220 990 0 1 {name=lMREFC9s lab=REF9}
 N 2220 960 2320 960 {lab=VSS}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 2320 1100 0 1 {name=lMREF9b lab=VSS}
 T {switched unit} 2400 1090 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MREFC10 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=lMREFC10d lab=NBIAS}
+C {lab_pin.sym} 2820 -30 0 1 {name=lMREFC10d lab=NBREF}
 C {lab_pin.sym} 2780 0 0 0 {name=lMREFC10g lab=NCSW}
 C {lab_pin.sym} 2820 30 0 1 {name=lMREFC10s lab=REF10}
 N 2820 0 2920 0 {lab=VSS}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 2920 140 0 1 {name=lMREF10b lab=VSS}
 T {switched unit} 3000 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 320 0 0 {name=MREFC11 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 290 0 1 {name=lMREFC11d lab=NBIAS}
+C {lab_pin.sym} 2820 290 0 1 {name=lMREFC11d lab=NBREF}
 C {lab_pin.sym} 2780 320 0 0 {name=lMREFC11g lab=NCSW}
 C {lab_pin.sym} 2820 350 0 1 {name=lMREFC11s lab=REF11}
 N 2820 320 2920 320 {lab=VSS}
@@ -260,7 +260,7 @@ C {lab_pin.sym} 2920 460 0 1 {name=lMREF11b lab=VSS}
 T {switched unit} 3000 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 640 0 0 {name=MREFC12 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 610 0 1 {name=lMREFC12d lab=NBIAS}
+C {lab_pin.sym} 2820 610 0 1 {name=lMREFC12d lab=NBREF}
 C {lab_pin.sym} 2780 640 0 0 {name=lMREFC12g lab=NCSW}
 C {lab_pin.sym} 2820 670 0 1 {name=lMREFC12s lab=REF12}
 N 2820 640 2920 640 {lab=VSS}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 2920 780 0 1 {name=lMREF12b lab=VSS}
 T {switched unit} 3000 770 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 960 0 0 {name=MREFC13 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 930 0 1 {name=lMREFC13d lab=NBIAS}
+C {lab_pin.sym} 2820 930 0 1 {name=lMREFC13d lab=NBREF}
 C {lab_pin.sym} 2780 960 0 0 {name=lMREFC13g lab=NCSW}
 C {lab_pin.sym} 2820 990 0 1 {name=lMREFC13s lab=REF13}
 N 2820 960 2920 960 {lab=VSS}
@@ -290,7 +290,7 @@ C {lab_pin.sym} 2920 1100 0 1 {name=lMREF13b lab=VSS}
 T {switched unit} 3000 1090 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=MREFC14 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 -30 0 1 {name=lMREFC14d lab=NBIAS}
+C {lab_pin.sym} 3420 -30 0 1 {name=lMREFC14d lab=NBREF}
 C {lab_pin.sym} 3380 0 0 0 {name=lMREFC14g lab=NCSW}
 C {lab_pin.sym} 3420 30 0 1 {name=lMREFC14s lab=REF14}
 N 3420 0 3520 0 {lab=VSS}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 3520 140 0 1 {name=lMREF14b lab=VSS}
 T {switched unit} 3600 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3400 320 0 0 {name=MREFC15 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 290 0 1 {name=lMREFC15d lab=NBIAS}
+C {lab_pin.sym} 3420 290 0 1 {name=lMREFC15d lab=NBREF}
 C {lab_pin.sym} 3380 320 0 0 {name=lMREFC15g lab=NCSW}
 C {lab_pin.sym} 3420 350 0 1 {name=lMREFC15s lab=REF15}
 N 3420 320 3520 320 {lab=VSS}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 3520 460 0 1 {name=lMREF15b lab=VSS}
 T {switched unit} 3600 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3400 640 0 0 {name=MREFC16 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 610 0 1 {name=lMREFC16d lab=NBIAS}
+C {lab_pin.sym} 3420 610 0 1 {name=lMREFC16d lab=NBREF}
 C {lab_pin.sym} 3380 640 0 0 {name=lMREFC16g lab=NCSW}
 C {lab_pin.sym} 3420 670 0 1 {name=lMREFC16s lab=REF16}
 N 3420 640 3520 640 {lab=VSS}
@@ -335,7 +335,7 @@ C {lab_pin.sym} 3520 780 0 1 {name=lMREF16b lab=VSS}
 T {switched unit} 3600 770 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3400 960 0 0 {name=MREFC17 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 930 0 1 {name=lMREFC17d lab=NBIAS}
+C {lab_pin.sym} 3420 930 0 1 {name=lMREFC17d lab=NBREF}
 C {lab_pin.sym} 3380 960 0 0 {name=lMREFC17g lab=NCSW}
 C {lab_pin.sym} 3420 990 0 1 {name=lMREFC17s lab=REF17}
 N 3420 960 3520 960 {lab=VSS}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 3520 1100 0 1 {name=lMREF17b lab=VSS}
 T {switched unit} 3600 1090 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MREFC18 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 -30 0 1 {name=lMREFC18d lab=NBIAS}
+C {lab_pin.sym} 4020 -30 0 1 {name=lMREFC18d lab=NBREF}
 C {lab_pin.sym} 3980 0 0 0 {name=lMREFC18g lab=NCSW}
 C {lab_pin.sym} 4020 30 0 1 {name=lMREFC18s lab=REF18}
 N 4020 0 4120 0 {lab=VSS}
@@ -365,7 +365,7 @@ C {lab_pin.sym} 4120 140 0 1 {name=lMREF18b lab=VSS}
 T {switched unit} 4200 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4000 320 0 0 {name=MREFC19 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 290 0 1 {name=lMREFC19d lab=NBIAS}
+C {lab_pin.sym} 4020 290 0 1 {name=lMREFC19d lab=NBREF}
 C {lab_pin.sym} 3980 320 0 0 {name=lMREFC19g lab=NCSW}
 C {lab_pin.sym} 4020 350 0 1 {name=lMREFC19s lab=REF19}
 N 4020 320 4120 320 {lab=VSS}
@@ -380,7 +380,7 @@ C {lab_pin.sym} 4120 460 0 1 {name=lMREF19b lab=VSS}
 T {switched unit} 4200 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4000 640 0 0 {name=MREFC20 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 610 0 1 {name=lMREFC20d lab=NBIAS}
+C {lab_pin.sym} 4020 610 0 1 {name=lMREFC20d lab=NBREF}
 C {lab_pin.sym} 3980 640 0 0 {name=lMREFC20g lab=NCSW}
 C {lab_pin.sym} 4020 670 0 1 {name=lMREFC20s lab=REF20}
 N 4020 640 4120 640 {lab=VSS}
@@ -422,7 +422,7 @@ T {cascode from the reference gate} 4800 270 0 0 0.25 0.25 {}
 N 4620 310 4620 390 {lab=SNKP}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4600 420 0 0 {name=MSNKP L=4 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4580 420 0 0 {name=lMSNKPg lab=NBIAS}
+C {lab_pin.sym} 4580 420 0 0 {name=lMSNKPg lab=NBREF}
 C {lab_pin.sym} 4620 450 0 1 {name=lMSNKPs lab=VSS}
 N 4620 420 4720 420 {lab=VSS}
 C {lab_pin.sym} 4720 420 0 1 {name=lMSNKPb lab=VSS}
@@ -456,7 +456,7 @@ T {cascode from the reference gate} 5400 270 0 0 0.25 0.25 {}
 N 5220 310 5220 390 {lab=SNKC}
 
 C {sky130_fd_pr/nfet_01v8.sym} 5200 420 0 0 {name=MSNKC L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5180 420 0 0 {name=lMSNKCg lab=NBIAS}
+C {lab_pin.sym} 5180 420 0 0 {name=lMSNKCg lab=NBREF}
 C {lab_pin.sym} 5220 450 0 1 {name=lMSNKCs lab=VSS}
 N 5220 420 5320 420 {lab=VSS}
 C {lab_pin.sym} 5320 420 0 1 {name=lMSNKCb lab=VSS}
@@ -524,7 +524,7 @@ T {cascode from the reference gate, 3 units} 6600 270 0 0 0.25 0.25 {}
 N 6420 310 6420 390 {lab=SNKD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 6400 420 0 0 {name=MSNKD1 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6380 420 0 0 {name=lMSNKD1g lab=NBIAS}
+C {lab_pin.sym} 6380 420 0 0 {name=lMSNKD1g lab=NBREF}
 C {lab_pin.sym} 6420 450 0 1 {name=lMSNKD1s lab=VSS}
 N 6420 420 6520 420 {lab=VSS}
 C {lab_pin.sym} 6520 420 0 1 {name=lMSNKD1b lab=VSS}
@@ -532,7 +532,7 @@ T {whole unit, twice the area of a half} 6600 410 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 6400 560 0 0 {name=MSNKD2 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 530 0 1 {name=lMSNKD2d lab=SNKD}
-C {lab_pin.sym} 6380 560 0 0 {name=lMSNKD2g lab=NBIAS}
+C {lab_pin.sym} 6380 560 0 0 {name=lMSNKD2g lab=NBREF}
 C {lab_pin.sym} 6420 590 0 1 {name=lMSNKD2s lab=VSS}
 N 6420 560 6520 560 {lab=VSS}
 C {lab_pin.sym} 6520 560 0 1 {name=lMSNKD2b lab=VSS}
@@ -540,7 +540,7 @@ T {whole unit, twice the area of a half} 6600 550 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 6400 700 0 0 {name=MSNKD3 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 670 0 1 {name=lMSNKD3d lab=SNKD}
-C {lab_pin.sym} 6380 700 0 0 {name=lMSNKD3g lab=NBIAS}
+C {lab_pin.sym} 6380 700 0 0 {name=lMSNKD3g lab=NBREF}
 C {lab_pin.sym} 6420 730 0 1 {name=lMSNKD3s lab=VSS}
 N 6420 700 6520 700 {lab=VSS}
 C {lab_pin.sym} 6520 700 0 1 {name=lMSNKD3b lab=VSS}
@@ -637,3 +637,12 @@ C {lab_pin.sym} 7620 510 0 1 {name=lMSWNPd lab=NCAS}
 N 7620 480 7720 480 {lab=VDD}
 C {lab_pin.sym} 7720 480 0 1 {name=lMSWNPb lab=VDD}
 T {connects MNCF in fast mode} 7800 470 0 0 0.25 0.25 {}
+
+T {NBIAS filter} 8160 -140 0 0 0.4 0.4 {}
+
+C {sky130_fd_pr/res_high_po.sym} 8220 0 2 0 {name=RFILT W=0.35 L=270 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 8220 -30 0 1 {name=lRFILTm lab=NBREF}
+C {lab_pin.sym} 8220 30 0 1 {name=lRFILTp lab=NBIAS}
+N 8240 0 8320 0 {lab=VSS}
+C {lab_pin.sym} 8320 0 0 1 {name=lRFILTb lab=VSS}
+T {270 kOhm at tt into the sinks' 2 pF, lags like PBIAS in low power} 8400 -10 0 0 0.25 0.25 {}
