@@ -55,10 +55,11 @@ proc open_input {path what {code ""}} {
 # Expanded listing
 
 proc read_listing {path} {
-    global device model_type connected
+    global device model_type connected resistor dc_attached
     set channel [open_input $path listing]
     set number 0
     set count 0
+    set resistor(names) {}
     while {[gets $channel line] >= 0} {
         incr number
         if {[string trim $line] eq ""} {
@@ -85,8 +86,29 @@ proc read_listing {path} {
             continue
         }
         if {[string tolower $first] ne "m"} {
-            foreach token [lrange [regexp -all -inline {\S+} [string tolower [string range $card 0 400]]] 1 4] {
+            set words [regexp -all -inline {\S+} [string tolower [string range $card 0 400]]]
+            foreach token [lrange $words 1 4] {
                 set connected($token) 1
+            }
+            # Resistors are kept for the gate-line joins. Capacitors carry
+            # no DC current; every other element may, on any of its nodes.
+            switch -- [string tolower $first] {
+                r {
+                    if {[llength $words] < 3} {
+                        close $channel
+                        fail "$path line $number: resistor card with fewer than two nodes: '[clip $line]'"
+                    }
+                    lappend resistor(names) [lindex $words 0]
+                    set resistor([lindex $words 0],nodes) [lrange $words 1 2]
+                }
+                c {}
+                default {
+                    foreach token [lrange $words 1 4] {
+                        if {[string first = $token] < 0} {
+                            set dc_attached($token) 1
+                        }
+                    }
+                }
             }
             continue
         }

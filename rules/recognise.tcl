@@ -202,6 +202,102 @@ proc find_switches {} {
         set drop [expr {$keep eq $first ? $second : $first}]
         set join_parent($drop) $keep
     }
+}
+
+# Gate lines behind resistors. A net that can carry DC current (a MOSFET
+# channel, or any element but a capacitor or resistor) bounds the resistor
+# network. The nets between such bounds that reach only one of them drive
+# nothing but gates and capacitors, so they carry no DC current and sit at
+# that net's voltage, and they are joined to it. A filter between a
+# mirror's reference and its outputs' gate line thus leaves the mirror
+# whole, while a resistor that carries a branch current between two bounds
+# (a cascode gate's lift) keeps its nets apart.
+proc find_gate_lines {} {
+    global device resistor dc_attached join_parent option note
+    set prefix "r.$option(scope)."
+    foreach name $device(names) {
+        foreach key {d s} {
+            set carries($device($name,$key)) 1
+        }
+    }
+    foreach net [array names dc_attached] {
+        set carries($net) 1
+    }
+
+    foreach name $resistor(names) {
+        if {[string first $prefix $name] != 0} {
+            continue
+        }
+        lassign $resistor($name,nodes) first second
+        set inner {}
+        foreach net [list $first $second] {
+            if {![info exists carries($net)]} {
+                lappend inner $net
+                set free($net) 1
+            }
+        }
+        if {[llength $inner] == 2} {
+            set a [line_root $first]
+            set b [line_root $second]
+            if {$a ne $b} {
+                set line_parent($a) $b
+            }
+        } elseif {[llength $inner] == 1} {
+            set bound [expr {[lindex $inner 0] eq $first ? $second : $first}]
+            lappend bounded([lindex $inner 0]) $bound
+        }
+    }
+
+    foreach net [array names free] {
+        lappend line([line_root $net]) $net
+    }
+    foreach key [lsort [array names line]] {
+        set nets [lsort $line($key)]
+        set bounds {}
+        foreach net $nets {
+            if {[info exists bounded($net)]} {
+                foreach bound $bounded($net) {
+                    if {$bound ni $bounds} {
+                        lappend bounds $bound
+                    }
+                }
+            }
+        }
+        if {[llength $bounds] > 1} {
+            continue
+        }
+        set keep [expr {[llength $bounds] == 1 ? [lindex $bounds 0] : [lindex $nets 0]}]
+        set gates {}
+        foreach net $nets {
+            set first [root $net]
+            set second [root $keep]
+            if {$first eq $second} {
+                continue
+            }
+            set kept [preferred $first $second]
+            set dropped [expr {$kept eq $first ? $second : $first}]
+            set join_parent($dropped) $kept
+            if {[info exists ::gate_devices($net)]} {
+                lappend gates $net
+            }
+        }
+        if {[llength $gates] > 0} {
+            lappend note "gate line [join $gates {, }] joins $keep through resistors, with no DC current"
+        }
+    }
+}
+
+proc line_root {net} {
+    upvar 1 line_parent parent
+    while {[info exists parent($net)]} {
+        set net $parent($net)
+    }
+    return $net
+}
+
+# Every device's terminals on the nets that the joins kept
+proc settle_joins {} {
+    global device
     foreach name $device(inside) {
         foreach key {d g s} {
             set device($name,c$key) [root $device($name,$key)]

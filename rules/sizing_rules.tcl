@@ -139,6 +139,8 @@ proc check_table {code path} {
     prepare_devices
     find_logic
     find_switches
+    find_gate_lines
+    settle_joins
     if {[find_groups] == 0} {
         return [dict create groups 0 least "" device "" violations {} \
                 lines [report_section "" $path]]

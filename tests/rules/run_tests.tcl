@@ -86,6 +86,14 @@ set cases {
         {exit 0} {violations == 0} {report_line "logic nets derived: xdut.fastb"}
         {report_line "references xdut.xa1 xdut.xb1"} {report_line "outputs xdut.xo1"}
         {report_line "members xdut.xa2 xdut.xb2 xdut.xo2"}}}
+    {gate_line gate_line {-fast 1} {} {} {
+        {exit 0} {violations == 0}
+        {report_line "references xdut.xr1"} {report_line "outputs xdut.xo1 xdut.xo2"}
+        {report_line "members xdut.xo1c xdut.xo2c xdut.xrc"}
+        {report_line "gate line xdut.nline joins xdut.nref through resistors, with no DC current"}}}
+    {gate_line_loaded gate_line {-fast 1} {} {{replace listing.txt {c\.xdut\.cline xdut\.nline 0 1p} {i.xdut.cline xdut.nline 0 1e-9}}} {
+        {exit 1} no_figures {stderr "no mirror, cascode or differential pair"}
+        {report_line "in no group, no rule: xdut.xo1 xdut.xo1c xdut.xo2 xdut.xo2c xdut.xr1 xdut.xrc"}}}
     {weak_cascode weak_cascode {-fast 0} {} {} {
         {exit 0} {violations == 0} {below_threshold xdut.xm2} {below_threshold xdut.xc1} {margin_of xdut.xm4}
         {report_line "cascode1 nmos, gate iref, over mirror1"} {report_line "members xdut.xm2 xdut.xm4"}
@@ -152,6 +160,8 @@ set cases {
         {exit 1} no_figures {stderr "fewer than four nodes"}}}
     {garbled_listing_line clean {-fast 1} {} {{replace listing.txt {\n(\s*[0-9]+ : vdd vdd)} "\nvdd 0 1.8 garbled\n\\1"}} {
         {exit 1} no_figures {stderr "not a numbered listing line"}}}
+    {garbled_listing_resistor gate_line {-fast 1} {} {{replace listing.txt {(r\.xdut\.xfilter\.rbody) [^\n]*} {\1}}} {
+        {exit 1} no_figures {stderr "resistor card with fewer than two nodes"}}}
     {garbled_listing_length clean {-fast 1} {} {{replace listing.txt {(xm1:nshort_model l=\s*)\S+} {\12.0u0}}} {
         {exit 1} no_figures {stderr "cannot read parameter"}}}
     {run_folder_from_environment clean {-fast 1} {SIGNOFF_DIR @folder} {} {

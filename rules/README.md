@@ -52,6 +52,8 @@ Only devices under the scope are looked at. Nets are first sorted into supplies 
 
 A device whose gate is on a logic net is a switch and carries no rule. A switch that conducts (Vgs above half its threshold) joins its drain and source nets for everything that follows. In low-power mode a mode switch that passes NBIAS to the gate line of the switched reference units puts them in the NBIAS mirror. In fast mode the switch that pulls that line to VSS leaves the units with gate and source on one net, and they are reported as disabled. A device with its gate on a supply that keeps it off is reported as tied off. A device with its drain and source on one net carries no channel current. It is a gate capacitor (the one on the load mirror's gate, which damps the clamp loop) and is reported as such.
 
+A resistor network joins a net to its bound when the net can carry no DC current. The bounds are the nets with a MOSFET channel or any element but a capacitor or resistor on them. Nets between the bounds that reach only one bound through resistors drive nothing but gates, so they sit at the bound's voltage and are joined to it. The bias block's filter between the NBIAS reference node and the folding sinks' gate line thus leaves the sinks in the reference's mirror, while the level resistor, which carries IBIAS between two bounds, keeps the cascode gate apart from the reference node.
+
 An extracted netlist splits a multi-finger device into parallel devices with the same drain, gate and source. Such fingers (same polarity, base model and length) count as one device, which the first of them by name stands for; the others are listed as its fingers in the report. Without this a lone diode drawn in four fingers, such as the DAC's dump diode, would read as a mirror of four references.
 
 Then the building blocks are found in this order:
@@ -103,5 +105,6 @@ The checker exits with 1 and prints no figures when an input file is missing or 
 | `codes` | three tables of one mirror with unequal margins, given in both orders and with a tie, and a missing, empty or garbled table |
 | `steered` | three tables at different switch states, with no violation in the first, one in the second and two in the third |
 | `fingers` | a mirror and a lone diode drawn as parallel fingers, one of each pair turned round, which must read as one mirror and one ungrouped device; a finger of another length must still break the equal-length rule |
+| `gate_line` | a reference with a level resistor and a filter to its outputs' gate line, which must read as one mirror with the level resistor's top as the cascode gate; the same with a current element on the gate line, which must keep the outputs out of the mirror; and a garbled resistor card, which must fail |
 | `bank_fast`, `bank_lp` | a two-unit wide-swing reference with one unit switched by the mode on both gates |
 | `no_group` | a lone device, which must fail |
