@@ -211,7 +211,8 @@ istability 0 stability_x dc 0 ac 0"
 # injection, both written to one file. The plots are named as ngspice
 # numbers them, which depends on the analyses before.
 proc probe_runs {file start stop per_decade} {
-    return "alter vstability acmag=1
+    return "alter istability acmag=0
+alter vstability acmag=1
 ac dec $per_decade $start $stop
 set voltage_run = \$curplot
 alter vstability acmag=0
@@ -389,6 +390,21 @@ proc sensitivity_peak {response {top_gain 0.05}} {
         }
     }
     return [dict create peak $peak peak_hz $peak_hz top_gain $top]
+}
+
+# The entry with the largest sensitivity peak of several, each
+# {overdrive_mv sensitivity} with sensitivity a dict from sensitivity_peak
+proc worst_overdrive {entries} {
+    if {[llength $entries] == 0} {
+        error "no overdrive was measured"
+    }
+    set worst [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[dict get [lindex $entry 1] peak] > [dict get [lindex $worst 1] peak]} {
+            set worst $entry
+        }
+    }
+    return $worst
 }
 
 # Gain margin of a loop gain {frequency re im}: where the phase, unwrapped

@@ -19,6 +19,24 @@ proc log_value {log name} {
     return $value
 }
 
+# Control lines for each overdrive: INP held that far below the trip point,
+# the operating point's input and clamp current, then the two probe runs.
+# 10 Hz to 100 GHz, 40 points a decade.
+proc overdrive_runs {folder overdrives} {
+    set lines {}
+    foreach overdrive $overdrives {
+        set mv [format %g [expr {1000*$overdrive}]]
+        lappend lines "let offset = \$trip_value/1000 - $overdrive
+alter voverdrive dc=offset
+op
+let input_mv_$mv = (v(inpsrc) - v(innsrc))*1000
+let clamp_ua_$mv = i(vstability)*1e6
+print input_mv_$mv clamp_ua_$mv
+[probe_runs [file join $folder probe_$mv.txt] 10 1e11 40]"
+    }
+    return [join $lines \n]
+}
+
 set root [file normalize [pwd]]
 set folder [need SIGNOFF_DIR]
 set header [need_file [need SIGNOFF_HEADER] "model header"]
@@ -38,8 +56,9 @@ if {[info exists env(SIGNOFF_CM)] && $env(SIGNOFF_CM) ne ""} {
     set cm $env(SIGNOFF_CM)
 }
 
-# INP this far below the trip point drives OUTA up into the clamp
-set overdrive 0.1
+# INP this far below the trip point drives OUTA up into the clamp. The loop
+# is judged at each, because its peak moves with the clamp current.
+set overdrives {0.02 0.1 0.3}
 
 # Least clamp current that closes the loop, 1% of a folding branch
 set least_clamp_ua [expr {$fast ? 0.1 : 0.005}]
@@ -83,23 +102,15 @@ let servo_error = abs(v(xdut.xbuffer.mid) - [expr {$vdd/2}])
 if servo_error lt 0.1
   let trip_mv = (v(inpsrc) - v(innsrc))*1000
   print trip_mv
+  set trip_value = \"\$&trip_mv\"
 else
   echo \"servo lost: the first buffer node is \$&servo_error V from mid-supply\"
   quit
 end
 
 * then INP held below the trip point
-let offset = trip_mv/1000 - $overdrive
 alter eservo gain=0
-alter voverdrive dc=offset
-op
-let input_mv = (v(inpsrc) - v(innsrc))*1000
-let clamp_ua = i(vstability)*1e6
-let outa = v(xdut.outa)
-print input_mv clamp_ua outa
-
-* 10 Hz to 100 GHz, 40 points a decade
-[probe_runs [file join $folder probe.txt] 10 1e11 40]
+[overdrive_runs $folder $overdrives]
 quit
 .endc
 .end"]
@@ -110,35 +121,45 @@ if {[regexp -line {^servo lost:.*$} $log lost]} {
 if {[catch {log_value $log trip_mv} trip_mv]} {
     fail "trip point: $trip_mv; see [file join $folder loop.log]"
 }
-foreach name {input_mv clamp_ua} {
-    if {[catch {log_value $log $name} $name]} {
-        fail "overdriven operating point: [set $name]; see [file join $folder loop.log]"
+set measured {}
+foreach overdrive $overdrives {
+    set mv [format %g [expr {1000*$overdrive}]]
+    foreach name {input_mv clamp_ua} {
+        if {[catch {log_value $log ${name}_$mv} $name]} {
+            fail "operating point $mv mV below the trip point: [set $name]; see [file join $folder loop.log]"
+        }
     }
-}
-if {abs($input_mv - ($trip_mv - 1000*$overdrive)) > 0.01} {
-    fail "the input sits at $input_mv mV, not [expr {1000*$overdrive}] mV below the trip point $trip_mv mV"
-}
-if {$clamp_ua < $least_clamp_ua} {
-    fail "the clamp carries [format %.4g $clamp_ua] uA with the input [expr {1000*$overdrive}] mV below the trip point, under $least_clamp_ua uA, so its loop is not closed"
+    if {abs($input_mv - ($trip_mv - $mv)) > 0.01} {
+        fail "the input sits at $input_mv mV, not $mv mV below the trip point $trip_mv mV"
+    }
+    if {$clamp_ua < $least_clamp_ua} {
+        fail "the clamp carries [format %.4g $clamp_ua] uA with the input $mv mV below the trip point, under $least_clamp_ua uA, so its loop is not closed"
+    }
+    if {[catch {tian_loop_gain [read_probe_file [file join $folder probe_$mv.txt]]} response]} {
+        fail "loop gain at $mv mV: $response"
+    }
+    if {[catch {sensitivity_peak $response} sensitivity]} {
+        fail "loop gain at $mv mV: $sensitivity"
+    }
+    puts "peak_${mv}mv = [format %.4f [dict get $sensitivity peak]]"
+    puts "clamp_ua_${mv}mv = [format %.4g $clamp_ua]"
+    dict set responses $mv $response
+    lappend measured [list $mv $sensitivity]
 }
 
-if {[catch {tian_loop_gain [read_probe_file [file join $folder probe.txt]]} response]} {
-    fail "loop gain: $response"
+# The row holds the worst sensitivity peak, which is defined with or
+# without a unity crossing. The gain margin and each crossing's phase
+# margin at that overdrive are printed beside it where the loop gain has
+# them.
+lassign [worst_overdrive $measured] mv sensitivity
+set response [dict get $responses $mv]
+if {[catch {unity_crossings $response} crossings]} {
+    fail "loop gain at $mv mV: $crossings"
 }
 lassign [lindex $response 0] -> re im
-puts "clamp_ua = [format %.4g $clamp_ua]"
 puts "loop_gain = [format %.4g [expr {hypot($re, $im)}]]"
-
-# The row holds the sensitivity peak, which is defined with or without a
-# unity crossing. The gain margin and each crossing's phase margin are
-# printed beside it where the loop gain has them.
-if {[catch {sensitivity_peak $response} sensitivity]} {
-    fail "loop gain: $sensitivity"
-}
-if {[catch {unity_crossings $response} crossings]} {
-    fail "loop gain: $crossings"
-}
 puts "sensitivity_peak = [format %.4f [dict get $sensitivity peak]]"
+puts "worst_overdrive_mv = $mv"
 puts "peak_mhz = [format %.4g [expr {[dict get $sensitivity peak_hz]/1e6}]]"
 puts "top_gain = [format %.3g [dict get $sensitivity top_gain]]"
 if {![catch {gain_margin $response} gain]} {

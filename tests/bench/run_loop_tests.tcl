@@ -49,6 +49,16 @@ set peak_cases {
     {peak_last_worst {{100 0.5 0} {1e3 -0.2 0} {1e4 -0.3 0} {1e5 0.001 0}} {1.42857 1e4}}
 }
 
+# Worst of several overdrives: name, entries {overdrive_mv peak}, and the
+# overdrive expected, or {error TEXT}; the largest peak first, in the
+# middle and last
+set worst_cases {
+    {worst_first {{20 1.31} {100 1.28} {300 1.29}} 20}
+    {worst_middle {{20 1.25} {100 1.302} {300 1.29}} 100}
+    {worst_last {{20 1.25} {100 1.28} {300 1.2874}} 300}
+    {worst_none {} {error "no overdrive was measured"}}
+}
+
 # File cases: name, probe file, expected error
 set file_cases {
     {file_missing absent.txt "is missing"}
@@ -282,6 +292,20 @@ foreach case $peak_cases {
     lassign $case name rows expect
     set status [catch {sensitivity_peak $rows} result]
     report $name [check_result $status $result [list peak {*}$expect]]
+}
+foreach case $worst_cases {
+    lassign $case name entries expect
+    set entries [lmap entry $entries {list [lindex $entry 0] [dict create peak [lindex $entry 1]]}]
+    set status [catch {worst_overdrive $entries} result]
+    if {[lindex $expect 0] eq "error"} {
+        report $name [check_result $status $result $expect]
+    } elseif {$status} {
+        report $name [list "error '$result', expected $expect mV"]
+    } elseif {[lindex $result 0] != $expect} {
+        report $name [list "worst at [lindex $result 0] mV, expected $expect mV"]
+    } else {
+        report $name {}
+    }
 }
 foreach case $file_cases {
     lassign $case name file want
