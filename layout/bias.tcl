@@ -5,11 +5,13 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 layout_begin bias
 
 # Floorplan, top to bottom: the DAC reference row, then the NMOS cascode row
-# beside the PMOS references, the PMOS switches, the level-shift resistor,
-# the DAC reference cascode and the NBIAS filter, then the NMOS unit row
-# beside the NMOS switches and the NCAS stack. The DAC row has its gates at
-# the bottom, so its sources and drains go up to the top channel and only
-# its gate line reaches the channel below.
+# beside the PMOS references, the PMOS switches, the level-shift resistor and
+# the DAC reference cascode, then the NMOS unit row beside the NMOS switches
+# and the NCAS stack. The DAC row has its gates at the bottom, so its sources
+# and drains go up to the top channel and only its gate line reaches the
+# channel below. The NBIAS filter's capacitor and resistor fill the space
+# under the DAC row's right end, the resistor across strips B and C and
+# their channels.
 
 set pmos sky130_fd_pr__pfet_01v8
 set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
@@ -148,6 +150,21 @@ proc ring_down {name x channel_name net} {
     via1 $x $target
 }
 
+# Join stripe k of a device with its gates at the bottom to stripe j of its
+# neighbour in metal1, over their rings' tops
+proc bridge {first k second j} {
+    global dev
+    set x1 [stripe $first $k]
+    set x2 [stripe $second $j]
+    lassign $dev($first,diffusion) bottom top
+    set from [expr {$top - min(0.3, ($top - $bottom) / 2)}]
+    set y [expr {[lindex $dev($first,ring) 3] + 0.4}]
+    foreach x [list $x1 $x2] {
+        rect metal1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    rect metal1 [expr {$x1 - 0.13}] [expr {$y - 0.13}] [expr {$x2 + 0.13}] [expr {$y + 0.13}]
+}
+
 # Channels and strips
 
 set top_bottom [channel top 0 2]
@@ -159,7 +176,7 @@ set strip_a [expr {$top_bottom - 2.51}]
 device dref $pmos 0 $strip_a {w 1.2 l 12 nf 37} bottom
 
 set ab_bottom [channel ab $strip_a 5]
-foreach {net number} {PDAC 0 IBIAS 1 NCSW 2 VDD 3 PBIAS 4 NCAS 4} {
+foreach {net number} {PDAC 0 IBIAS 1 VDD 3 PBIAS 4 NCAS 4} {
     slot ab $net $number
 }
 foreach {net number} {PREF 1 PCX 1 DREF 1 FAST 1 SRCN 2 PCAS 2 FASTB 2} {
@@ -169,7 +186,7 @@ foreach {net number} {PREF 1 PCX 1 DREF 1 FAST 1 SRCN 2 PCAS 2 FASTB 2} {
 # Strip B, left to right: the NMOS cascode row, the PMOS references and
 # cascode stacks (gates at the bottom, hung from the strip's top), the PMOS
 # switches over their NMOS partners, the NCAS cascode copy, the resistor,
-# the DAC reference cascode and the NBIAS filter
+# the DAC reference cascode and the filter capacitor
 set strip_b [expr {$ab_bottom - 5.63}]
 set strip_b_top $ab_bottom
 
@@ -177,7 +194,7 @@ set bc_bottom [channel bc $strip_b 7]
 foreach {net number} {NBREF 0 PBIAS 1 PDAC 2 PCAS 3 SNKP 4 SNKD 5 VSS 6} {
     slot bc $net $number
 }
-foreach {net number} {NBIAS 0 NBSW 1 FASTB 1 NCASF 1 IBIAS 2 PCASF 4 NCY 4 NCSW 5 NCAS 5 NCX 5} {
+foreach {net number} {NBSW 1 FASTB 1 NCASF 1 IBIAS 2 NBIAS 4 PCASF 5 NCAS 5 NCX 5} {
     slot bc $net $number
 }
 
@@ -185,7 +202,7 @@ foreach {net number} {NBIAS 0 NBSW 1 FASTB 1 NCASF 1 IBIAS 2 PCASF 4 NCY 4 NCSW 
 set strip_c [expr {$bc_bottom - 2.76}]
 
 channel bottom $strip_c 2
-foreach {net number} {NBREF 0 FAST 0 NCAS 0 NBSW 1 FASTB 1 NCASF 1} {
+foreach {net number} {NBIAS 0 FAST 0 NCAS 0 NBSW 1 FASTB 1 NCASF 1} {
     slot bottom $net $number
 }
 
@@ -250,7 +267,12 @@ for {set position 0} {$position < [llength $bank]} {incr position} {
             sd $unit 0 bc VSS
         }
         S - E - F {gate $unit 0 bottom NBSW}
-        default {gate $unit 0 bottom NBREF}
+        A {
+            # up over its own finger, so the bottom channel's first slot
+            # carries NBIAS alone under the bank
+            gate $unit 0 bc NBREF
+        }
+        default {gate $unit 0 bottom NBIAS}
     }
     switch $role {
         S - A - C {link $unit 0 $cascode 0}
@@ -267,8 +289,7 @@ for {set position 0} {$position < [llength $bank]} {incr position} {
         continue
     }
     switch [lindex $bank $position] {
-        S {gate $cascode 0 ab NCSW; sd $cascode 1 bc NBREF}
-        A {gate $cascode 0 ab IBIAS; sd $cascode 1 bc NBREF}
+        S - A {gate $cascode 0 ab IBIAS; sd $cascode 1 bc NBREF}
         P {gate $cascode 0 ab IBIAS; sd $cascode 0 bc SNKP; sd $cascode 1 bc PBIAS}
         C {gate $cascode 0 ab IBIAS; sd $cascode 1 bc PCAS}
         D {gate $cascode 0 ab IBIAS; sd $cascode 0 bc SNKD; sd $cascode 1 bc PDAC}
@@ -331,17 +352,16 @@ gate pcb 0 bc PCAS
 gate pcf 0 bc PCASF
 tap pcb left ab VDD
 
-# Mode switches: eight NMOS in strip C and six PMOS over their partners in
-# strip B, so each transmission gate's stripes meet on the same tracks.
-# Columns: device, its stripe nets and gate net; the PMOS row has no device
-# in the first and last columns.
-set column_left [expr {$x + [width pcb] + [width pcf] + 1.85 - 1.58}]
+# Mode switches: six NMOS in strip C and five PMOS over them in strip B, so
+# each transmission gate's stripes meet on the same tracks. Columns: device,
+# its stripe nets and gate net; the PMOS row has no device in the last
+# column. The first column stands 1.85 um clear of the PCAS stack, so that
+# the PMOS over it keeps its n-well spacing.
+set column_left [expr {$x + [width pcb] + [width pcf] + 1.85}]
 set columns {
-    swbd {VSS NBSW} FAST     {}    {}           {}
+    swbd {VSS NBSW} FAST     swpu  {PCASF VDD}  FAST
     swbn {NBSW NBREF} FASTB  swbp  {NBSW NBREF} FAST
     fastn {VSS FASTB} FAST   fastp {VDD FASTB}  FAST
-    swcn {IBIAS NCSW} FASTB  swcp  {IBIAS NCSW} FAST
-    swcd {NCSW VSS} FAST     swpu  {PCASF VDD}  FAST
     swpn {PCASF PCAS} FAST   swpp  {PCASF PCAS} FASTB
     swnn {NCAS NCASF} FAST   swnp  {NCAS NCASF} FASTB
     swnd {NCASF VSS} FASTB   {}    {}           {}
@@ -375,7 +395,7 @@ foreach {lower lower_nets lower_gate upper upper_nets upper_gate} $columns {
     set x [expr {$x + 1.58}]
 }
 tap swbd left bc VSS
-tap swbp left ab VDD
+tap swpu left ab VDD
 
 # NCAS stack bottom in strip C, after the switches' ring: the two triode
 # devices share it, the fast-mode one has its own
@@ -383,16 +403,21 @@ device ncb2 $nmos $x $strip_c {w 0.42 l 4 nf 1} bottom
 device ncb1 $nmos [expr {$x + [width ncb2]}] $strip_c {w 0.42 l 15 nf 1} bottom
 set x [expr {$x + [width ncb2] + [width ncb1] + 0.5}]
 device ncf $nmos $x $strip_c {w 0.5 l 8 nf 1} bottom
-foreach {name nets gate_net} {ncb2 {VSS NCY} NCAS ncb1 {NCY NCX} NCAS ncf {NCX VSS} NCASF} {
+foreach {name nets gate_net} {ncb2 {VSS {}} NCAS ncb1 {{} NCX} NCAS ncf {NCX VSS} NCASF} {
     fits $name $strip_c $bc_bottom
     set k 0
     foreach net $nets {
-        sd $name $k bc $net
+        if {$net ne ""} {
+            sd $name $k bc $net
+        }
         incr k
     }
     gate $name 0 bottom $gate_net
 }
 tap ncf left bc VSS
+
+# NCY stays off the channel, which NBIAS crosses here
+bridge ncb2 1 ncb1 0
 
 # NCAS cascode copy in strip B, over the middle of the long triode device,
 # whose stripes are far apart
@@ -433,24 +458,39 @@ bar drefc 0 1
 gate drefc 0 bc PCAS
 tap drefc left ab VDD
 
-# NBIAS filter: five 54 um segments in series between a dummy segment at
-# each end. Seven segments are taller than strip B, so the resistor hangs
-# from the strip's top over the channel's first slot, which is free at the
-# block's right end. NBREF enters on the left and NBIAS leaves on the right.
+# Filter capacitor: twelve fingers, sources and drains combed to its own
+# ring. It stands on strip B's floor under the DAC row's right end, where
+# the channel above has no track, and its gates reach NBIAS below.
 set x [expr {[lindex $dev(drefc,box) 2] + 2.2}]
-resistor rfilt $x [expr {$strip_b_top - 6.46}] {w 0.35 l 54 nx 7}
-fits rfilt [expr {[track_y bc 1] + 0.15}] $strip_b_top
-head_link rfilt 1 2 right
-head_link rfilt 2 3 left
-head_link rfilt 3 4 right
-head_link rfilt 4 5 left
+device mcapn sky130_fd_pr__nfet_01v8_lvt $x $strip_b {w 5 l 4 nf 12} bottom
+fits mcapn $strip_b [expr {[lindex $dev(dref,box) 1] - 1.0}]
+lassign $dev(mcapn,ring) ring_left ring_bottom ring_right
+lassign $dev(mcapn,diffusion) bottom top
+set y [expr {($bottom + $top) / 2}]
+rect metal1 [expr {$ring_left + 0.085}] [expr {$y - 0.13}] [expr {$ring_right - 0.085}] [expr {$y + 0.13}]
+bar mcapn 0 11
+gate mcapn 0 bc NBIAS
+tap mcapn left bc VSS
+
+# NBIAS filter: twenty 50 um segments in series between a dummy segment at
+# each end, 22 segments tall, so it spans strips B and C and their channels
+# under the DAC row. Both ends leave on its left, NBREF from the top one
+# above NBIAS from the bottom one, and the lower dummy ties the ring to VSS.
+# Its ring stands 0.5 um below the DAC row's ring, because at 0.35 um the two
+# taps break the diffusion spacing.
+set x [expr {[lindex $dev(mcapn,box) 2] + 3.0}]
+set filter_top [expr {[lindex $dev(dref,ring) 1] - 0.5}]
+resistor rfilt $x [expr {$filter_top - 18.91}] {w 0.35 l 50 nx 22}
+fits rfilt [expr {$filter_top - 18.91}] $filter_top
+for {set i 1} {$i < 20} {incr i} {
+    head_link rfilt $i [expr {$i + 1}] [expr {$i % 2 ? "right" : "left"}]
+}
 head_dummy rfilt 0
-head_dummy rfilt 6
+head_dummy rfilt 21
 set ring_left [lindex $dev(rfilt,ring) 0]
-set ring_right [lindex $dev(rfilt,ring) 2]
-head_out rfilt 1 [expr {$ring_left - 0.5}] bc NBREF
-head_out rfilt 5 [expr {$ring_right + 0.5}] bc NBIAS
-ring_down rfilt [expr {$ring_left + 20}] bc VSS
+head_out rfilt 20 [expr {$ring_left - 0.5}] bc NBREF
+head_out rfilt 1 [expr {$ring_left - 1.2}] bc NBIAS
+head_out rfilt 0 [expr {$ring_left - 1.9}] bc VSS
 
 # DAC reference row: dummies tied to their outer stripes
 sd dref 0 top VDD
@@ -470,11 +510,10 @@ tap dref left top VDD
 jump VDD [expr {$bank_right + 0.3}] top ab
 jump DREF [expr {[stripe drefc 1] + 0.15}] top ab
 jump PDAC [expr {[stripe snkdc2 1] + 1.5}] bc ab
-# IBIAS and NCSW go down over the right dummy, which has no cascode.
+# IBIAS goes down over the right dummy, which has no cascode.
 set spare [lindex $dev(dummy_right,box) 0]
 jump IBIAS [expr {$spare - 0.5}] ab bc
-jump NCSW [expr {$spare + 0.5}] ab bc
-jump NBREF [expr {[stripe snkdc2 1] + 3.0}] bc bottom
+jump NBIAS [expr {[stripe snkdc2 1] + 3.0}] bc bottom
 jump PBIAS [expr {[stripe prefc 1] + 0.6}] bc ab
 jump PCAS [expr {[stripe pct 1] + 0.6}] bc ab
 jump NBSW [expr {$column_left - 0.45}] bc bottom
@@ -490,7 +529,7 @@ foreach pair {{bottom bc} {bc ab}} {
 draw_tracks
 
 # Ports
-foreach {net channel_name} {VDD top VSS bc IBIAS ab FAST bottom NBIAS bc NCAS ab
+foreach {net channel_name} {VDD top VSS bc IBIAS ab FAST bottom NBIAS bottom NCAS ab
         PBIAS bc PCAS bc PDAC ab} {
     pin $net $channel_name $net
 }

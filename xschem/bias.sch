@@ -58,30 +58,6 @@ N 420 620 520 620 {lab=VSS}
 C {lab_pin.sym} 520 620 0 1 {name=lMSWBDb lab=VSS}
 T {switched units off in fast mode} 600 610 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MSWCN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=lMSWCNd lab=IBIAS}
-C {lab_pin.sym} 380 800 0 0 {name=lMSWCNg lab=FASTB}
-C {lab_pin.sym} 420 830 0 1 {name=lMSWCNs lab=NCSW}
-N 420 800 520 800 {lab=VSS}
-C {lab_pin.sym} 520 800 0 1 {name=lMSWCNb lab=VSS}
-T {passes the cascode gate in low power} 600 790 0 0 0.25 0.25 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 400 940 0 0 {name=MSWCP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 910 0 1 {name=lMSWCPs lab=NCSW}
-C {lab_pin.sym} 380 940 0 0 {name=lMSWCPg lab=FAST}
-C {lab_pin.sym} 420 970 0 1 {name=lMSWCPd lab=IBIAS}
-N 420 940 520 940 {lab=VDD}
-C {lab_pin.sym} 520 940 0 1 {name=lMSWCPb lab=VDD}
-T {passes the cascode gate in low power} 600 930 0 0 0.25 0.25 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 400 1080 0 0 {name=MSWCD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1050 0 1 {name=lMSWCDd lab=NCSW}
-C {lab_pin.sym} 380 1080 0 0 {name=lMSWCDg lab=FAST}
-C {lab_pin.sym} 420 1110 0 1 {name=lMSWCDs lab=VSS}
-N 420 1080 520 1080 {lab=VSS}
-C {lab_pin.sym} 520 1080 0 1 {name=lMSWCDb lab=VSS}
-T {switched cascodes off in fast mode} 600 1070 0 0 0.25 0.25 {}
-
 T {reference unit} 960 -140 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1020 0 2 0 {name=RLVL W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
@@ -111,11 +87,11 @@ T {switched units, on in low power only} 1560 -140 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MREFC2 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=lMREFC2d lab=NBREF}
-C {lab_pin.sym} 1580 0 0 0 {name=lMREFC2g lab=NCSW}
+C {lab_pin.sym} 1580 0 0 0 {name=lMREFC2g lab=IBIAS}
 C {lab_pin.sym} 1620 30 0 1 {name=lMREFC2s lab=REF2}
 N 1620 0 1720 0 {lab=VSS}
 C {lab_pin.sym} 1720 0 0 1 {name=lMREFC2b lab=VSS}
-T {switched unit cascode} 1800 -10 0 0 0.25 0.25 {}
+T {cascode held on IBIAS in both modes, so a mode change shares no charge with IBIAS} 1800 -10 0 0 0.25 0.25 {}
 N 1620 30 1620 110 {lab=REF2}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 140 0 0 {name=MREF2 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 140 0 0 {name=lMREF2g lab=NBSW}
@@ -126,11 +102,11 @@ T {switched unit} 1800 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MREFC3 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 1 {name=lMREFC3d lab=NBREF}
-C {lab_pin.sym} 1580 320 0 0 {name=lMREFC3g lab=NCSW}
+C {lab_pin.sym} 1580 320 0 0 {name=lMREFC3g lab=IBIAS}
 C {lab_pin.sym} 1620 350 0 1 {name=lMREFC3s lab=REF3}
 N 1620 320 1720 320 {lab=VSS}
 C {lab_pin.sym} 1720 320 0 1 {name=lMREFC3b lab=VSS}
-T {switched unit cascode} 1800 310 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 1800 310 0 0 0.25 0.25 {}
 N 1620 350 1620 430 {lab=REF3}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 460 0 0 {name=MREF3 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 460 0 0 {name=lMREF3g lab=NBSW}
@@ -141,11 +117,11 @@ T {switched unit} 1800 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 640 0 0 {name=MREFC4 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 610 0 1 {name=lMREFC4d lab=NBREF}
-C {lab_pin.sym} 1580 640 0 0 {name=lMREFC4g lab=NCSW}
+C {lab_pin.sym} 1580 640 0 0 {name=lMREFC4g lab=IBIAS}
 C {lab_pin.sym} 1620 670 0 1 {name=lMREFC4s lab=REF4}
 N 1620 640 1720 640 {lab=VSS}
 C {lab_pin.sym} 1720 640 0 1 {name=lMREFC4b lab=VSS}
-T {switched unit cascode} 1800 630 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 1800 630 0 0 0.25 0.25 {}
 N 1620 670 1620 750 {lab=REF4}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=MREF4 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 780 0 0 {name=lMREF4g lab=NBSW}
@@ -156,11 +132,11 @@ T {switched unit} 1800 770 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 960 0 0 {name=MREFC5 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 1 {name=lMREFC5d lab=NBREF}
-C {lab_pin.sym} 1580 960 0 0 {name=lMREFC5g lab=NCSW}
+C {lab_pin.sym} 1580 960 0 0 {name=lMREFC5g lab=IBIAS}
 C {lab_pin.sym} 1620 990 0 1 {name=lMREFC5s lab=REF5}
 N 1620 960 1720 960 {lab=VSS}
 C {lab_pin.sym} 1720 960 0 1 {name=lMREFC5b lab=VSS}
-T {switched unit cascode} 1800 950 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 1800 950 0 0 0.25 0.25 {}
 N 1620 990 1620 1070 {lab=REF5}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MREF5 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1100 0 0 {name=lMREF5g lab=NBSW}
@@ -171,11 +147,11 @@ T {switched unit} 1800 1090 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MREFC6 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=lMREFC6d lab=NBREF}
-C {lab_pin.sym} 2180 0 0 0 {name=lMREFC6g lab=NCSW}
+C {lab_pin.sym} 2180 0 0 0 {name=lMREFC6g lab=IBIAS}
 C {lab_pin.sym} 2220 30 0 1 {name=lMREFC6s lab=REF6}
 N 2220 0 2320 0 {lab=VSS}
 C {lab_pin.sym} 2320 0 0 1 {name=lMREFC6b lab=VSS}
-T {switched unit cascode} 2400 -10 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 2400 -10 0 0 0.25 0.25 {}
 N 2220 30 2220 110 {lab=REF6}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 140 0 0 {name=MREF6 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 140 0 0 {name=lMREF6g lab=NBSW}
@@ -186,11 +162,11 @@ T {switched unit} 2400 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 320 0 0 {name=MREFC7 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 290 0 1 {name=lMREFC7d lab=NBREF}
-C {lab_pin.sym} 2180 320 0 0 {name=lMREFC7g lab=NCSW}
+C {lab_pin.sym} 2180 320 0 0 {name=lMREFC7g lab=IBIAS}
 C {lab_pin.sym} 2220 350 0 1 {name=lMREFC7s lab=REF7}
 N 2220 320 2320 320 {lab=VSS}
 C {lab_pin.sym} 2320 320 0 1 {name=lMREFC7b lab=VSS}
-T {switched unit cascode} 2400 310 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 2400 310 0 0 0.25 0.25 {}
 N 2220 350 2220 430 {lab=REF7}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 460 0 0 {name=MREF7 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 460 0 0 {name=lMREF7g lab=NBSW}
@@ -201,11 +177,11 @@ T {switched unit} 2400 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 640 0 0 {name=MREFC8 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 610 0 1 {name=lMREFC8d lab=NBREF}
-C {lab_pin.sym} 2180 640 0 0 {name=lMREFC8g lab=NCSW}
+C {lab_pin.sym} 2180 640 0 0 {name=lMREFC8g lab=IBIAS}
 C {lab_pin.sym} 2220 670 0 1 {name=lMREFC8s lab=REF8}
 N 2220 640 2320 640 {lab=VSS}
 C {lab_pin.sym} 2320 640 0 1 {name=lMREFC8b lab=VSS}
-T {switched unit cascode} 2400 630 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 2400 630 0 0 0.25 0.25 {}
 N 2220 670 2220 750 {lab=REF8}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 780 0 0 {name=MREF8 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 780 0 0 {name=lMREF8g lab=NBSW}
@@ -216,11 +192,11 @@ T {switched unit} 2400 770 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 960 0 0 {name=MREFC9 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 930 0 1 {name=lMREFC9d lab=NBREF}
-C {lab_pin.sym} 2180 960 0 0 {name=lMREFC9g lab=NCSW}
+C {lab_pin.sym} 2180 960 0 0 {name=lMREFC9g lab=IBIAS}
 C {lab_pin.sym} 2220 990 0 1 {name=lMREFC9s lab=REF9}
 N 2220 960 2320 960 {lab=VSS}
 C {lab_pin.sym} 2320 960 0 1 {name=lMREFC9b lab=VSS}
-T {switched unit cascode} 2400 950 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 2400 950 0 0 0.25 0.25 {}
 N 2220 990 2220 1070 {lab=REF9}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1100 0 0 {name=MREF9 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 1100 0 0 {name=lMREF9g lab=NBSW}
@@ -231,11 +207,11 @@ T {switched unit} 2400 1090 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MREFC10 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=lMREFC10d lab=NBREF}
-C {lab_pin.sym} 2780 0 0 0 {name=lMREFC10g lab=NCSW}
+C {lab_pin.sym} 2780 0 0 0 {name=lMREFC10g lab=IBIAS}
 C {lab_pin.sym} 2820 30 0 1 {name=lMREFC10s lab=REF10}
 N 2820 0 2920 0 {lab=VSS}
 C {lab_pin.sym} 2920 0 0 1 {name=lMREFC10b lab=VSS}
-T {switched unit cascode} 3000 -10 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 3000 -10 0 0 0.25 0.25 {}
 N 2820 30 2820 110 {lab=REF10}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 140 0 0 {name=MREF10 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 140 0 0 {name=lMREF10g lab=NBSW}
@@ -246,11 +222,11 @@ T {switched unit} 3000 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 320 0 0 {name=MREFC11 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 290 0 1 {name=lMREFC11d lab=NBREF}
-C {lab_pin.sym} 2780 320 0 0 {name=lMREFC11g lab=NCSW}
+C {lab_pin.sym} 2780 320 0 0 {name=lMREFC11g lab=IBIAS}
 C {lab_pin.sym} 2820 350 0 1 {name=lMREFC11s lab=REF11}
 N 2820 320 2920 320 {lab=VSS}
 C {lab_pin.sym} 2920 320 0 1 {name=lMREFC11b lab=VSS}
-T {switched unit cascode} 3000 310 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 3000 310 0 0 0.25 0.25 {}
 N 2820 350 2820 430 {lab=REF11}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 460 0 0 {name=MREF11 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 460 0 0 {name=lMREF11g lab=NBSW}
@@ -261,11 +237,11 @@ T {switched unit} 3000 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 640 0 0 {name=MREFC12 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 610 0 1 {name=lMREFC12d lab=NBREF}
-C {lab_pin.sym} 2780 640 0 0 {name=lMREFC12g lab=NCSW}
+C {lab_pin.sym} 2780 640 0 0 {name=lMREFC12g lab=IBIAS}
 C {lab_pin.sym} 2820 670 0 1 {name=lMREFC12s lab=REF12}
 N 2820 640 2920 640 {lab=VSS}
 C {lab_pin.sym} 2920 640 0 1 {name=lMREFC12b lab=VSS}
-T {switched unit cascode} 3000 630 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 3000 630 0 0 0.25 0.25 {}
 N 2820 670 2820 750 {lab=REF12}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 780 0 0 {name=MREF12 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 780 0 0 {name=lMREF12g lab=NBSW}
@@ -276,11 +252,11 @@ T {switched unit} 3000 770 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 960 0 0 {name=MREFC13 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 930 0 1 {name=lMREFC13d lab=NBREF}
-C {lab_pin.sym} 2780 960 0 0 {name=lMREFC13g lab=NCSW}
+C {lab_pin.sym} 2780 960 0 0 {name=lMREFC13g lab=IBIAS}
 C {lab_pin.sym} 2820 990 0 1 {name=lMREFC13s lab=REF13}
 N 2820 960 2920 960 {lab=VSS}
 C {lab_pin.sym} 2920 960 0 1 {name=lMREFC13b lab=VSS}
-T {switched unit cascode} 3000 950 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 3000 950 0 0 0.25 0.25 {}
 N 2820 990 2820 1070 {lab=REF13}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1100 0 0 {name=MREF13 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 1100 0 0 {name=lMREF13g lab=NBSW}
@@ -291,11 +267,11 @@ T {switched unit} 3000 1090 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=MREFC14 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 -30 0 1 {name=lMREFC14d lab=NBREF}
-C {lab_pin.sym} 3380 0 0 0 {name=lMREFC14g lab=NCSW}
+C {lab_pin.sym} 3380 0 0 0 {name=lMREFC14g lab=IBIAS}
 C {lab_pin.sym} 3420 30 0 1 {name=lMREFC14s lab=REF14}
 N 3420 0 3520 0 {lab=VSS}
 C {lab_pin.sym} 3520 0 0 1 {name=lMREFC14b lab=VSS}
-T {switched unit cascode} 3600 -10 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 3600 -10 0 0 0.25 0.25 {}
 N 3420 30 3420 110 {lab=REF14}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 140 0 0 {name=MREF14 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3380 140 0 0 {name=lMREF14g lab=NBSW}
@@ -306,11 +282,11 @@ T {switched unit} 3600 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3400 320 0 0 {name=MREFC15 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 290 0 1 {name=lMREFC15d lab=NBREF}
-C {lab_pin.sym} 3380 320 0 0 {name=lMREFC15g lab=NCSW}
+C {lab_pin.sym} 3380 320 0 0 {name=lMREFC15g lab=IBIAS}
 C {lab_pin.sym} 3420 350 0 1 {name=lMREFC15s lab=REF15}
 N 3420 320 3520 320 {lab=VSS}
 C {lab_pin.sym} 3520 320 0 1 {name=lMREFC15b lab=VSS}
-T {switched unit cascode} 3600 310 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 3600 310 0 0 0.25 0.25 {}
 N 3420 350 3420 430 {lab=REF15}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 460 0 0 {name=MREF15 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3380 460 0 0 {name=lMREF15g lab=NBSW}
@@ -321,11 +297,11 @@ T {switched unit} 3600 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3400 640 0 0 {name=MREFC16 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 610 0 1 {name=lMREFC16d lab=NBREF}
-C {lab_pin.sym} 3380 640 0 0 {name=lMREFC16g lab=NCSW}
+C {lab_pin.sym} 3380 640 0 0 {name=lMREFC16g lab=IBIAS}
 C {lab_pin.sym} 3420 670 0 1 {name=lMREFC16s lab=REF16}
 N 3420 640 3520 640 {lab=VSS}
 C {lab_pin.sym} 3520 640 0 1 {name=lMREFC16b lab=VSS}
-T {switched unit cascode} 3600 630 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 3600 630 0 0 0.25 0.25 {}
 N 3420 670 3420 750 {lab=REF16}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 780 0 0 {name=MREF16 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3380 780 0 0 {name=lMREF16g lab=NBSW}
@@ -336,11 +312,11 @@ T {switched unit} 3600 770 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3400 960 0 0 {name=MREFC17 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 930 0 1 {name=lMREFC17d lab=NBREF}
-C {lab_pin.sym} 3380 960 0 0 {name=lMREFC17g lab=NCSW}
+C {lab_pin.sym} 3380 960 0 0 {name=lMREFC17g lab=IBIAS}
 C {lab_pin.sym} 3420 990 0 1 {name=lMREFC17s lab=REF17}
 N 3420 960 3520 960 {lab=VSS}
 C {lab_pin.sym} 3520 960 0 1 {name=lMREFC17b lab=VSS}
-T {switched unit cascode} 3600 950 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 3600 950 0 0 0.25 0.25 {}
 N 3420 990 3420 1070 {lab=REF17}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 1100 0 0 {name=MREF17 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3380 1100 0 0 {name=lMREF17g lab=NBSW}
@@ -351,11 +327,11 @@ T {switched unit} 3600 1090 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MREFC18 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 1 {name=lMREFC18d lab=NBREF}
-C {lab_pin.sym} 3980 0 0 0 {name=lMREFC18g lab=NCSW}
+C {lab_pin.sym} 3980 0 0 0 {name=lMREFC18g lab=IBIAS}
 C {lab_pin.sym} 4020 30 0 1 {name=lMREFC18s lab=REF18}
 N 4020 0 4120 0 {lab=VSS}
 C {lab_pin.sym} 4120 0 0 1 {name=lMREFC18b lab=VSS}
-T {switched unit cascode} 4200 -10 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 4200 -10 0 0 0.25 0.25 {}
 N 4020 30 4020 110 {lab=REF18}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 140 0 0 {name=MREF18 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 140 0 0 {name=lMREF18g lab=NBSW}
@@ -366,11 +342,11 @@ T {switched unit} 4200 130 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4000 320 0 0 {name=MREFC19 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 290 0 1 {name=lMREFC19d lab=NBREF}
-C {lab_pin.sym} 3980 320 0 0 {name=lMREFC19g lab=NCSW}
+C {lab_pin.sym} 3980 320 0 0 {name=lMREFC19g lab=IBIAS}
 C {lab_pin.sym} 4020 350 0 1 {name=lMREFC19s lab=REF19}
 N 4020 320 4120 320 {lab=VSS}
 C {lab_pin.sym} 4120 320 0 1 {name=lMREFC19b lab=VSS}
-T {switched unit cascode} 4200 310 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 4200 310 0 0 0.25 0.25 {}
 N 4020 350 4020 430 {lab=REF19}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 460 0 0 {name=MREF19 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 460 0 0 {name=lMREF19g lab=NBSW}
@@ -381,11 +357,11 @@ T {switched unit} 4200 450 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4000 640 0 0 {name=MREFC20 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 610 0 1 {name=lMREFC20d lab=NBREF}
-C {lab_pin.sym} 3980 640 0 0 {name=lMREFC20g lab=NCSW}
+C {lab_pin.sym} 3980 640 0 0 {name=lMREFC20g lab=IBIAS}
 C {lab_pin.sym} 4020 670 0 1 {name=lMREFC20s lab=REF20}
 N 4020 640 4120 640 {lab=VSS}
 C {lab_pin.sym} 4120 640 0 1 {name=lMREFC20b lab=VSS}
-T {switched unit cascode} 4200 630 0 0 0.25 0.25 {}
+T {unit cascode on IBIAS} 4200 630 0 0 0.25 0.25 {}
 N 4020 670 4020 750 {lab=REF20}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 780 0 0 {name=MREF20 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 780 0 0 {name=lMREF20g lab=NBSW}
@@ -422,7 +398,7 @@ T {cascode from the reference gate} 4800 270 0 0 0.25 0.25 {}
 N 4620 310 4620 390 {lab=SNKP}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4600 420 0 0 {name=MSNKP L=4 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4580 420 0 0 {name=lMSNKPg lab=NBREF}
+C {lab_pin.sym} 4580 420 0 0 {name=lMSNKPg lab=NBIAS}
 C {lab_pin.sym} 4620 450 0 1 {name=lMSNKPs lab=VSS}
 N 4620 420 4720 420 {lab=VSS}
 C {lab_pin.sym} 4720 420 0 1 {name=lMSNKPb lab=VSS}
@@ -456,7 +432,7 @@ T {cascode from the reference gate} 5400 270 0 0 0.25 0.25 {}
 N 5220 310 5220 390 {lab=SNKC}
 
 C {sky130_fd_pr/nfet_01v8.sym} 5200 420 0 0 {name=MSNKC L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5180 420 0 0 {name=lMSNKCg lab=NBREF}
+C {lab_pin.sym} 5180 420 0 0 {name=lMSNKCg lab=NBIAS}
 C {lab_pin.sym} 5220 450 0 1 {name=lMSNKCs lab=VSS}
 N 5220 420 5320 420 {lab=VSS}
 C {lab_pin.sym} 5320 420 0 1 {name=lMSNKCb lab=VSS}
@@ -524,7 +500,7 @@ T {cascode from the reference gate, 3 units} 6600 270 0 0 0.25 0.25 {}
 N 6420 310 6420 390 {lab=SNKD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 6400 420 0 0 {name=MSNKD1 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6380 420 0 0 {name=lMSNKD1g lab=NBREF}
+C {lab_pin.sym} 6380 420 0 0 {name=lMSNKD1g lab=NBIAS}
 C {lab_pin.sym} 6420 450 0 1 {name=lMSNKD1s lab=VSS}
 N 6420 420 6520 420 {lab=VSS}
 C {lab_pin.sym} 6520 420 0 1 {name=lMSNKD1b lab=VSS}
@@ -532,7 +508,7 @@ T {whole unit, twice the area of a half} 6600 410 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 6400 560 0 0 {name=MSNKD2 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 530 0 1 {name=lMSNKD2d lab=SNKD}
-C {lab_pin.sym} 6380 560 0 0 {name=lMSNKD2g lab=NBREF}
+C {lab_pin.sym} 6380 560 0 0 {name=lMSNKD2g lab=NBIAS}
 C {lab_pin.sym} 6420 590 0 1 {name=lMSNKD2s lab=VSS}
 N 6420 560 6520 560 {lab=VSS}
 C {lab_pin.sym} 6520 560 0 1 {name=lMSNKD2b lab=VSS}
@@ -540,7 +516,7 @@ T {whole unit, twice the area of a half} 6600 550 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 6400 700 0 0 {name=MSNKD3 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 670 0 1 {name=lMSNKD3d lab=SNKD}
-C {lab_pin.sym} 6380 700 0 0 {name=lMSNKD3g lab=NBREF}
+C {lab_pin.sym} 6380 700 0 0 {name=lMSNKD3g lab=NBIAS}
 C {lab_pin.sym} 6420 730 0 1 {name=lMSNKD3s lab=VSS}
 N 6420 700 6520 700 {lab=VSS}
 C {lab_pin.sym} 6520 700 0 1 {name=lMSNKD3b lab=VSS}
@@ -640,9 +616,17 @@ T {connects MNCF in fast mode} 7800 470 0 0 0.25 0.25 {}
 
 T {NBIAS filter} 8160 -140 0 0 0.4 0.4 {}
 
-C {sky130_fd_pr/res_high_po.sym} 8220 0 2 0 {name=RFILT W=0.35 L=270 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 8220 0 2 0 {name=RFILT W=0.35 L=1000 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 8220 -30 0 1 {name=lRFILTm lab=NBREF}
 C {lab_pin.sym} 8220 30 0 1 {name=lRFILTp lab=NBIAS}
 N 8240 0 8320 0 {lab=VSS}
 C {lab_pin.sym} 8320 0 0 1 {name=lRFILTb lab=VSS}
-T {270 kOhm at tt into the sinks' 2 pF, lags like PBIAS in low power} 8400 -10 0 0 0.25 0.25 {}
+T {1 MOhm at tt into the NBIAS line's 4 pF, so every mirror follows a mode change together, about 4 us} 8400 -10 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8200 280 0 0 {name=MCAPN L=4 W=60 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 8180 280 0 0 {name=lMCAPNg lab=NBIAS}
+C {lab_pin.sym} 8220 250 0 1 {name=lMCAPNd lab=VSS}
+C {lab_pin.sym} 8220 310 0 1 {name=lMCAPNs lab=VSS}
+N 8220 280 8320 280 {lab=VSS}
+C {lab_pin.sym} 8320 280 0 1 {name=lMCAPNb lab=VSS}
+T {2 pF gate capacitor to VSS, not to VDD, so supply ripple stays off the sinks' gate line} 8400 270 0 0 0.25 0.25 {}
