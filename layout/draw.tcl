@@ -129,7 +129,7 @@ proc device {name model x y parameters {gates top}} {
     set dy [expr {$y - $fy1}]
 
     set fingers {}
-    foreach layer {nmos pmos nmoslvt pmoslvt} {
+    foreach layer {nmos pmos nmoslvt pmoslvt pmoshvt} {
         if {[dict exists $shapes $layer]} {
             foreach r [dict get $shapes $layer] {
                 lassign $r a b c d

@@ -31,6 +31,19 @@ set deck_cases {
     {delay_no_crossing delay {fast 1 cm 0.3} {hold_out 0} {} {
         {missing tpd_ns} {missing tpd04_ns}}}
 
+    {transition_rise_worse transition {fast 1 cm 0.3} {edge_rise 1n edge_fall 0.5n} {} {
+        {figure edge_ns 0.8 0.02} {figure rise_ns 0.8 0.02} {figure fall_ns 0.4 0.02}}}
+    {transition_fall_worse transition {fast 1 cm 0.3} {edge_rise 0.5n edge_fall 1.5n} {} {
+        {figure edge_ns 1.2 0.02} {figure rise_ns 0.4 0.02}}}
+    {transition_negative_offset transition {fast 1 cm 0.6} {offset -50m edge_rise 1n edge_fall 2n} {} {
+        {figure edge_ns 1.6 0.02}}}
+    {transition_low_power transition {fast 0 cm 0.3} {rise 2000n fall 2000n edge_rise 2n edge_fall 1n} {} {
+        {figure edge_ns 1.6 0.02} {figure fall_ns 0.8 0.02}}}
+    {transition_no_edge transition {fast 1 cm 0.3} {hold_out 0} {} {
+        {missing edge_ns}}}
+    {transition_edge_after_window transition {fast 1 cm 0.3} {rise 10n fall 300n} {} {
+        {missing edge_ns}}}
+
     {supply_low_worse supply {fast 1 cm 0.3} {idd_low 40u idd_high 10u idd_trip 25u} {} {
         {figure idd_ua 40 0.01} {figure idd_low_ua 40 0.01} {figure idd_high_ua 10 0.01}
         {figure idd_trip_ua 25 0.01} {figure out_low 0 0.01} {figure out_high 1.8 0.01}}}

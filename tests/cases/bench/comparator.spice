@@ -4,7 +4,7 @@
 + rise=10n fall=10n rise04=10n fall04=10n
 + idd_low=20u idd_high=20u idd_trip=20u
 + hold_out=-1 invert_low_power=0 fault_cm=10
-+ low_level=0 high_level=1 mid_drift=0
++ low_level=0 high_level=1 mid_drift=0 edge_rise=10p edge_fall=10p
 
 * trip point from the sign-magnitude code
 btrip trip VSS v = offset
@@ -22,6 +22,7 @@ bdecide decide VSS v = (v(FAST) < 0.5*v(VDD) && v(INN) > fault_cm) ? 1
 xbuffer VDD VSS decide OUT standin_buffer gain={gain} rise={rise} fall={fall}
 + rise04={rise04} fall04={fall04} hold_out={hold_out}
 + low_level={low_level} high_level={high_level} mid_drift={mid_drift}
++ edge_rise={edge_rise} edge_fall={edge_fall}
 
 * bias input sinks the reference, supply current by output state, and
 * idd_trip while mid is within a quarter of the supply from mid-supply
@@ -33,9 +34,11 @@ bsupply VDD VSS i = abs(gain*v(decide)) < 0.25*v(VDD) ? idd_trip
 * mid falls through mid-supply at the trip point and OUT is its logic inverse.
 * hold_out from 0 to 1 holds OUT at that fraction of VDD. low_level and
 * high_level are OUT's two levels as fractions of VDD, and mid_drift (V/s)
-* moves mid away from where the operating point left it.
+* moves mid away from where the operating point left it. OUT's edges ramp
+* linearly over edge_rise and edge_fall, so their 10 to 90% times are 0.8 of
+* those.
 .subckt standin_buffer VDD VSS DECIDE OUT gain=1e6 rise=10n fall=10n rise04=10n fall04=10n hold_out=-1
-+ low_level=0 high_level=1 mid_drift=0
++ low_level=0 high_level=1 mid_drift=0 edge_rise=10p edge_fall=10p
 
 * mid is linear and unclipped, because the servo benches cannot find the
 * operating point of a clipped node with this gain
@@ -49,7 +52,7 @@ aquick decision quick_digital quick_delay
 aslow decision slow_digital slow_delay
 .model slow_delay d_buffer rise_delay={rise04} fall_delay={fall04}
 aanalog [quick_digital slow_digital] [quick slow] to_analog
-.model to_analog dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+.model to_analog dac_bridge out_low=0 out_high=1 t_rise={edge_rise} t_fall={edge_fall}
 
 bout OUT VSS v = hold_out < 0 ? v(VDD) * (low_level + (high_level - low_level)*(abs(v(DECIDE)) < 1m ? v(slow) : v(quick)))
 + : hold_out*v(VDD)

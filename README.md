@@ -15,7 +15,7 @@ guided-trip is a continuous-time comparator for a microcontroller on SKY130. It 
              TRIM, CENTER <--- trim_search (SystemVerilog) <--- CLK, OUT <----+
 ```
 
-A PMOS-input folded cascode (preamp) drives a common-source second stage and a current-starved inverter buffer. The trim DAC steers binary groups of PMOS units into one folding node or the other. The bias block scales every current by 20 between the modes, and the DAC by 15. The design and its pins are described in [the datasheet](doc/datasheet.md).
+A PMOS-input folded cascode (preamp) drives a common-source second stage and a current-starved buffer, whose Schmitt trigger and unstarved inverters give OUT sub-nanosecond edges. The trim DAC steers binary groups of PMOS units into one folding node or the other. The bias block scales every current by 20 between the modes, and the DAC by 15. The design and its pins are described in [the datasheet](doc/datasheet.md).
 
 ## Results
 
@@ -52,7 +52,7 @@ Every figure below comes from one CI run (`.ci/run`, which runs `make check`) on
 | bias | 10,799 um2 |
 | core | 34,079 um2 |
 | second stage | 233 um2 |
-| output buffer | 279 um2 |
+| output buffer | 545 um2 |
 
 The planted faults (a bias source drawn too long for the sizing rules, the second stage's bias pins swapped at the top level for the model's delay, a magnitude bit decided without its sign for the logic bench, and a DAC drain left unwired in the layout for LVS) were each caught in the same run. The CI run took 20 min 27 s on a clean clone on an eight-core machine.
 

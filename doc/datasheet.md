@@ -1,6 +1,6 @@
 # guided-trip comparator datasheet
 
-guided-trip compares INP with INN and drives OUT high when INP is above INN. A PMOS-input folded-cascode preamplifier feeds a common-source second stage and a current-starved inverter buffer, so the inputs work from 0 V up to 0.6 V of common mode. FAST selects a fast mode or a low-power mode, in which every current is 20 times smaller. The offset is cancelled by a 5-bit trim DAC whose code a search logic finds with the inputs shorted.
+guided-trip compares INP with INN and drives OUT high when INP is above INN. A PMOS-input folded-cascode preamplifier feeds a common-source second stage and a current-starved buffer with a Schmitt trigger, so the inputs work from 0 V up to 0.6 V of common mode. FAST selects a fast mode or a low-power mode, in which every current is 20 times smaller. The offset is cancelled by a 5-bit trim DAC whose code a search logic finds with the inputs shorted.
 
 The figures here are simulated with every block (bias, core, second stage and output buffer) extracted from its layout and the wires between the blocks estimated. Unless a line says otherwise they come from the CI run named in the README, the typical values from its runs at tt (1.8 V, 27 C) and the worst values from all four corners. The plots come from `make plots` on this version, at tt with the common mode at 0.3 V.
 
@@ -55,7 +55,7 @@ Each corner in the CI run (delays are the worse edge and the worse of cm 0 and 0
 
 The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power), and it takes at most 0.59 of a period in fast mode and 0.48 in low power.
 
-The supply current is highest with the input held at the trip point, where both buffer inverters conduct their starving current. It was taken at every corner by the supply bench (`signoff sim signoff/comparator.toml supply --corner C`, this version), although only tt has a limit:
+The supply current is highest with the input held at the trip point, where the buffer's first inverter and Schmitt trigger conduct their starving current. It was taken at every corner by the supply bench (`signoff sim signoff/comparator.toml supply --corner C`, this version), although only tt has a limit:
 
 | Corner | Fast mode, trip point | OUT low | OUT high | Low power, trip point | OUT low | OUT high |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The current goes to the branches below at the trip point (operating points of th
 | load mirror, both folding branches | 22.6 | 24.1 | 1.15 | 1.19 |
 | trim DAC units, into the dump node at code 0 | 2.66 | 2.66 | 0.20 | 0.20 |
 | second stage | 6.0 | 6.0 | 0.30 | 0.30 |
-| output buffer, both inverters | 3.0 | 3.0 | 0.15 | 0.15 |
+| output buffer, first inverter and Schmitt trigger | 3.0 | 3.0 | 0.15 | 0.15 |
 | bias: PMOS reference | 2.0 | 2.0 | 0.10 | 0.10 |
 | bias: PCAS and NCAS generators | 2.0 | 2.0 | 0.10 | 0.10 |
 | bias: DAC reference | 3.0 | 3.0 | 0.22 | 0.22 |
@@ -132,7 +132,7 @@ The delay falls with overdrive as the preamplifier's output current grows, from 
 
 The preamplifier output is clamped about 0.4 V above and below its trip point, so an overdrive of 100 mV does not leave it far from where the next decision starts.
 
-OUT's pull-up is a starved source of one bias unit (1 uA in fast mode, 50 nA in low power), so that the buffer draws little with the input at the trip point. Its rising edge therefore takes about 50 ns from 10% to 90% in fast mode with its one-cell load, 20 times longer in low power, and the falling edge is sharp. OUT should drive one standard-cell input, as in the benches, and logic that samples it (the search's synchroniser) tolerates the slow edge.
+The buffer's first inverter and its Schmitt trigger are starved from the bias, so that the buffer draws little with the input at the trip point, and four unstarved inverters after the Schmitt trigger drive OUT. Both edges of OUT take at most 0.48 ns from 10% to 90% into one standard-cell input and 20 fF of wire, in both modes and at every corner (0.25 ns fast and 0.32 ns in low power at tt, transition bench on this version). The Schmitt trigger switches with MID, the first inverter's output, at 0.18 to 0.34 V on the way down and 0.34 to 0.58 V on the way up, below mid-supply at every corner, so its output rests at VSS while the input sits at the trip point.
 
 ## Real-number model
 
@@ -177,7 +177,7 @@ Each block is drawn by its own Magic script from the kit's device generators (`m
 | bias | 456 um by 23.7 um | 10,799 um2 |
 | core (preamplifier and trim DAC) | 423 um by 80.6 um | 34,079 um2 |
 | second stage | 16.3 um by 14.3 um | 233 um2 |
-| output buffer | 15.3 um by 18.3 um | 279 um2 |
+| output buffer | 25.9 um by 21.1 um | 545 um2 |
 
 The core's width is set by the DAC's unit row, 31 units of 1.2/12 um with a tied-off unit and two dummies at a 12.29 um pitch. The input pair's common-centroid cross, the folding stage, the mirror's gate capacitor and the DAC's cascodes, switches and inverters sit under the left 240 um of that row.
 

@@ -225,6 +225,51 @@ A size moves the window but not its 0.27 V spread, which is wider than the plan'
 
 The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit. The CI run of this version took 20 min 27 s on a clean clone on eight cores, with the comparator's sign-off table at 937 s and its three faults at 175 s, and every figure of the table came out as in the first run with every block drawn.
 
+## Slow output edge
+
+The output inverter pulled OUT up through one PBIAS unit, so OUT rose in 38.5 ns (10 to 90%) in fast mode and 860 ns in low power at tt, and in 72.6 ns and 1.49 us with 20 fF of wire beside the one-cell load. The buffer now keeps the starved first inverter as it was and follows it with a starved Schmitt trigger and four unstarved inverters, the last of which drives OUT.
+
+The Schmitt trigger is fed from one PBIAS unit (XMSTARVE2) through its PCAS cascode (XMSTARVE2C) into STARVEC2. XMSCHP and XMSCHN take MID on their gates and drive SCH. While SCH is low, the feedback PMOS XMSCHFB takes the unit from STARVEC2 to VSS, so the pull-up that MID has to overcome on its way down is diverted, which gives the hysteresis. With MID at the trip point the whole unit flows through that path: XMSCHP carries nothing and can be small (a light load on MID), and STARVEC2 sits at XMSCHFB's gate-source voltage (1.2 V at ss_cold in fast mode), which leaves the cascode 97 mV of saturation margin there (92 mV for the first inverter's). The path must not draw the unit with the input at a rail, where MID sits at VDD and SCH stays low. It therefore runs through XMSCHEN, a copy of XMINV1N with IN on its gate, which passes the unit wherever XMINV1N passes two, and is off once IN is low. No device of the Schmitt trigger feeds back to MID.
+
+Both switching points lie below mid-supply, which is a departure from the plan. With only PBIAS to starve from, a stage cannot hold its output at VDD while MID sits at mid-supply, because any NMOS gated by MID sinks far more than one unit there. A current limit on the NMOS side needs an NMOS mirror of a PBIAS unit. Its output would sit at a rail at the trip point, against the sizing rules' Vds rule, and its reference would draw a unit with the input at a rail. We also tried the six-transistor Schmitt trigger starved from the top, with its feedback NMOS drawing from the starved node (prototype on the schematic, tt). Its switching points came out at 0.58 and 0.55 V in fast mode and 0.44 and 0.41 V in low power, both below mid-supply as well and only 28 mV apart, and its feedback NMOS and the upper NMOS of the stack form a differential pair for the rule checker, whose upper half has no Vds with SCH low. With both points below mid-supply, the output of our Schmitt trigger rests at VSS with MID at the trip point at every corner and in both modes, so no operating point of the servo benches can land in its bistable range. `bench/output_buffer.sp` measures the points on the extracted buffer with slow ramps of the second stage's input and 20 pF on MID, because the output otherwise lags MID by tens of millivolts. Halving the ramps' slope moved a point by at most 10 mV at tt. Our row `buffer_schmitt_margin` holds the upper point at least 100 mV below mid-supply (`signoff run signoff/output_buffer.toml`, this version):
+
+| Corner | Mode | Lower point | Upper point | Mid-supply | Margin |
+|---|---|---|---|---|---|
+| tt | fast | 0.292 V | 0.577 V | 0.90 V | 323 mV |
+| tt | low power | 0.205 V | 0.427 V | 0.90 V | 473 mV |
+| ss_cold | fast | 0.255 V | 0.572 V | 0.81 V | 238 mV |
+| ss_cold | low power | 0.181 V | 0.517 V | 0.81 V | 293 mV |
+| ss_hot | fast | 0.336 V | 0.569 V | 0.81 V | 241 mV |
+| ss_hot | low power | 0.225 V | 0.415 V | 0.81 V | 395 mV |
+| ff_hot | fast | 0.284 V | 0.510 V | 0.99 V | 480 mV |
+| ff_hot | low power | 0.180 V | 0.342 V | 0.99 V | 648 mV |
+
+SCH rises at one unit's current, so a single pair of inverters after it still gave a 1.35 ns rising edge at tt in low power on the schematic. Four inverters give a few hundred picoseconds. Their PMOS are high-Vt, as in the kit cells, because a 0.15 um regular-Vt PMOS leaks 53 nA per micrometre at ff_hot, which took the buffer's low-power current at the trip point to 0.27 uA against the row's 0.3 uA. With them it is 0.15 uA.
+
+OUT's 10 to 90% edges into one sky130_fd_sc_hd__buf_1 input and 20 fF, from the new transition bench with every block extracted (`signoff sim signoff/comparator.toml transition`, this version), rise / fall:
+
+| Corner | Fast mode | Low power |
+|---|---|---|
+| tt | 0.245 / 0.145 ns | 0.322 / 0.156 ns |
+| ss_cold | 0.380 / 0.185 ns | 0.479 / 0.187 ns |
+| ss_hot | 0.326 / 0.209 ns | 0.438 / 0.220 ns |
+| ff_hot | 0.217 / 0.126 ns | 0.345 / 0.148 ns |
+
+These edges are far shorter than any step cap that the other time benches use, and ngspice's truncation-error control, not the cap, sets the steps across them. At its default trtol the low-power fall at tt read 0.31 ns against 0.16 ns. The bench runs with trtol 1, at which halving or quartering the cap, halving trtol or halving reltol moved every edge by less than 1% at tt in both modes.
+
+The Schmitt trigger's unit takes the place of the output inverter's, so the supply current at tt is unchanged: 53.27 uA in fast mode and 2.820 uA in low power with the input at the trip point. With the input at a rail the buffer draws 0.02 nA (IN low) and 8.1 nA (IN high) at tt, the latter the first inverter's low-Vt PMOS leakage as before. The 20 mV delays (worse edge, worse of cm 0 and 0.6) against the previous CI run:
+
+| Corner | Fast mode | Before | Low power | Before |
+|---|---|---|---|---|
+| tt | 54.4 ns | 57.0 ns | 680 ns | 777 ns |
+| ss_cold | 53.6 ns | 49.8 ns | 683 ns | 713 ns |
+| ss_hot | 58.5 ns | 55.1 ns | 698 ns | 753 ns |
+| ff_hot | 54.8 ns | 61.1 ns | 732 ns | 1007 ns |
+
+The worst delay of each mode falls, but the rising edge at the slow corners in fast mode is 3.5 to 3.8 ns later than before. It waits for SCH, which one unit charges, and SCH carries 7.8 fF of wiring in the drawn buffer. On the schematic, 8 fF more on SCH delayed the rising 20 mV edge at ss_hot in fast mode by 5.9 ns.
+
+The layout keeps the floorplan of the first version. Strip A holds the two PBIAS units and every NMOS with their gates on top, strip B the cascodes and the other PMOS with their gates at the bottom, and each output-chain PMOS stands under its NMOS. The Schmitt trigger's and the chain's PMOS keep their boxes 0.45 um apart, close enough for their n-wells to merge. At 0.6 um the separate wells broke the 1.27 um n-well spacing. The block measures 25.9 by 21.1 um (545 um2), which leaves the second stage and the buffer at 778 um2 against their 1,000 um2.
+
 ## Departures from the plan
 
 These follow from the failures above or from the plan's own numbers. The first two change the block ports.
@@ -246,3 +291,5 @@ These follow from the failures above or from the plan's own numbers. The first t
 | The second stage's threshold spans 0.42 to 0.69 V, not 0.45 to 0.7 V | one common-source device spreads by 0.27 V over the modes and corners (see above) |
 | The bias is drawn as planned, without a reference whose Vds follows the folding node | three attempts at one met neither skew crossing whole without taking a locked corner below its margin (see Crossings) |
 | The search runs at the default reltol, the other time benches at 1e-4 | its codes and trip points do not move with the step, and the search is half of CI (see Time step) |
+| The Schmitt trigger's switching points both lie below mid-supply, not on either side of it | a stage starved from PBIAS alone can rest only at VSS with MID at mid-supply (see Slow output edge) |
+| The Schmitt trigger's feedback path is enabled by IN through a copy of XMINV1N | it carries the starving current at the trip point and must draw nothing with MID at VDD (see Slow output edge) |
