@@ -146,15 +146,15 @@ The model, drift, logic and flow benches and two more planted faults then had to
 | Crossing | Least saturation margin | Sizing-rule violations | Function errors | Least trim range |
 |---|---|---|---|---|
 | ff, 85 C, 1.62 V, low R and C | 52.8 mV | 0 | 0 | 24.6 mV |
-| ss, -40 C, 1.98 V, high R and C | 68.5 mV | 0 | 0 | 20.6 mV |
+| ss, -40 C, 1.98 V, high R and C | 70.6 mV | 0 | 0 | 20.6 mV |
 | ff, 85 C, 1.98 V, high R and C | 83.0 mV | 0 | 0 | 24.3 mV |
-| ss, -40 C, 1.62 V, low R and C | 61.8 mV | 0 | 0 | 20.9 mV |
-| sf, -40 C, 1.62 V, high R and C | 26.0 mV | 15 | 0 | 20.9 mV |
+| ss, -40 C, 1.62 V, low R and C | 62.3 mV | 0 | 0 | 20.9 mV |
+| sf, -40 C, 1.62 V, high R and C | 26.0 mV | 9 | 0 | 20.9 mV |
 | fs, -40 C, 1.62 V, high R and C | 82.3 mV | 0 | 0 | 20.7 mV |
 | sf, 85 C, 1.98 V, low R and C | 69.8 mV | 0 | 0 | 23.9 mV |
 | fs, 85 C, 1.98 V, low R and C | 31.6 mV | 6 | 0 | 24.5 mV |
 
-The two process skews miss the sizing rules, and both stand in the pending list with these figures. The comparator still decides correctly at both, and the trim range holds. At sf, -40 C and 1.62 V in fast mode the regular-Vt PMOS references pull PBIAS and PDAC down to about 0.35 V, which squeezes the NMOS cascodes of the sinks that feed them (XMSNKPC at 26.0 mV with the bias block drawn, 33.4 mV on its schematic, and XMSNKDC at 40.4 mV). The output inverter's cascode has 32.1 mV there and its mirror 49.6 mV, and the tail cascode 40.4 mV at cm 0.6. In low power the folding sinks' Vds is 104.5 mV from the NBIAS reference's. At fs, 85 C and 1.98 V the low-power folding node sits too close to the input pair's source at cm 0, and the pair keeps 31.6 mV at code +15. The first round of the crossings, before the clamp loop was damped and with the core alone drawn, gave 33.4 mV and 12 violations at sf and 27.1 mV and 6 at fs. Both need the bias references reworked (low-Vt PMOS references or a cascode bias that tracks the PMOS threshold, and a lower low-power folding node), not a local fix.
+The two process skews miss the sizing rules, and both stand in the pending list with these figures. The comparator still decides correctly at both, and the trim range holds. At sf, -40 C and 1.62 V in fast mode the regular-Vt PMOS references pull PBIAS and PDAC down to about 0.35 V, which squeezes the NMOS cascodes of the sinks that feed them (XMSNKPC at 26.0 mV with the bias block drawn, 33.4 mV on its schematic, and XMSNKDC at 40.4 mV). The tail cascode has 40.4 mV at cm 0.6. The output inverter's cascode had 32.1 mV there and its mirror 49.6 mV. The Schmitt trigger's cascode XMSTARVE2C, which replaces it, keeps 67.7 mV and its mirror 53.3 mV, because its current flows through the feedback path and not through a PMOS gated by MID. In low power the folding sinks' Vds is 104.5 mV from the NBIAS reference's. At fs, 85 C and 1.98 V the low-power folding node sits too close to the input pair's source at cm 0, and the pair keeps 31.6 mV at code +15. The first round of the crossings, before the clamp loop was damped and with the core alone drawn, gave 33.4 mV and 12 violations at sf and 27.1 mV and 6 at fs. Both need the bias references reworked (low-Vt PMOS references or a cascode bias that tracks the PMOS threshold, and a lower low-power folding node), not a local fix.
 
 Four attempts on the bias block, each run with the rules bench at both crossings on a scratch copy (`signoff sim` on the crossings configuration, schematic bias block, extracted core), none of them committed:
 
