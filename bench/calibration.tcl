@@ -85,6 +85,8 @@ bcenter centersrc 0 v = v(hold) > 0.5 ? 0 : v(logiccenter)
 vcm cmsrc 0 $cm
 eservo servo 0 xdut.xbuffer.mid midsupply 1
 vmid midsupply 0 [expr {$vdd/2}]
+* Every operating point starts with MID at mid-supply, as in the trim bench
+.nodeset v(xdut.xbuffer.mid)=[expr {$vdd/2}]
 binp inpsrc 0 v = v(cmsrc) + v(hold)*v(servo)
 rinn cmsrc inn 1k
 rinp inpsrc inp 1k

@@ -34,6 +34,11 @@ rinp inpsrc inp 1k
 
 .csparam vhigh={vdd}
 .csparam half={vdd/2}
+* Newton starts with MID at mid-supply. Without it, one mismatch sample at
+* ss_cold reached a false solution 1.1 V below the trip point, or none, once
+* the output buffer had its Schmitt trigger.
+.nodeset v(xdut.xbuffer.mid)={vdd/2}
+
 .control
 * each operating point counts only while the servo holds the buffer node
 op

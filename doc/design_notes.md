@@ -268,6 +268,8 @@ The Schmitt trigger's unit takes the place of the output inverter's, so the supp
 
 The worst delay of each mode falls, but the rising edge at the slow corners in fast mode is 3.5 to 3.8 ns later than before. It waits for SCH, which one unit charges, and SCH carries 7.8 fF of wiring in the drawn buffer. On the schematic, 8 fF more on SCH delayed the rising 20 mV edge at ss_hot in fast mode by 5.9 ns.
 
+The first sign-off run with the Schmitt trigger lost one mismatch sample, sample 5 at ss_cold in fast mode, in two benches. The trim bench's operating point at code 0 found no solution, and with the feedback device disconnected or SCH preset it found a false one with INP 1.1 V below the trip point. The calibration's final operating point failed at the search logic's input bridge on OUT. The same sample converged with the buffer's schematic in place of its extraction, which draws its mismatch anew, so the Schmitt trigger's hysteresis only tips a marginal Newton path. Both benches now preset MID to mid-supply (`.nodeset`), and the sample gives the trim span of the schematic run (21.34 mV) and a residual of 0.40 mV.
+
 The layout keeps the floorplan of the first version. Strip A holds the two PBIAS units and every NMOS with their gates on top, strip B the cascodes and the other PMOS with their gates at the bottom, and each output-chain PMOS stands under its NMOS. The Schmitt trigger's and the chain's PMOS keep their boxes 0.45 um apart, close enough for their n-wells to merge. At 0.6 um the separate wells broke the 1.27 um n-well spacing. The block measures 25.9 by 21.1 um (545 um2), which leaves the second stage and the buffer at 778 um2 against their 1,000 um2.
 
 ## Departures from the plan
