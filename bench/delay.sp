@@ -54,6 +54,10 @@ rinp inpsrc inp 1k
 * (design notes, Time step); at the default one a 20 mV edge moved by 16%.
 .option reltol=1e-4
 
+* Newton starts each operating point with MID at mid-supply, where the
+* servo puts it; the Schmitt trigger after MID can tip a marginal start.
+.nodeset v(xdut.xbuffer.mid)={vdd/2}
+
 .csparam half={vdd/2}
 .csparam tend={tend}
 .csparam tstep={unit/500}

@@ -31,6 +31,10 @@ vmid midsupply 0 {vdd/2}
 rinn innsrc inn 1k
 rinp inpsrc inp 1k
 
+* Newton starts each operating point with MID at mid-supply, where the
+* servo puts it; the Schmitt trigger after MID can tip a marginal start.
+.nodeset v(xdut.xbuffer.mid)={vdd/2}
+
 .csparam half={vdd/2}
 .control
 op

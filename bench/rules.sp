@@ -43,6 +43,10 @@ binn innsrc 0 v = {cm} - 0.5*(v(servo) + v(trip))
 rinn innsrc inn 1k
 rinp inpsrc inp 1k
 
+* Newton starts each operating point with MID at mid-supply, where the
+* servo puts it; the Schmitt trigger after MID can tip a marginal start.
+.nodeset v(xdut.xbuffer.mid)={vdd/2}
+
 .csparam vhigh={vdd}
 .csparam half={vdd/2}
 .control

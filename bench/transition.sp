@@ -45,6 +45,10 @@ rinp inpsrc inp 1k
 
 * Each edge is a short transient of its own, from the operating point 100 mV
 * on the far side, which stands for a long wait there.
+* Newton starts each operating point with MID at mid-supply, where the
+* servo puts it; the Schmitt trigger after MID can tip a marginal start.
+.nodeset v(xdut.xbuffer.mid)={vdd/2}
+
 .csparam half={vdd/2}
 .csparam level10={0.1*vdd}
 .csparam level90={0.9*vdd}
