@@ -111,13 +111,15 @@ set deck_cases {
     {function_one_wrong function {} {fault_cm 0.45} {} {
         {figure errors 1 0}}}
     {function_low_power_inverted function {} {invert_low_power 1} {} {
-        {figure errors 6 0}}}
+        {figure errors 15 0}}}
     {function_stuck_low function {} {hold_out 0} {} {
-        {figure errors 9 0}}}
+        {figure errors 16 0}}}
     {function_offset_within_overdrive function {} {offset -15m} {} {
         {figure errors 0 0}}}
     {function_offset_beyond_overdrive function {} {offset -30m} {} {
-        {figure errors 9 0}}}
+        {figure errors 15 0}}}
+    {function_swing_after_mode_change function {} {mode_lag 1u} {} {
+        {figure errors 4 0} {figure wrong 0 0} {figure excursions 4 0}}}
     {function_mid_rail function {} {hold_out 0.5} {} {
         {above errors 0}}}
     {function_shorted function {} {} {{^rbias .*$} "&\nvshort VDD VSS 0"} {

@@ -3,7 +3,7 @@
 + offset=0 trim_plus=1.5m trim_minus=1.5m gain=1e6
 + rise=10n fall=10n rise04=10n fall04=10n
 + idd_low=20u idd_high=20u idd_trip=20u
-+ hold_out=-1 invert_low_power=0 fault_cm=10
++ hold_out=-1 invert_low_power=0 fault_cm=10 mode_lag=0
 + low_level=0 high_level=1 mid_drift=0 edge_rise=10p edge_fall=10p
 
 * trip point from the sign-magnitude code
@@ -15,9 +15,14 @@ btrip trip VSS v = offset
 * decision input, positive for OUT high
 * In low power, fault_cm forces OUT high above that input common mode and
 * invert_low_power turns every decision over.
-bdecide decide VSS v = (v(FAST) < 0.5*v(VDD) && v(INN) > fault_cm) ? 1
+* mode_lag (s) turns every decision over for about 0.7 mode_lag after each
+* change of FAST, a swing that is over before the next sample.
+bdecide decide VSS v = abs(v(FAST) - v(fastlag)) > 0.5*v(VDD) ? v(trip) - (v(INP) - v(INN))
++ : ((v(FAST) < 0.5*v(VDD) && v(INN) > fault_cm) ? 1
 + : ((v(FAST) < 0.5*v(VDD) && invert_low_power > 0.5) ? v(trip) - (v(INP) - v(INN))
-+ : v(INP) - v(INN) - v(trip))
++ : v(INP) - v(INN) - v(trip)))
+rlag FAST fastlag 1meg
+clag fastlag VSS {mode_lag/1meg + 1e-18}
 
 xbuffer VDD VSS decide OUT standin_buffer gain={gain} rise={rise} fall={fall}
 + rise04={rise04} fall04={fall04} hold_out={hold_out}
