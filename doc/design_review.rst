@@ -198,3 +198,53 @@ The version that signed off the specification on the extracted core was read aga
      - low
      - One row of panels a mode, each on its own axis, with its limit drawn in.
      - ``make plots``
+
+Review of the drawn comparator
+------------------------------
+
+The comparator with every block drawn was read again, with its benches rerun with extra measures one corner at a time, and the plan for a crisp output and clean mode changes was read against it. Findings 21 and 22 concern the macro, which is not drawn yet. Figures after the fixes are from the CI run of this version unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - Mode change. With the input held 20 mV below INN at cm 0.3, OUT swung towards VDD after each change of FAST (1.54 and 1.65 V at ss_cold, 1.38 and 1.84 V at tt), and fell to ground after the change into low power with the input 20 mV above. The function bench sampled only late in each segment, so its errors stayed 0.
+     - high
+     - The cause was the order in which the bias lines arrived: NBIAS moved within 20 ns (the switched reference units' gates share their charge with the reference node), PBIAS followed in 0.5 us, PDAC in 3 us, NCAS overshot, and the switched cascode gates kicked IBIAS. One 1 MOhm filter with 2 pF behind every mirror output now makes every line follow one gate line with a time constant of about 4 us, and the switched units keep their cascode gates on IBIAS. No output hold was needed. OUT stays within a millivolt of its rail through every change at every corner. At codes of +12 and above, at ff_hot with the inputs at 0 V, OUT still falls for about 0.2 us after a change into low power (design notes, Mode changes).
+     - ``function`` and ``function_tt``, which now count every excursion of OUT between a change and the next sample with the input held 20 mV on each side through both changes, at every corner
+   * - 17
+     - Output edge. OUT was pulled up through one PBIAS unit, so it rose in 38.5 ns (10 to 90%) in fast mode and 860 ns in low power at tt into one buffer input, and a digital input sat in its switching region for most of a microsecond.
+     - high
+     - A starved Schmitt trigger after MID, whose feedback draws from its starved node, then four unstarved inverters. OUT's edges are now a few hundred picoseconds at every corner, and the worst 20 mV delays fell, because the starved stages drive only small gates.
+     - ``out_transition`` (ours, at most 2 ns into one buffer input and 20 fF, both edges, both modes, every corner)
+   * - 18
+     - Clamp row at one overdrive. The stability bench judged the loop at 100 mV only, while the peak was higher at 300 mV (1.290 at ff_hot in fast mode, against 1.285).
+     - medium
+     - The bench judges 20, 100 and 300 mV and reports the worst with the overdrive where it occurs. The row holds there without more damping.
+     - ``clamp_stability`` at every corner in both modes; the loop tests pick the worst of three overdrives in every order
+   * - 19
+     - Fallback latch too late. The pulse of finding 16 starts within nanoseconds of the FAST edge, so a latch that the logic closes after synchronising FAST would close after it.
+     - high
+     - No latch: the analog fix of finding 16 holds at every corner, so the logic and the mode pin stay as they were.
+     - ``function`` at every corner
+   * - 20
+     - Weak latch around the first inverter. A bistable MID would run to a rail in the supply, trim and offset benches, which servo MID to mid-supply, and a Schmitt trigger whose feedback goes to the opposite rail draws tens of microamperes with MID at mid-supply.
+     - high
+     - Nothing regenerative reaches MID. The Schmitt trigger after it is starved by one PBIAS unit, its feedback takes that unit from the starved node, and both its switching points lie below mid-supply, so its output rests at VSS with MID at the trip point. The supply at tt is unchanged. The Schmitt trigger made one mismatch sample's operating point fail at ss_cold, so the trim and calibration benches preset MID to mid-supply.
+     - ``supply_fast``, ``supply_lp``; ``buffer_schmitt_margin`` (ours, the upper switching point at least 100 mV below mid-supply); ``out_transition``
+   * - 23
+     - Stability with hysteresis. 20 mV from the near trip point lies inside a 28 to 52 mV window, so OUT may rest high with the clamp off and the bench's clamp-current check fails.
+     - medium
+     - Not built yet: the hysteresis comes later, and the stability bench will then count its overdrive from the far trip point with OUT set low by a nodeset.
+     - the hysteresis rows, when they are built
+   * - --
+     - Stage threshold away from where the comparator rests. The bench of ``stage_threshold`` held the stage's output at mid-supply, while at the trip point it sits at the buffer's own threshold (0.561 V at tt in fast mode).
+     - low
+     - The bench servoes the stage's input until the buffer's first node is at mid-supply. The threshold spans 0.424 V (ff_hot, low power) to 0.690 V (ss_cold, fast), still wider than the 0.25 V window, and three more recorded attempts on the amplifier's size did not narrow it. The row is marked out of reach with those attempts and stays printed as unmet.
+     - ``stage_threshold`` in ``signoff/second_stage.toml``; the pending list

@@ -221,6 +221,17 @@ The second stage's own row holds its threshold (IN where OUT crosses mid-supply)
 
 A size moves the window but not its 0.27 V spread, which is wider than the plan's 0.25 V, so no size meets it everywhere. The window stands for the headroom of the folding cascode and the PMOS cascode on OUTA, which the sizing rules check directly at every corner and hold. The device stays as drawn, and the row stays pending.
 
+That bench held the stage's output at mid-supply, where the comparator never rests. At the trip point the comparator holds the buffer's first node MID at mid-supply, so the stage's output sits at the first inverter's threshold (0.50 V at ff_hot and 0.63 V at ss_cold in fast mode). The bench now servoes IN until MID is at mid-supply. The window's ends moved by a few millivolts, because the stage's gain leaves its input almost where it was: 0.424 V at ff_hot in low power and 0.690 V at ss_cold in fast mode with the stage drawn (`signoff run signoff/second_stage.toml`, this version). Three more attempts at this level (`signoff sim signoff/second_stage.toml stage --schematic`):
+
+| Amplifier | ff_hot, low power | ss_cold, fast | Spread |
+|---|---|---|---|
+| 10/1 um in 4 fingers, as drawn | 0.424 V | 0.690 V | 0.266 V |
+| 40/1 um in 8 fingers, weak inversion in both modes | 0.356 V | 0.628 V | 0.272 V |
+| 10/2 um in 4 fingers | 0.435 V | 0.708 V | 0.273 V |
+| 20/4 um in 4 fingers | 0.417 V | 0.685 V | 0.268 V |
+
+The spread comes from the 20 times current step between the modes and from the NMOS threshold over process and temperature, and neither a size nor the point of measurement changes it. The row carries these attempts as out of reach in `signoff/second_stage.toml` and stays in the pending list with its best figure, 0.424 V.
+
 ## CI time with every block drawn
 
 The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit. The CI run of this version took 20 min 27 s on a clean clone on eight cores, with the comparator's sign-off table at 937 s and its three faults at 175 s, and every figure of the table came out as in the first run with every block drawn.
@@ -271,6 +282,41 @@ The worst delay of each mode falls, but the rising edge at the slow corners in f
 The first sign-off run with the Schmitt trigger lost one mismatch sample, sample 5 at ss_cold in fast mode, in two benches. The trim bench's operating point at code 0 found no solution, and with the feedback device disconnected or SCH preset it found a false one with INP 1.1 V below the trip point. The calibration's final operating point failed at the search logic's input bridge on OUT. The same sample converged with the buffer's schematic in place of its extraction, which draws its mismatch anew, so the Schmitt trigger's hysteresis only tips a marginal Newton path. Both benches now preset MID to mid-supply (`.nodeset`), and the sample gives the trim span of the schematic run (21.34 mV) and a residual of 0.40 mV.
 
 The layout keeps the floorplan of the first version. Strip A holds the two PBIAS units and every NMOS with their gates on top, strip B the cascodes and the other PMOS with their gates at the bottom, and each output-chain PMOS stands under its NMOS. The Schmitt trigger's and the chain's PMOS keep their boxes 0.45 um apart, close enough for their n-wells to merge. At 0.6 um the separate wells broke the 1.27 um n-well spacing. The block measures 25.9 by 21.1 um (545 um2), which leaves the second stage and the buffer at 778 um2 against their 1,000 um2.
+
+## Mode changes
+
+A change of FAST swung OUT towards the wrong rail, and the function bench did not see it because it sampled OUT late in each segment. It now holds the input 20 mV on one side of INN through a change into low power and back, then 20 mV on the other side through another pair, and counts an excursion when OUT leaves its rail's 10% band between a change and the next sample. On the version before the fix (every block drawn) it counted three excursions at every corner. OUT's furthest swing towards the wrong rail (`signoff sim signoff/comparator.toml function --corner C`):
+
+| Corner | Into low power, input +20 mV | Back, +20 mV | Into low power, -20 mV | Back, -20 mV |
+|---|---|---|---|---|
+| tt | 0.00 V | 1.80 V (none) | 1.43 V | 1.88 V |
+| ss_cold | 0.00 V | 1.62 V (none) | 1.61 V | 1.72 V |
+| ss_hot | 0.00 V | 1.62 V (none) | 1.41 V | 1.70 V |
+| ff_hot | 0.00 V | 1.98 V (none) | 1.11 V | 2.04 V |
+
+The bias lines, saved at ss_cold with the input 20 mV low, showed the cause. The 19 switched reference units' gates sit at VSS in fast mode. At the change into low power they are connected to the reference node, which shares their charge within 20 ns, so NBIAS and the folding sinks fall to their low-power level at once. PBIAS, which the bias block makes from an NBIAS-gated sink into the PMOS reference diode, follows with that diode's own lag, about 0.5 us at low-power currents, and PDAC, with about 12 pF of DAC gates, takes 3 us. For that time the sinks carry less than the tail brings, both folding cascodes turn off and the load mirror's gate MIRR rises. The NCAS stack loses its fast-mode triode device at the edge while its source still carries the fast-mode current, so NCAS overshoots to 1.14 V, pulls OUTA up through the lower clamp and undershoots to 0.66 V on its way back. When the folding branches return, MIRR has to come back down through the mirror's gate capacitor, and OUTA, whose load is still off, falls to the lower clamp (0.19 V), below the second stage's threshold. The change back runs the same way in the other order. The switched units' cascode gates did the same to IBIAS, which is the gate of the cascodes under the PBIAS, PCAS and PDAC generators. Nothing was wrong with any line's final value, only with the order in which they arrived.
+
+We looked for a fix that moves every line together, on the schematic netlists at tt, ss_cold, ss_hot and ff_hot, cm 0, 0.3 and 0.6, with the input held 20 mV on each side through both changes, at code 0 and at trimmed codes (a scratch deck of ours, each change followed for 40 us). None of these decks is committed.
+
+| Attempt | Code 0 | Trimmed codes |
+|---|---|---|
+| An RC filter between the reference node and the core's sinks only, so that the sinks lag about as much as PBIAS (150 to 350 kOhm held, 250 kOhm chosen) | clean at every corner | a change into low power still swings OUT at +4 and above, at every corner, because the DAC current stays at its fast-mode level while PDAC settles |
+| One filter behind every mirror output, the bias block's generators included, 0.5 to 10 MOhm ideal | clean from 1 MOhm | codes of +-15 still swing OUT, because the switched cascode gates kick IBIAS at the edge |
+| The same, with the 19 switched units' cascode gates held on IBIAS in both modes (their lower gates alone switch them off) | clean | clean at +-15 from 2 MOhm with the line's own 2 pF, or 1 MOhm with 2 pF added |
+| The last, with the PCAS generator on the reference node | clean | worse: a change back to fast mode swings OUT at -15 at ff_hot |
+
+The bias block now has the third. RFILT (1 MOhm of high-po poly) separates the reference node NBREF from the NBIAS line, which carries every mirror output of the bias block and the core's folding sinks, and MCAPN (2 pF of low-Vt NMOS gate to VSS, so that supply ripple stays off the line) brings the line to about 4 pF. Every bias line then follows one gate line with a time constant of about 4 us, well above PDAC's own lag, and the lines arrive together. The switched units keep their cascode gates on IBIAS, so the transmission gates that switched them are gone, and in fast mode the units carry no current because their lower gates are at VSS. The filter carries no DC current, so no operating point moved, and the rule checker joins the line to NBREF through the resistors (rules/README.md). A 2.2 MOhm xhigh-po resistor would have done the same in a seventh of the area, but its voltage-dependent model made every simulation about 50% slower. With the filter OUT stays within a millivolt of its rail through every change at every corner (swing towards the wrong rail, every block drawn, this version):
+
+| Corner | Into low power, input +20 mV | Back, +20 mV | Into low power, -20 mV | Back, -20 mV |
+|---|---|---|---|---|
+| tt | 1.798 V | 1.800 V | 0.08 mV | 0.14 mV |
+| ss_cold | 1.618 V | 1.620 V | 0.04 mV | 0.10 mV |
+| ss_hot | 1.620 V | 1.620 V | 0.01 mV | 0.01 mV |
+| ff_hot | 1.980 V | 1.980 V | 0.01 mV | 0.00 mV |
+
+The fix is not complete at the ends of the trim range. With the core extracted, the inputs at 0 V and codes of +12 and above at ff_hot, the NCAS overshoot, now stretched over the filter's time, lifts both folding nodes to the tail, the input pair loses its drain voltage, and OUT still falls for about 0.2 us after a change into low power with the input 20 mV high. Code +8 passes there with 20 mV of OUTA to spare. Offsets that need codes beyond +-8 are more than 5 sigma out (sigma 1.9 mV, about 1.5 mV a code), and the datasheet says to allow 40 us after a change of FAST before OUT is used at such codes. A fix would change the NCAS stack's mode switch, which sets the folding node that every headroom row rests on.
+
+The filter has two costs. The bias lines now settle in about 20 us after a change of FAST or power-up, inside the 60 us that the datasheet already asks before a search. And the NBIAS line no longer recovers at once from the charge that the sinks' drains couple into it when OUTA swings: 4 us after an edge it sits 1.5 mV low (ff_hot, fast mode), which slowed the falling 0.4 mV decision there from 458 to 525 ns. The residual holds (0.99 mV at ss_hot and 0.86 mV at ss_cold on 60 runs each, `signoff sim ... calibration`).
 
 ## Departures from the plan
 
