@@ -100,7 +100,11 @@ vreset reset 0 pwl(0 0 [expr {0.1*$period}] 0 [expr {0.1*$period + 1e-9}] $vdd)
 vstart start 0 pwl(0 0 [expr {1.75*$period}] 0 [expr {1.75*$period + 1e-9}] $vdd)
 vzero zero 0 0
 
-abridge_in \[clk reset start out zero zero zero zero zero zero\]
+* The logic sees OUT only while it searches. With hold high its input is
+* held low, because an operating point that passes OUT's sharp edges back
+* and forth through the logic can fail to converge.
+bcomp comp 0 v = v(hold) > 0.5 ? 0 : v(out)
+abridge_in \[clk reset start comp zero zero zero zero zero zero\]
 + \[d_clk d_reset d_start d_comp d_load d_in4 d_in3 d_in2 d_in1 d_in0\] to_digital
 .model to_digital adc_bridge in_low=[expr {$vdd/2}] in_high=[expr {$vdd/2}] rise_delay=100p fall_delay=100p
 asearch \[d_clk d_reset d_start d_comp d_load d_in4 d_in3 d_in2 d_in1 d_in0\]
