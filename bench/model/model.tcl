@@ -219,6 +219,11 @@ vt0 t0 0 0
 vcenter center 0 0
 vsense outa hold dc 0
 rhold hold base 1m
+
+* A 1 TOhm shunt on every node lets the step's first time point follow the
+* operating point. Without it that point failed to converge at every corner
+* once the bias block's NBIAS filter was drawn.
+.option rshunt=1e12
 vfrom from 0 0
 vto to 0 0
 vstart start 0 0
