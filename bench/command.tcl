@@ -62,10 +62,12 @@ proc run_deck {folder name text {expected {}}} {
     return $output
 }
 
-# The benches that time an edge run with this reltol. At the default one,
-# halving the time step moved a starved output edge by up to 16%.
+# The benches that time an edge run with these tolerances. At the default
+# reltol, halving the time step moved a starved output edge by up to 16%;
+# at the default trtol, the Schmitt trigger's edges moved the low-power
+# 20 mV delays by up to 3%.
 proc time_options {} {
-    return ".option reltol=1e-4"
+    return ".option reltol=1e-4 trtol=1"
 }
 
 # One cell of the kit's standard-cell SPICE library, written into the run

@@ -50,9 +50,11 @@ rinp inpsrc inp 1k
 .meas tran tpd_ns param='max(rise20, fall20)*1e9'
 .meas tran tpd04_ns param='max(rise04, fall04)*1e9'
 
-* With this reltol, halving the step moves every delay by less than 1%
-* (design notes, Time step); at the default one a 20 mV edge moved by 16%.
-.option reltol=1e-4
+* With this reltol and trtol, halving the step moves every delay by less
+* than 1% (design notes, Time step). At the default reltol a 20 mV edge moved
+* by 16%; at the default trtol, with the Schmitt trigger in the buffer, the
+* low-power 20 mV edges moved by up to 3%.
+.option reltol=1e-4 trtol=1
 
 * Newton starts each operating point with MID at mid-supply, where the
 * servo puts it; the Schmitt trigger after MID can tip a marginal start.

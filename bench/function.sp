@@ -51,8 +51,8 @@ vinp inpsrc 0 pwl(0 -0.02
 rinn innsrc inn 1k
 rinp inpsrc inp 1k
 
-
-.option reltol=1e-4
+* the time benches' tolerances (design notes, Time step)
+.option reltol=1e-4 trtol=1
 .tran 20n 208u uic
 
 * samples, high where INP is above INN; a level between 10% and 90% of VDD
