@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, how the plan or the design answers it, and what covers it now. "The CI run" is ``.ci/run`` on a clean clone of this version, which runs ``signoff run`` on ``signoff/comparator.toml`` with the core extracted from its layout, and on ``signoff/core.toml``.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, how the plan or the design answers it, and what covers it now. "The CI run" is ``.ci/run`` on a clean clone of this version, which runs ``signoff run`` on ``signoff/comparator.toml`` with every block extracted from its layout, and on each block's own configuration. Tables of later reviews name their own runs where they differ.
 
 Review of the plan
 ------------------
@@ -18,8 +18,8 @@ Review of the plan
    * - 1
      - Residual in fast mode at tt, ss_hot and ff_hot: the search kept the largest code below zero, so the residual reached a whole step (2.05 to 2.16 mV), and about 7% of samples missed 2 mV.
      - high
-     - A half-step unit steered against the sign while the search runs (CENTER) centres the residual, and the DAC scales by 15 with the mode, so the largest step (range / 15, trim bench in the CI run, 30 samples) is 1.8 mV fast and 2.3 mV in low power at ff_hot. The bench prints the absolute residual.
-     - ``residual`` row (240 runs, worst 0.98 mV in the CI run); Icarus test cases at offsets just below and above each step boundary
+     - A half-step unit steered against the sign while the search runs (CENTER) centres the residual, and the DAC scales by 15 with the mode, so the largest step (range / 15, trim bench in the CI run, 30 samples) is 1.7 mV fast and 2.2 mV in low power at ff_hot. The bench prints the absolute residual.
+     - ``residual`` row (240 runs, worst 0.99 mV in the CI run); Icarus test cases at offsets just below and above each step boundary
    * - 2
      - ``trim_search`` judged a trial with the comparator's answer to the previous trial; at ff_hot a -10 mV offset ended at +8.4 mV.
      - high
@@ -29,7 +29,7 @@ Review of the plan
      - Saturation margin of the folding sinks at ff_hot, cm 0, fast mode (15 to 45 mV), and 42 mV in low power at ss_cold from a PTAT cascode bias.
      - high
      - NCAS comes from a copy of the folding cascode stacked on a triode device whose strength changes with the mode. The folding node sits at 0.23 to 0.31 V fast and 0.15 to 0.20 V in low power over the corners.
-     - ``saturation_margin`` at cm 0 and 0.6, both modes, every corner (worst 54.5 mV in the CI run)
+     - ``saturation_margin`` at cm 0 and 0.6, both modes, every corner (worst 59.2 mV in the CI run)
    * - 4
      - Power-up: with every cascode bias fed by the bank, NCAS at 0 V kept the bank off, and an ideal IBIAS source then drove its pin far above VDD.
      - high
@@ -53,12 +53,12 @@ Review of the plan
    * - 8
      - Speed budget: unclamped, the preamp output swings 1.5 V, so a 0.6 mV decision took 0.94 us of the 1 us search period.
      - medium
-     - OUTA is clamped on both sides: a diode into FOLDN, which cuts the mirror input, above the trip point and a follower from NCAS below it. In the CI run the 20 mV delay is 55 ns at tt and the 0.4 mV decision 527 ns at tt and 586 ns on ss_hot, inside the 1 us period but beyond the half period the plan aimed at.
+     - OUTA is clamped on both sides: a diode into FOLDN, which cuts the mirror input, above the trip point and a follower from NCAS below it. In the CI run the 20 mV delay is 53 ns at tt and the 0.4 mV decision 581 ns at tt and 631 ns at ss_cold, inside the 1 us period but beyond the half period the plan aimed at.
      - ``delay_fast``, the delay bench's 0.4 mV figure, ``residual``
    * - 9
      - CI time: the low-power search was feared to cost 15 to 130 s a run, 120 runs in all.
      - medium
-     - The found code is judged by a servo operating point with the code forced, and the DAC groups are single devices. On the extracted core one calibration run, search and trip point in one ngspice run, takes 8.4 s at ss_hot in low power timed alone. The whole CI run, with the model, drift, logic and flow benches added, took 24 min 51 s on two cores (see the design notes on CI time).
+     - The found code is judged by a servo operating point with the code forced, and the DAC groups are single devices. On the extracted core one calibration run, search and trip point in one ngspice run, takes 8.4 s at ss_hot in low power timed alone. The whole CI run, with the model, drift, logic and flow benches and every block drawn, took 13 min 25 s on eight cores (see the design notes on CI time).
      - CI wall time, in the closing record of each change
    * - 10
      - DAC nonlinearity: offset-binary steering put the major carry at code 0, where most samples land.
@@ -112,7 +112,7 @@ The first cut met every transistor row on the schematic at the four corners. A r
      - Trim span on mismatch samples: at ss_cold in fast mode the 30 samples gave 17.57 to 20.35 mV, and 5 of 240 runs over the corners and modes fell below 18 mV, because the DAC's full scale rested on three small reference sinks.
      - high
      - Each half-width sink carried only 0.42 of a unit (narrow-width effect) on little area. The DAC reference now takes three whole NBIAS units in fast mode, and four plus a narrow one in low power, into a 35-unit PMOS reference. The nominal span at ss_cold is 20.4 mV fast and 22.4 mV in low power (trim bench, schematic).
-     - ``trim_span`` on 30 samples at every corner in both modes (worst 19.05 mV, ss_cold, fast); ``residual`` for the larger step (worst 0.98 mV)
+     - ``trim_span`` on 30 samples at every corner in both modes (worst 19.9 mV, ss_cold, fast); ``residual`` for the larger step (worst 0.99 mV)
    * - 2
      - Supply current at the trip point: with the first buffer node at mid-supply the unstarved output inverter conducted, 14.5 uA at tt and 41.6 uA at ff_hot in low power and 60 uA at tt in fast mode.
      - high
@@ -136,7 +136,7 @@ The first cut met every transistor row on the schematic at the four corners. A r
    * - 6
      - Decision time at 0.4 mV overdrive: 520 ns of the 1 us search period at ss_hot in fast mode on the schematic, 698 ns with 50 fF more on OUTA and the folding nodes.
      - medium
-     - Measured on the extracted core at every corner: at most 586 ns in fast mode (ss_hot, 0.59 of the period) and 9.4 us in low power (ss_cold, 0.47 of the 20 us period), so no capacitance was cut.
+     - Measured at every corner, with every block extracted in the CI run: at most 631 ns in fast mode (ss_cold, 0.63 of the period) and 9.2 us in low power (ss_cold, 0.46 of the 20 us period), so no capacitance was cut.
      - the delay bench's ``tpd04_ns`` at every corner
 
 Review of the search logic
@@ -176,7 +176,7 @@ The version that signed off the specification on the extracted core was read aga
    * - 1
      - Clamp stability restated. The row asked for a phase margin, which exists only where the loop gain crosses unity: it did not on the nominal netlists and did on 4 of 12 samples at ss_hot in low power. The pending row said the gain stays below unity, which is untrue on samples. Judged by the peak of 1/abs(1+T), the loop reached 1.42 at tt in fast mode (extracted core), above the 1.3 that keeps 45 degrees at any crossing.
      - medium
-     - The row now holds the sensitivity peak, and the stability bench prints it with the gain margin and each crossing's phase margin, and fails when abs(T) at the top of the sweep is not below 0.05. The load cascodes are 20/0.5 instead of 40/1 (same density, a quarter of the gate area on LOADN and LOADP), and a 10/4 low-Vt PMOS gate capacitor on the mirror gate makes the mirror pole dominant. The peak is now at most 1.285 over the corners and both modes, and at most 1.290 on 12 samples at ff_hot (design notes, Clamp loop).
+     - The row now holds the sensitivity peak, and the stability bench prints it with the gain margin and each crossing's phase margin, and fails when abs(T) at the top of the sweep is not below 0.05. The load cascodes are 20/0.5 instead of 40/1 (same density, a quarter of the gate area on LOADN and LOADP), and a 10/4 low-Vt PMOS gate capacitor on the mirror gate makes the mirror pole dominant. The peak is now at most 1.291 over the corners, both modes and the three overdrives of finding 18, and at most 1.296 on 12 samples at ff_hot (design notes, Clamp loop; datasheet, Characteristics).
      - ``clamp_stability`` at every corner in both modes; ``signoff sim ... stability --samples 12`` at ff_hot; the loop tests with known peaks
    * - 2
      - Comments and budgets disagreed with the currents. The folding sinks were said to carry 16 uA and the folding branches 10 uA, but a 3 um sink finger carries 2.17 times a 1.5 um NBIAS unit, so each sink carried 17.3 uA at tt and 18.1 uA at ss_cold (core alone drawn), and each branch 11.3 and 12.1 uA.
@@ -191,7 +191,7 @@ The version that signed off the specification on the extracted core was read aga
    * - 4
      - Delays that depended on the time step. With its largest step at a 500th of its time unit, the delay bench gave 45.9 ns at tt in fast mode for the falling 20 mV edge, and 51.9 ns with the step 40 times shorter.
      - high
-     - Every bench whose figure is a time runs with reltol 1e-4, at which halving the step moves every delay by less than 0.8% at the worst corner of each mode (0.13% and 0.26% on the 20 mV rows). The model's back-end ramp takes a 2000th of its span. The search keeps the default reltol with steps of up to a fifth of a period between clock edges, because every code and trip point of 48 runs came out the same with both steps halved (design notes, Time step).
+     - Every bench whose figure is a time runs with reltol 1e-4, at which halving the step moved every delay by less than 0.8% at the worst corner of each mode (0.13% and 0.26% on the 20 mV rows). With the Schmitt trigger in the buffer the low-power 20 mV delays moved by up to 3% again, and the time benches now also run with trtol 1, at which halving the step moves every delay by less than 0.2% at ff_hot and ss_hot. The model's back-end ramp takes a 2000th of its span. The search keeps the default reltol with steps of up to a fifth of a period between clock edges, because every code and trip point of 48 runs came out the same with both steps halved (design notes, Time step).
      - ``delay_fast``, ``delay_lp``, ``model_delay``, ``residual``; the convergence runs in the design notes
    * - 5
      - The supply plot drew the low-power curve against the fast-mode axis, so 53.5 read as microamperes of low-power current.

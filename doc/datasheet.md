@@ -11,7 +11,7 @@ The figures here are simulated with every block (bias, core, second stage and ou
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | common mode 0 to 0.6 V |
 | IBIAS | analog in | 1 uA into the pin from a reference, returned to VSS inside; the pin sits near 0.9 V |
-| FAST | digital in | 1 fast mode, 0 low-power mode |
+| FAST | digital in | 1 fast mode, 0 low-power mode; the bias lines follow a change in about 20 us |
 | TRIM[4:0] | digital in | trim code in sign-magnitude: TRIM[4] is the sign (1 negative), TRIM[3:0] the magnitude |
 | CENTER | digital in | adds half a step against the sign; driven by the search, low otherwise |
 | OUT | digital out | 1 when INP is above INN plus the trip point; drives one sky130_fd_sc_hd input |
@@ -30,39 +30,39 @@ The figures here are simulated with every block (bias, core, second stage and ou
 
 | Parameter | Condition | Typical | Worst over the corners | Limit |
 |---|---|---|---|---|
-| Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 57 ns | 61 ns (ff_hot) | 80 ns |
-| Delay at 20 mV overdrive | low-power mode | 777 ns | 1007 ns (ff_hot) | 3 us |
-| Delay at 0.4 mV overdrive | fast mode | 554 ns | 586 ns (ss_cold) | |
-| Delay at 0.4 mV overdrive | low-power mode | 7.9 us | 9.6 us (ss_cold) | |
+| Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 53 ns | 57.6 ns (ss_hot) | 80 ns |
+| Delay at 20 mV overdrive | low-power mode | 692 ns | 734 ns (ff_hot) | 3 us |
+| Delay at 0.4 mV overdrive | fast mode | 581 ns | 631 ns (ss_cold) | |
+| Delay at 0.4 mV overdrive | low-power mode | 7.4 us | 9.2 us (ss_cold) | |
 | Supply current | fast mode, worst of OUT low, OUT high and the input at the trip point | 53.3 uA | | 60 uA |
 | Supply current | low-power mode, same states | 2.82 uA | | 3 uA |
-| Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.86 mV | | 4 mV |
-| Trim range on each side | 30 samples a corner, both modes | 21.3 mV (least at tt) | 19.2 mV (ss_cold, fast) | 18 mV |
-| Trim step (range / 15) | | 1.5 mV | 2.1 mV (ff_hot, low power) | |
-| Residual offset after the search | 30 samples, cm 0.3 V, both modes | 0.96 mV (worst of 60 at tt) | 0.98 mV (ss_hot) | 2 mV |
+| Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.17 mV (1.43 mV on 100 samples) | | 4 mV |
+| Trim range on each side | 30 samples a corner, both modes | 22.0 mV (least at tt) | 19.9 mV (ss_cold, fast) | 18 mV |
+| Trim step (range / 15) | | 1.5 mV | 2.2 mV (ff_hot, low power) | |
+| Residual offset after the search | 30 samples, cm 0.3 V, both modes | 0.88 mV (worst of 60 at tt) | 0.99 mV (ss_hot) | 2 mV |
 | Least saturation margin of a rule-bound device | at the trip point, cm 0 and 0.6 V, both modes, trim codes -15, 0 and +15 | 89 mV | 59 mV (ss_cold) | 50 mV |
-| Clamp loop, peak of 1/abs(1+T) | upper clamp conducting, both modes | 1.282 | 1.285 (ff_hot, fast) | 1.3 |
-| Offset drift, -40 to 85 C | code found by the search at 27 C in fast mode, tt, cm 0.3 V, 30 samples | | 0.68 mV (largest of 30) | 1.5 mV (stretch) |
+| Clamp loop, peak of 1/abs(1+T) | upper clamp conducting, both modes, 20, 100 and 300 mV of overdrive | 1.288 | 1.291 (ff_hot, fast, 300 mV) | 1.3 |
+| Offset drift, -40 to 85 C | code found by the search at 27 C in fast mode, tt, cm 0.3 V, 30 samples | | 0.46 mV (largest of 30) | 1.5 mV (stretch) |
 
 Each corner in the CI run (delays are the worse edge and the worse of cm 0 and 0.6 V; residual and trim range over the 30 samples and both modes):
 
 | Corner | 20 mV delay, fast | 20 mV delay, low power | 0.4 mV, fast | 0.4 mV, low power | Least trim range | Worst residual | Least saturation margin |
 |---|---|---|---|---|---|---|---|
-| tt | 57.0 ns | 777 ns | 554 ns | 7.9 us | 21.3 mV | 0.96 mV | 89 mV |
-| ss_cold | 49.8 ns | 713 ns | 586 ns | 9.6 us | 19.2 mV | 0.74 mV | 59 mV |
-| ss_hot | 55.1 ns | 753 ns | 576 ns | 6.3 us | 22.8 mV | 0.98 mV | 89 mV |
-| ff_hot | 61.1 ns | 1007 ns | 484 ns | 6.1 us | 22.8 mV | 0.95 mV | 76 mV |
+| tt | 53.2 ns | 692 ns | 581 ns | 7.4 us | 22.0 mV | 0.88 mV | 89 mV |
+| ss_cold | 55.2 ns | 708 ns | 631 ns | 9.2 us | 19.9 mV | 0.86 mV | 59 mV |
+| ss_hot | 57.6 ns | 724 ns | 594 ns | 5.9 us | 23.4 mV | 0.99 mV | 89 mV |
+| ff_hot | 55.4 ns | 734 ns | 516 ns | 5.7 us | 23.4 mV | 0.97 mV | 76 mV |
 
-The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power), and it takes at most 0.59 of a period in fast mode and 0.48 in low power.
+The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power), and it takes at most 0.63 of a period in fast mode and 0.46 in low power.
 
 The supply current is highest with the input held at the trip point, where the buffer's first inverter and Schmitt trigger conduct their starving current. It was taken at every corner by the supply bench (`signoff sim signoff/comparator.toml supply --corner C`, this version), although only tt has a limit:
 
 | Corner | Fast mode, trip point | OUT low | OUT high | Low power, trip point | OUT low | OUT high |
 |---|---|---|---|---|---|---|
-| tt | 53.3 uA | 50.4 uA | 43.6 uA | 2.82 uA | 2.68 uA | 2.36 uA |
-| ss_cold | 54.7 uA | 51.8 uA | 45.1 uA | 2.86 uA | 2.72 uA | 2.39 uA |
-| ss_hot | 54.2 uA | 51.3 uA | 44.7 uA | 2.91 uA | 2.78 uA | 2.46 uA |
-| ff_hot | 52.2 uA | 49.8 uA | 43.2 uA | 2.77 uA | 2.67 uA | 2.40 uA |
+| tt | 53.3 uA | 50.4 uA | 43.2 uA | 2.82 uA | 2.67 uA | 2.36 uA |
+| ss_cold | 54.7 uA | 51.9 uA | 44.5 uA | 2.86 uA | 2.72 uA | 2.39 uA |
+| ss_hot | 54.2 uA | 51.3 uA | 44.3 uA | 2.91 uA | 2.76 uA | 2.46 uA |
+| ff_hot | 52.2 uA | 49.4 uA | 42.8 uA | 2.77 uA | 2.62 uA | 2.40 uA |
 
 ![Supply current across the input range](supply.png)
 
@@ -84,7 +84,13 @@ The current goes to the branches below at the trip point (operating points of th
 | each folding sink (not in the total) | 17.3 | 18.0 | 0.87 | 0.90 |
 | each folding cascode (not in the total) | 11.3 | 12.0 | 0.57 | 0.60 |
 
-The output clamp closes a loop through the folding stage's 1:1 load mirror while it conducts. Its loop gain is 0.97 to 0.99 at low frequency, below unity on the nominal netlists but above it on some mismatch samples, so the loop is judged by the peak of 1/abs(1+T), which stays defined either way. A gate capacitor on the mirror's gate makes the mirror pole dominant. The peak is 1.258 to 1.285 over the corners and modes (1.282 fast and 1.272 in low power at tt), with gain margins of 16.1 to 17.2 dB, and 1.274 to 1.290 on 12 samples at ff_hot in both modes (`signoff sim signoff/comparator.toml stability --samples 12`), where some low-power samples cross unity. A peak of 1.3 keeps a phase margin of at least 45 degrees at any crossing.
+The output clamp closes a loop through the folding stage's 1:1 load mirror while it conducts. Its loop gain is 0.97 to 0.99 at low frequency, below unity on the nominal netlists but above it on some mismatch samples, so the loop is judged by the peak of 1/abs(1+T), which stays defined either way. A gate capacitor on the mirror's gate makes the mirror pole dominant. The stability bench takes the loop at 20, 100 and 300 mV of overdrive, which set how hard the clamp conducts, and judges the highest peak. The peak is 1.263 to 1.291 over the corners and modes (1.288 fast and 1.284 in low power at tt), highest at 300 mV in fast mode and at 100 or 300 mV in low power, with gain margins of 15.8 to 16.9 dB. At ff_hot, the worst corner, 12 mismatch samples give 1.287 to 1.294 in fast mode and 1.283 to 1.296 in low power, where one sample crosses unity (`signoff sim signoff/comparator.toml stability --corner ff_hot --samples 12 --at fast=1`, and `fast=0`, on this version). A peak of 1.3 keeps a phase margin of at least 45 degrees at any crossing.
+
+## Mode changes
+
+A change of FAST switches 19 of the bias block's 20 reference units in or out, which moves every bias current by 20 (the DAC's by about 14). The reference node moves within nanoseconds, but the lines that the preamplifier's branches follow do not all move at that speed: the PMOS lines need the PMOS reference's own time, and PDAC, which carries about 12 pF of DAC gates, several microseconds. If the lines arrive in the wrong order, a folding branch empties or overfills for a while and OUT swings across. The bias block therefore passes the reference to every mirror output, its own generators of PBIAS, PCAS and PDAC included, through one low-pass filter (RFILT, 1 MOhm, into the NBIAS line's 4 pF, of which MCAPN gives 2 pF). Every line then follows that one line, with a time constant of about 4 us, and the currents scale together. The filter carries no DC current, so it changes no operating point. The switched reference units keep their cascode gates on IBIAS in both modes, so that a change shares no charge with the line that biases the generators' cascodes.
+
+With the input held 20 mV on either side of the trip point, OUT stays within a millivolt of its rail through a change into low power and back at every corner, at trim code 0 (function bench in the CI run). After a change the bias currents settle in about 20 us, as after power-up, so a search should start no earlier than 60 us after a change of FAST, as the offset trim section says. At trim codes of +12 and above, at ff_hot with the inputs near 0 V, OUT can still fall for about 0.2 us after a change into low power while the input sits 20 mV above the trip point, and at such codes OUT should not be used for 40 us after the change. Codes that large correspond to offsets of more than 6 sigma.
 
 ## Offset trim
 
@@ -118,7 +124,7 @@ cal_start, trim_load and rst_n may come from any clock. Times are given in perio
 
 A search makes its five decisions in 10 cycles and raises cal_done 2 cycles later. A rising edge of cal_start is ignored while a search runs, except in the search's last two periods. Such an edge reaches the logic after cal_done and starts a second search one period later, so cal_done is then high for one period only. Keep cal_start low until cal_done has been seen. When trim_load and cal_start rise in the same period, the load wins and the start is used up. A cal_start or trim_load that is already high when reset is released counts as a rising edge, and its search or load follows 4 to 5 periods after rst_n rises.
 
-Each mode has its own code, because the offset moves between the modes (up to 0.75 mV over the 30 samples at tt). A production tester should run the search in both modes and store both codes, and the application must load the matching code with trim_load after every change of FAST. Start a search no earlier than 60 us after power-up or a change of FAST, so that the bias lines have settled; the function bench decides correctly 58 us after a change into low power.
+Each mode has its own code, because the offset moves between the modes (up to 0.70 mV over the 30 samples at tt, trim bench in the CI run). A production tester should run the search in both modes and store both codes, and the application must load the matching code with trim_load after every change of FAST. Start a search no earlier than 60 us after power-up or a change of FAST, so that the bias lines have settled; the function bench decides correctly on inputs that change 26 us after a change into low power and 6 us after a change back to fast mode, at every corner.
 
 `trim_search` goes through the stock OpenROAD flow on sky130hd at its fastest clock, 1 MHz, with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate (`flow` in `signoff/comparator.toml`, `make flow`). In the CI run it routed with no violation. Setup slack was 798.2 ns at the slow corner and 799.3 ns at the fast one, and hold slack 0.26 ns and 0.10 ns, the flow having repaired hold to its 0.1 ns margin. Every input but clk is asynchronous and reaches a synchroniser, so the constraints bound those inputs to one period and give them no hold check.
 
@@ -128,7 +134,7 @@ A self-checking testbench runs the logic around the real-number model (`logic` i
 
 ![Delay against overdrive](delay.png)
 
-The delay falls with overdrive as the preamplifier's output current grows, from 546 ns at 0.4 mV to 57 ns at 20 mV and 29 ns at 100 mV in fast mode, and from 7.9 us to 779 ns and 612 ns in low power (worse edge, from 100 mV on the other side).
+The delay falls with overdrive as the preamplifier's output current grows, from 562 ns at 0.4 mV to 53 ns at 20 mV and 40 ns at 100 mV in fast mode, and from 7.4 us to 691 ns and 571 ns in low power (worse edge, from 100 mV on the other side).
 
 The preamplifier output is clamped about 0.4 V above and below its trip point, so an overdrive of 100 mV does not leave it far from where the next decision starts.
 
@@ -148,25 +154,25 @@ Each mode has its own five parameters, which `+comparator_params=FILE` reads as 
 
 | Corner | Mode | offset (mV) | step (mV) | t0 (ns) | Q (fC) | gm (uS) |
 |---|---|---|---|---|---|---|
-| tt | fast | -0.003 | 1.533 | 16.4 | 84.5 | 111.0 |
-| tt | low power | 0.084 | 1.731 | 351 | 61.1 | 7.49 |
-| ss_cold | fast | -0.305 | 1.396 | 9.1 | 93.2 | 122.0 |
-| ss_cold | low power | -0.049 | 1.579 | 265 | 68.6 | 8.13 |
-| ss_hot | fast | -0.080 | 1.620 | 14.4 | 80.6 | 105.2 |
-| ss_hot | low power | 0.083 | 1.930 | 339 | 52.6 | 6.68 |
-| ff_hot | fast | 0.172 | 1.622 | 21.6 | 79.1 | 104.6 |
-| ff_hot | low power | 0.195 | 1.934 | 747 | 36.3 | 6.73 |
+| tt | fast | -0.003 | 1.533 | 30.3 | 49.8 | 110.9 |
+| tt | low power | 0.084 | 1.731 | 440 | 37.3 | 7.48 |
+| ss_cold | fast | -0.305 | 1.395 | 34.8 | 48.7 | 122.0 |
+| ss_cold | low power | -0.049 | 1.579 | 497 | 36.6 | 8.13 |
+| ss_hot | fast | -0.080 | 1.620 | 29.4 | 57.0 | 105.1 |
+| ss_hot | low power | 0.084 | 1.930 | 416 | 40.5 | 6.68 |
+| ff_hot | fast | 0.172 | 1.622 | 29.1 | 50.3 | 104.5 |
+| ff_hot | low power | 0.197 | 1.935 | 454 | 36.7 | 6.73 |
 
 The model's fast-mode delay at 20 mV, run in Icarus with the delay bench's two steps, against the transistors' in the same run (`model.delay_error_pct`, at most 20%):
 
 | Corner | Model | Transistors | Error |
 |---|---|---|---|
-| tt | 54.4 ns | 56.6 ns | 4.0% |
-| ss_cold | 47.2 ns | 49.2 ns | 4.2% |
-| ss_hot | 52.6 ns | 54.9 ns | 4.2% |
-| ff_hot | 59.2 ns | 60.8 ns | 2.8% |
+| tt | 52.5 ns | 53.0 ns | 0.8% |
+| ss_cold | 54.4 ns | 55.1 ns | 1.2% |
+| ss_hot | 56.4 ns | 57.2 ns | 1.3% |
+| ff_hot | 53.0 ns | 55.1 ns | 3.8% |
 
-In low power the law gives 759 ns at tt, 687 ns at ss_cold, 733 ns at ss_hot and 1016 ns at ff_hot, against 777, 713, 753 and 1007 ns from the delay bench at cm 0 and 0.6 (a comparison of this datasheet, not a sign-off row). The offset is the nominal one. Mismatch moves it by about 1.9 mV (1 sigma), so a chip-level run should draw its own offset. The law takes its Q at 20 mV and does not hold near the trip point. At 0.4 mV the transistors decide in 546 ns and the law gives 1.9 us (tt, fast mode), so the model is pessimistic there.
+In low power the law gives 689 ns at tt, 722 ns at ss_cold, 718 ns at ss_hot and 726 ns at ff_hot, against 692, 708, 724 and 734 ns from the delay bench at cm 0 and 0.6 (a comparison of this datasheet, not a sign-off row). The offset is the nominal one. Mismatch moves it by about 1.4 mV (1 sigma, 100 samples at tt), so a chip-level run should draw its own offset. The law takes its Q at 20 mV and does not hold near the trip point. At 0.4 mV the transistors decide in 562 ns and the law gives 1.15 us (tt, fast mode, cm 0.3), so the model is pessimistic there.
 
 ## Area
 
@@ -174,7 +180,7 @@ Each block is drawn by its own Magic script from the kit's device generators (`m
 
 | Block | Width by height | Area |
 |---|---|---|
-| bias | 456 um by 23.7 um | 10,799 um2 |
+| bias | 456 um by 23.9 um | 10,929 um2 |
 | core (preamplifier and trim DAC) | 423 um by 80.6 um | 34,079 um2 |
 | second stage | 16.3 um by 14.3 um | 233 um2 |
 | output buffer | 25.9 um by 21.1 um | 545 um2 |
@@ -183,7 +189,7 @@ The core's width is set by the DAC's unit row, 31 units of 1.2/12 um with a tied
 
 ![Core layout](core_layout.png)
 
-The bias block's width is set by the DAC reference, 35 units of 1.2/12 um in one row with a dummy at each end. Beside it, the 20 NMOS reference units and the NBIAS mirror outputs of the block are interdigitated in one row with a dummy at each end and their cascodes in the same order above them, the two PBIAS units sit in a common-centroid group, and RLVL is a serpentine of four high-po segments with a dummy segment at each end.
+The bias block's width is set by the DAC reference, 35 units of 1.2/12 um in one row with a dummy at each end. Beside it, the 20 NMOS reference units and the NBIAS mirror outputs of the block are interdigitated in one row with a dummy at each end and their cascodes in the same order above them, the two PBIAS units sit in a common-centroid group, and RLVL is a serpentine of four high-po segments with a dummy segment at each end. The NBIAS filter sits under the right end of the DAC row: RFILT, twenty 50 um high-po segments with a dummy at each end, and its gate capacitor MCAPN, twelve fingers of 5/4 um.
 
 ![Bias layout](bias_layout.png)
 

@@ -181,7 +181,7 @@ A reference that follows the folding node settles the low-power half of both cro
 
 The clamp loop (OUTA, upper clamp, FOLDN, folding cascode, load mirror) is a 1:1 current loop whose gain sits at 0.98 at low frequency. Its phase fell from -36 degrees at 10 MHz to -218 degrees at 100 MHz at tt in fast mode, so 1/abs(1+T) peaked at 1.42 (56 MHz, extracted core), above the 1.3 that the restated row allows. Adding 100 fF to one node at a time on the schematic showed where the phase came from: on LOADN the peak rose from 1.38 to 1.49, on LOADP to 1.42 and on FOLDN to 1.39, while on MIRR it fell to 1.33 and on OUTA to 1.32. The diode side of the load mirror is a cascoded diode, whose gate is taken from the cascode's drain, so LOADN and MIRR form a second-order local loop, and the cascodes' 40 um2 of gate each put a pole on LOADN and LOADP near the loop's crossover. A larger clamp did nothing (1.37 at four times the width).
 
-The load cascodes are now 20/0.5 um instead of 40/1 um, the same density for PCAS with a quarter of the gate area, which brought the peak to 1.29 on the schematic. A 10/4 um low-Vt PMOS with drain, source and body on VDD adds about 0.3 pF on MIRR and makes the mirror pole dominant: 1.22 on the schematic and at most 1.285 extracted over the corners and modes, with 1.282 to 1.290 on 12 samples at ff_hot in fast mode and 1.274 to 1.288 in low power, where some samples cross unity (`signoff sim ... stability --samples 12`). The low-Vt device stays inverted with the mirror's small Vsg in low power. An ideal 1 pF on MIRR would have damped more (1.16), but it slowed the falling 20 mV edge from 37 to 61 ns at tt. With the 0.3 pF the falling edge at tt on the schematic went from 43.3 to 45.3 ns. The rule checker now reports a device with drain and source on one net as a gate capacitor with no rule, where it had read it as a mirror output with no Vds.
+The load cascodes are now 20/0.5 um instead of 40/1 um, the same density for PCAS with a quarter of the gate area, which brought the peak to 1.29 on the schematic. A 10/4 um low-Vt PMOS with drain, source and body on VDD adds about 0.3 pF on MIRR and makes the mirror pole dominant: 1.22 on the schematic and at most 1.285 extracted over the corners and modes, with 1.282 to 1.290 on 12 samples at ff_hot in fast mode and 1.274 to 1.288 in low power, where some samples cross unity (`signoff sim ... stability --samples 12`). Judged at 20, 100 and 300 mV of overdrive, as the bench now does, the version with the NBIAS filter and the Schmitt trigger gives at most 1.291 over the corners and modes (ff_hot, fast mode, 300 mV, CI run) and 1.287 to 1.294 in fast mode and 1.283 to 1.296 in low power on 12 samples at ff_hot, where one low-power sample crosses unity (`signoff sim signoff/comparator.toml stability --corner ff_hot --samples 12 --at fast=1`, then `fast=0`). No further damping was needed. The low-Vt device stays inverted with the mirror's small Vsg in low power. An ideal 1 pF on MIRR would have damped more (1.16), but it slowed the falling 20 mV edge from 37 to 61 ns at tt. With the 0.3 pF the falling edge at tt on the schematic went from 43.3 to 45.3 ns. The rule checker now reports a device with drain and source on one net as a gate capacitor with no rule, where it had read it as a mirror output with no Vds.
 
 ## Time step
 
@@ -199,6 +199,21 @@ The delay bench ran its transient with the step capped at a 500th of its time un
 ff_hot holds the worst 20 mV delay of each mode and ss_cold the slowest 0.4 mV decisions. In the model bench, halving the core's step (a 2000th of its span), the back end's ramp and the transistors' 2 ns cap moved every t0, Q and delay by less than 0.35% at tt and ss_cold, once the back end's ramp went from a 1000th to a 2000th of its span (at a 1000th its low-power t0 at ss_cold moved by 1.2%). The function bench's decisions are sampled late in each segment and its errors stayed 0.
 
 The search is the one time bench that keeps ngspice's default reltol. Its figures are a code and a trip point from an operating point at that code, and a decision can only change where the comparator is still moving at the sampling edge. With the step capped at a 25th of a period and at most a fifth of a period between clock edges, and again with both halved, every code and trip point of 48 runs (6 samples at tt, ss_cold, ss_hot and ff_hot in both modes) came out the same to the last printed digit. The tighter reltol would have cost the search a third more time, and the search is half of CI.
+
+With the Schmitt trigger in the buffer the check no longer held. Halving the cap at ff_hot, a review of this version found the low-power 20 mV delays moving by up to 3% (rising edge at cm 0.6: 763.4 ns at a 500th, 740.9 ns at a 1000th and 707.6 ns at a 2000th) and the fast-mode ones by up to 1.8% at ss_hot. The starved stages' edges are now followed by sub-nanosecond ones, and ngspice's truncation-error control at its default trtol of 7 let the step across them vary from run to run, as the transition bench had shown for OUT's edges. Every time bench now also runs with trtol 1 (`time_options` for the model bench and the plots, and the delay and function decks). Halving the cap then (`signoff sim signoff/comparator.toml delay --corner C` on a copy with only the cap changed):
+
+| Corner | Figure | A 500th of the unit | A 1000th | Change |
+|---|---|---|---|---|
+| ff_hot, fast, cm 0.6 | 20 mV rise / fall | 54.19 / 55.40 ns | 54.27 / 55.44 ns | 0.13% / 0.08% |
+| ff_hot, low power, cm 0 | 20 mV rise / fall | 728.8 / 601.2 ns | 728.4 / 602.2 ns | 0.06% / 0.18% |
+| ff_hot, low power, cm 0.6 | 20 mV rise / fall | 733.9 / 606.0 ns | 733.7 / 607.0 ns | 0.03% / 0.16% |
+| ff_hot, low power, cm 0.6 | 0.4 mV rise / fall | 4.692 / 5.661 us | 4.697 / 5.666 us | 0.10% / 0.08% |
+| ss_hot, fast, cm 0 | 20 mV rise / fall | 56.87 / 50.91 ns | 56.95 / 50.96 ns | 0.14% / 0.10% |
+| ss_hot, fast, cm 0.6 | 20 mV rise / fall | 57.57 / 51.66 ns | 57.61 / 51.70 ns | 0.07% / 0.07% |
+| ss_hot, fast, cm 0.6 | 0.4 mV rise / fall | 594.3 / 421.2 ns | 594.3 / 421.4 ns | 0.01% / 0.05% |
+| ss_hot, low power, cm 0.6 | 20 mV rise / fall | 724.1 / 584.6 ns | 723.9 / 585.6 ns | 0.03% / 0.17% |
+
+A 2000th at ff_hot moved no figure by more than 0.1% from a 1000th. In the model bench, halving the core's step, the back end's ramp and the transistors' cap moved every t0, Q and delay by less than 0.35% at ff_hot and ss_cold. At ss_cold in fast mode the transistors' 20 mV delay went from 52.7 ns at the default trtol to 55.1 ns with trtol 1.
 
 ## Model bench voided by a missing edge
 
@@ -234,7 +249,7 @@ The spread comes from the 20 times current step between the modes and from the N
 
 ## CI time with every block drawn
 
-The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit. The CI run of this version took 20 min 27 s on a clean clone on eight cores, with the comparator's sign-off table at 937 s and its three faults at 175 s, and every figure of the table came out as in the first run with every block drawn.
+The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit. The CI run of that version took 20 min 27 s on a clean clone on eight cores, with the comparator's sign-off table at 937 s and its three faults at 175 s, and every figure of the table came out as in the first run with every block drawn. With the Schmitt trigger, the NBIAS filter, the new function and transition benches and trtol 1 in the time benches, the CI run took 13 min 25 s, with the comparator's table at 580 s (the calibration's 240 runs spanned 253 s of it, the trim bench's 114 s, the delay bench's 89 s, the function bench's 64 s) and its faults at 111 s. We have not separated the causes of the shorter time.
 
 ## Slow output edge
 
@@ -268,16 +283,28 @@ OUT's 10 to 90% edges into one sky130_fd_sc_hd__buf_1 input and 20 fF, from the 
 
 These edges are far shorter than any step cap that the other time benches use, and ngspice's truncation-error control, not the cap, sets the steps across them. At its default trtol the low-power fall at tt read 0.31 ns against 0.16 ns. The bench runs with trtol 1, at which halving or quartering the cap, halving trtol or halving reltol moved every edge by less than 1% at tt in both modes.
 
-The Schmitt trigger's unit takes the place of the output inverter's, so the supply current at tt is unchanged: 53.27 uA in fast mode and 2.820 uA in low power with the input at the trip point. With the input at a rail the buffer draws 0.02 nA (IN low) and 8.1 nA (IN high) at tt, the latter the first inverter's low-Vt PMOS leakage as before. The 20 mV delays (worse edge, worse of cm 0 and 0.6) against the previous CI run:
+The Schmitt trigger's unit takes the place of the output inverter's, so the supply current at tt is unchanged: 53.27 uA in fast mode and 2.820 uA in low power with the input at the trip point. With the input at a rail the buffer draws 0.02 nA (IN low) and 8.1 nA (IN high) at tt, the latter the first inverter's low-Vt PMOS leakage as before. The 20 mV delays (worse edge, worse of cm 0 and 0.6) of the CI run of this version, which also has the NBIAS filter of the next section and runs its time benches at trtol 1 (see Time step), against the CI run of the version before both:
 
 | Corner | Fast mode | Before | Low power | Before |
 |---|---|---|---|---|
-| tt | 54.4 ns | 57.0 ns | 680 ns | 777 ns |
-| ss_cold | 53.6 ns | 49.8 ns | 683 ns | 713 ns |
-| ss_hot | 58.5 ns | 55.1 ns | 698 ns | 753 ns |
-| ff_hot | 54.8 ns | 61.1 ns | 732 ns | 1007 ns |
+| tt | 53.2 ns | 57.0 ns | 692 ns | 777 ns |
+| ss_cold | 55.2 ns | 49.8 ns | 708 ns | 713 ns |
+| ss_hot | 57.6 ns | 55.1 ns | 724 ns | 753 ns |
+| ff_hot | 55.4 ns | 61.1 ns | 734 ns | 1007 ns |
 
-The worst delay of each mode falls, but the rising edge at the slow corners in fast mode is 3.5 to 3.8 ns later than before. It waits for SCH, which one unit charges, and SCH carries 7.8 fF of wiring in the drawn buffer. On the schematic, 8 fF more on SCH delayed the rising 20 mV edge at ss_hot in fast mode by 5.9 ns.
+The worst delay of each mode falls, but the rising edge at the slow corners in fast mode is 2.5 to 5.4 ns later than before. It waits for SCH, which one unit charges, and SCH carries 7.8 fF of wiring in the drawn buffer. On the schematic, 8 fF more on SCH delayed the rising 20 mV edge at ss_hot in fast mode by 5.9 ns. The sign-off run of the version with the Schmitt trigger and without the filter, at the default trtol, gave 54.4, 53.6, 58.5 and 54.8 ns in fast mode and 680, 683, 698 and 732 ns in low power. The figures above lie within 1.6 ns and 26 ns of those. We have not run the filter and the tighter trtol apart, so the table does not split their shares.
+
+Every delay row, worst over the corners, before and after (CI runs):
+
+| Row | Before | Now | Cause |
+|---|---|---|---|
+| delay_fast | 61.1 ns (ff_hot, cm 0.6) | 57.6 ns (ss_hot, cm 0.6) | MID no longer drives an 8/0.35 um PMOS, which made the falling edge at ff_hot the worst; the rising edge now waits for SCH at the slow corners |
+| delay_lp | 1007 ns (ff_hot, cm 0) | 734 ns (ff_hot, cm 0.6) | the same load taken off MID, where one 50 nA unit charged it |
+| delay_lp_stretch | 1007 ns | 734 ns | as delay_lp |
+| model_delay | 4.2% (ss_cold) | 3.8% (ff_hot) | the model's parameters are taken again from the back end with the Schmitt trigger (below) |
+| out_transition (new) | 38.5 ns fast, 860 ns low power at tt, from the review | 0.48 ns (ss_cold, low power) | the Schmitt trigger and four unstarved inverters |
+
+The model's fast-mode parameters at tt moved from t0 16.4 ns and Q 84.5 fC to 30.3 ns and 49.8 fC. The back end now takes 30.3 ns on OUT's rising edge, where SCH rises on one unit, and 11.3 ns on its falling edge, so the other pair of edges became the slower, and the model carries the slower pair (model bench logs of the CI run).
 
 The first sign-off run with the Schmitt trigger lost one mismatch sample, sample 5 at ss_cold in fast mode, in two benches. The trim bench's operating point at code 0 found no solution, and with the feedback device disconnected or SCH preset it found a false one with INP 1.1 V below the trip point. The calibration's final operating point failed at the search logic's input bridge on OUT. The same sample converged with the buffer's schematic in place of its extraction, which draws its mismatch anew, so the Schmitt trigger's hysteresis only tips a marginal Newton path. Both benches now preset MID to mid-supply (`.nodeset`), and the sample gives the trim span of the schematic run (21.34 mV) and a residual of 0.40 mV.
 
@@ -305,18 +332,22 @@ We looked for a fix that moves every line together, on the schematic netlists at
 | The same, with the 19 switched units' cascode gates held on IBIAS in both modes (their lower gates alone switch them off) | clean | clean at +-15 from 2 MOhm with the line's own 2 pF, or 1 MOhm with 2 pF added |
 | The last, with the PCAS generator on the reference node | clean | worse: a change back to fast mode swings OUT at -15 at ff_hot |
 
-The bias block now has the third. RFILT (1 MOhm of high-po poly) separates the reference node NBREF from the NBIAS line, which carries every mirror output of the bias block and the core's folding sinks, and MCAPN (2 pF of low-Vt NMOS gate to VSS, so that supply ripple stays off the line) brings the line to about 4 pF. Every bias line then follows one gate line with a time constant of about 4 us, well above PDAC's own lag, and the lines arrive together. The switched units keep their cascode gates on IBIAS, so the transmission gates that switched them are gone, and in fast mode the units carry no current because their lower gates are at VSS. The filter carries no DC current, so no operating point moved, and the rule checker joins the line to NBREF through the resistors (rules/README.md). A 2.2 MOhm xhigh-po resistor would have done the same in a seventh of the area, but its voltage-dependent model made every simulation about 50% slower. With the filter OUT stays within a millivolt of its rail through every change at every corner (swing towards the wrong rail, every block drawn, this version):
+The bias block now has the third. RFILT (1 MOhm of high-po poly) separates the reference node NBREF from the NBIAS line, which carries every mirror output of the bias block and the core's folding sinks, and MCAPN (2 pF of low-Vt NMOS gate to VSS, so that supply ripple stays off the line) brings the line to about 4 pF. Every bias line then follows one gate line with a time constant of about 4 us, well above PDAC's own lag, and the lines arrive together. The switched units keep their cascode gates on IBIAS, so the transmission gates that switched them are gone, and in fast mode the units carry no current because their lower gates are at VSS. The filter carries no DC current, so no operating point moved, and the rule checker joins the line to NBREF through the resistors (rules/README.md). A 2.2 MOhm xhigh-po resistor would have done the same in a seventh of the area, but its voltage-dependent model made every simulation about 50% slower. With the filter OUT stays within 0.1 mV of its rail through every change at every corner (swing towards the wrong rail, every block drawn, function bench in the CI run of this version):
 
 | Corner | Into low power, input +20 mV | Back, +20 mV | Into low power, -20 mV | Back, -20 mV |
 |---|---|---|---|---|
-| tt | 1.798 V | 1.800 V | 0.08 mV | 0.14 mV |
-| ss_cold | 1.618 V | 1.620 V | 0.04 mV | 0.10 mV |
-| ss_hot | 1.620 V | 1.620 V | 0.01 mV | 0.01 mV |
-| ff_hot | 1.980 V | 1.980 V | 0.01 mV | 0.00 mV |
+| tt | 1.800 V | 1.800 V | 0.0002 mV | 0.001 mV |
+| ss_cold | 1.620 V | 1.620 V | 0.0001 mV | 0.065 mV |
+| ss_hot | 1.620 V | 1.620 V | 0.0002 mV | 0.033 mV |
+| ff_hot | 1.980 V | 1.980 V | 0.0002 mV | 0.026 mV |
 
-The fix is not complete at the ends of the trim range. With the core extracted, the inputs at 0 V and codes of +12 and above at ff_hot, the NCAS overshoot, now stretched over the filter's time, lifts both folding nodes to the tail, the input pair loses its drain voltage, and OUT still falls for about 0.2 us after a change into low power with the input 20 mV high. Code +8 passes there with 20 mV of OUTA to spare. Offsets that need codes beyond +-8 are more than 5 sigma out (sigma 1.9 mV, about 1.5 mV a code), and the datasheet says to allow 40 us after a change of FAST before OUT is used at such codes. A fix would change the NCAS stack's mode switch, which sets the folding node that every headroom row rests on.
+The fix is not complete at the ends of the trim range. With the core extracted, the inputs at 0 V and codes of +12 and above at ff_hot, the NCAS overshoot, now stretched over the filter's time, lifts both folding nodes to the tail, the input pair loses its drain voltage, and OUT still falls for about 0.2 us after a change into low power with the input 20 mV high. Code +8 passes there with 20 mV of OUTA to spare. Codes above +8 need offsets of more than 12 mV, over 8 sigma (1.43 mV on 100 samples at tt), and the datasheet says to allow 40 us after a change of FAST before OUT is used at such codes. A fix would change the NCAS stack's mode switch, which sets the folding node that every headroom row rests on.
 
-The filter has two costs. The bias lines now settle in about 20 us after a change of FAST or power-up, inside the 60 us that the datasheet already asks before a search. And the NBIAS line no longer recovers at once from the charge that the sinks' drains couple into it when OUTA swings: 4 us after an edge it sits 1.5 mV low (ff_hot, fast mode), which slowed the falling 0.4 mV decision there from 458 to 525 ns. The residual holds (0.99 mV at ss_hot and 0.86 mV at ss_cold on 60 runs each, `signoff sim ... calibration`).
+The filter has two costs. The bias lines now settle in about 20 us after a change of FAST or power-up, inside the 60 us that the datasheet already asks before a search. And the NBIAS line no longer recovers at once from the charge that the sinks' drains couple into it when OUTA swings: 4 us after an edge it sits 1.5 mV low (ff_hot, fast mode), which slowed the falling 0.4 mV decision there from 458 to 525 ns. The residual holds (0.99 mV at ss_hot and 0.86 mV at ss_cold on 60 runs each in the CI run).
+
+## Convergence after the NBIAS filter
+
+Two benches stopped converging once the filter and the Schmitt trigger were drawn. The model bench's core step deck failed at its first time point ("Timestep too small") at every corner. A 1 TOhm shunt on every node (`.option rshunt=1e12`) lets that point follow the operating point, and the parameters it then gives are those of the datasheet; we did not find which node needed it. In one CI attempt the drift bench's run at tt, sample 2, stopped at the operating point with the found code forced, and that CI run took 40 minutes. There the logic's comparator input followed OUT, whose sharp edges passed back and forth through the logic's input bridge while Newton iterated. The calibration bench now holds that input low while the code is forced, since the logic has finished its search by then, and the run converges. The trim, calibration, offset, delay, rules and transition decks also preset MID to mid-supply (see Slow output edge).
 
 ## Departures from the plan
 
@@ -341,3 +372,5 @@ These follow from the failures above or from the plan's own numbers. The first t
 | The search runs at the default reltol, the other time benches at 1e-4 | its codes and trip points do not move with the step, and the search is half of CI (see Time step) |
 | The Schmitt trigger's switching points both lie below mid-supply, not on either side of it | a stage starved from PBIAS alone can rest only at VSS with MID at mid-supply (see Slow output edge) |
 | The Schmitt trigger's feedback path is enabled by IN through a copy of XMINV1N | it carries the starving current at the trip point and must draw nothing with MID at VDD (see Slow output edge) |
+| Every mirror output of the bias block and the core's folding sinks sit on one filtered line, NBIAS, behind RFILT (1 MOhm) and MCAPN from the reference node NBREF | the bias lines arrived in the wrong order after a change of FAST and swung OUT across (see Mode changes) |
+| The 19 switched reference units keep their cascode gates on IBIAS in both modes, with no transmission gates | the switched cascode gates kicked IBIAS at a change of FAST (see Mode changes) |

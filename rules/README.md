@@ -50,7 +50,7 @@ Net names are the listing's: top-level nets keep their own names and internal ne
 
 Only devices under the scope are looked at. Nets are first sorted into supplies and logic. A net is logic when it is given with `-logic`, or when it is the output of a static CMOS gate whose inputs are all logic, which we find by walking from the net through the channels of the devices on it. Local inverters and gates, such as those driving the DAC's steering switches, therefore need not be named.
 
-A device whose gate is on a logic net is a switch and carries no rule. A switch that conducts (Vgs above half its threshold) joins its drain and source nets for everything that follows. In low-power mode a mode switch that passes NBIAS to the gate line of the switched reference units puts them in the NBIAS mirror. In fast mode the switch that pulls that line to VSS leaves the units with gate and source on one net, and they are reported as disabled. A device with its gate on a supply that keeps it off is reported as tied off. A device with its drain and source on one net carries no channel current. It is a gate capacitor (the one on the load mirror's gate, which damps the clamp loop) and is reported as such.
+A device whose gate is on a logic net is a switch and carries no rule. A switch that conducts (Vgs above half its threshold) joins its drain and source nets for everything that follows. In low-power mode a mode switch that passes the reference node NBREF to the gate line of the switched reference units puts them in the reference's mirror. In fast mode the switch that pulls that line to VSS leaves the units with gate and source on one net, and they are reported as disabled. A device with its gate on a supply that keeps it off is reported as tied off. A device with its drain and source on one net carries no channel current. It is a gate capacitor (the one on the load mirror's gate, which damps the clamp loop) and is reported as such.
 
 A resistor network joins a net to its bound when the net can carry no DC current. The bounds are the nets with a MOSFET channel or any element but a capacitor or resistor on them. Nets between the bounds that reach only one bound through resistors drive nothing but gates, so they sit at the bound's voltage and are joined to it. The bias block's filter between the NBIAS reference node and the folding sinks' gate line thus leaves the sinks in the reference's mirror, while the level resistor, which carries IBIAS between two bounds, keeps the cascode gate apart from the reference node.
 
