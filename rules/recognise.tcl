@@ -152,10 +152,12 @@ proc find_logic {} {
 
 # Net joins through conducting switches
 
-proc root {net} {
-    global join_parent
-    while {[info exists join_parent($net)]} {
-        set net $join_parent($net)
+# The net that a chain of joins leads to: through the global switch and
+# gate-line joins, or through the parent array named by the caller
+proc root {net {parents ::join_parent}} {
+    upvar 1 $parents parent
+    while {[info exists parent($net)]} {
+        set net $parent($net)
     }
     return $net
 }
@@ -237,8 +239,8 @@ proc find_gate_lines {} {
             }
         }
         if {[llength $inner] == 2} {
-            set a [line_root $first]
-            set b [line_root $second]
+            set a [root $first line_parent]
+            set b [root $second line_parent]
             if {$a ne $b} {
                 set line_parent($a) $b
             }
@@ -249,7 +251,7 @@ proc find_gate_lines {} {
     }
 
     foreach net [array names free] {
-        lappend line([line_root $net]) $net
+        lappend line([root $net line_parent]) $net
     }
     foreach key [lsort [array names line]] {
         set nets [lsort $line($key)]
@@ -285,14 +287,6 @@ proc find_gate_lines {} {
             lappend note "gate line [join $gates {, }] joins $keep through resistors, with no DC current"
         }
     }
-}
-
-proc line_root {net} {
-    upvar 1 line_parent parent
-    while {[info exists parent($net)]} {
-        set net $parent($net)
-    }
-    return $net
 }
 
 # Every device's terminals on the nets that the joins kept
