@@ -393,7 +393,8 @@ proc sensitivity_peak {response {top_gain 0.05}} {
 }
 
 # The entry with the largest sensitivity peak of several, each
-# {overdrive_mv sensitivity} with sensitivity a dict from sensitivity_peak
+# {overdrive_mv sensitivity ...} with sensitivity a dict from
+# sensitivity_peak; anything after it in an entry is returned with it
 proc worst_overdrive {entries} {
     if {[llength $entries] == 0} {
         error "no overdrive was measured"

@@ -143,16 +143,14 @@ foreach overdrive $overdrives {
     }
     puts "peak_${mv}mv = [format %.4f [dict get $sensitivity peak]]"
     puts "clamp_ua_${mv}mv = [format %.4g $clamp_ua]"
-    dict set responses $mv $response
-    lappend measured [list $mv $sensitivity]
+    lappend measured [list $mv $sensitivity $response]
 }
 
 # The row holds the worst sensitivity peak, which is defined with or
 # without a unity crossing. The gain margin and each crossing's phase
 # margin at that overdrive are printed beside it where the loop gain has
 # them.
-lassign [worst_overdrive $measured] mv sensitivity
-set response [dict get $responses $mv]
+lassign [worst_overdrive $measured] mv sensitivity response
 if {[catch {unity_crossings $response} crossings]} {
     fail "loop gain at $mv mV: $crossings"
 }
