@@ -58,7 +58,7 @@ Review of the plan
    * - 9
      - CI time: the low-power search was feared to cost 15 to 130 s a run, 120 runs in all.
      - medium
-     - The found code is judged by a servo operating point with the code forced, and the DAC groups are single devices. On the extracted core one calibration run, search and trip point in one ngspice run, takes 8.4 s at ss_hot in low power timed alone. The whole CI run, with the model, drift, logic and flow benches and every block drawn, took 13 min 25 s on one eight-core machine and 23 min 18 s on another, with the same figures (see the design notes on CI time).
+     - The found code is judged by a servo operating point with the code forced, and the DAC groups are single devices. On the extracted core one calibration run, search and trip point in one ngspice run, takes 8.4 s at ss_hot in low power timed alone. The whole CI run, with the model, drift, logic and flow benches and every block drawn, took 13 min 25 s on one eight-core machine and 23 min 18 s and 24 min 5 s on another, with the same figures (see the design notes on CI time).
      - CI wall time, in the closing record of each change
    * - 10
      - DAC nonlinearity: offset-binary steering put the major carry at code 0, where most samples land.

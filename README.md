@@ -55,7 +55,7 @@ Every figure below comes from one CI run (`.ci/run`, which runs `make check`) on
 | second stage | 233 um2 |
 | output buffer | 545 um2 |
 
-The planted faults (a bias source drawn too long for the sizing rules, the second stage's bias pins swapped at the top level for the model's delay, a magnitude bit decided without its sign for the logic bench, and a DAC drain left unwired in the layout for LVS) were each caught in the same run. The latest CI run took 23 min 18 s on a clean clone on an eight-core machine (an earlier run of the same version took 13 min 25 s on another; design notes, CI time with every block drawn).
+The planted faults (a bias source drawn too long for the sizing rules, the second stage's bias pins swapped at the top level for the model's delay, a magnitude bit decided without its sign for the logic bench, and a DAC drain left unwired in the layout for LVS) were each caught in the same run. The latest CI run took 24 min 5 s on a clean clone on an eight-core machine (earlier runs of the same figures took 23 min 18 s on that machine and 13 min 25 s on another; design notes, CI time with every block drawn).
 
 `signoff run` gives SIGNOFF PASS for the comparator, the bias, the core and the output buffer, and SIGNOFF OPEN for the second stage, whose own row stands in `signoff/pending`: its threshold misses the plan's window at ff_hot in low power, because one common-source device spreads wider than the window over the modes and corners (design notes, Second stage threshold). Two process-skew crossings outside the locked corners miss the sizing rules after seven recorded attempts on the bias block, and stand in the pending list too (design notes, Crossings).
 

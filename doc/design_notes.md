@@ -249,7 +249,7 @@ The spread comes from the 20 times current step between the modes and from the N
 
 ## CI time with every block drawn
 
-The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit. The CI run of that version took 20 min 27 s on a clean clone on eight cores, with the comparator's sign-off table at 937 s and its three faults at 175 s, and every figure of the table came out as in the first run with every block drawn. With the Schmitt trigger, the NBIAS filter, the new function and transition benches and trtol 1 in the time benches, the CI run took 13 min 25 s, with the comparator's table at 580 s (the calibration's 240 runs spanned 253 s of it, the trim bench's 114 s, the delay bench's 89 s, the function bench's 64 s) and its faults at 111 s. A second CI run of the same version on a clean clone, on another eight-core machine, took 23 min 18 s, with the comparator's table at 1,083 s (calibration 503 s, trim 220 s, delay 170 s, function 129 s) and its faults at 198 s. Every stage took about twice as long and every figure of the table came out the same, so the wall time moves with the machine by about a factor of two, and the shorter time of the run before cannot be laid to the changes; we have not timed the changes apart on one machine.
+The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit. The CI run of that version took 20 min 27 s on a clean clone on eight cores, with the comparator's sign-off table at 937 s and its three faults at 175 s, and every figure of the table came out as in the first run with every block drawn. With the Schmitt trigger, the NBIAS filter, the new function and transition benches and trtol 1 in the time benches, the CI run took 13 min 25 s, with the comparator's table at 580 s (the calibration's 240 runs spanned 253 s of it, the trim bench's 114 s, the delay bench's 89 s, the function bench's 64 s) and its faults at 111 s. A second CI run of the same version on a clean clone, on another eight-core machine, took 23 min 18 s, with the comparator's table at 1,083 s (calibration 503 s, trim 220 s, delay 170 s, function 129 s) and its faults at 198 s. Every stage took about twice as long and every figure of the table came out the same, so the wall time moves with the machine by about a factor of two (a further run on the second machine, after two changes to the rule checker's and the stability bench's code that leave their figures as they were, took 24 min 5 s with the same figures), and the shorter time of the run before cannot be laid to the changes; we have not timed the changes apart on one machine.
 
 ## Slow output edge
 
