@@ -87,7 +87,8 @@ proc check_nets {} {
 # and at logic nets, must reach one of them, and must meet both polarities.
 # A net passed on the way must be inside a stack, so one that drives a gate
 # ends the search: a pass gate onto a bias line (IBIAS onto the switched
-# cascode gates) must not turn the bias line into logic.
+# cascode gates) must not turn the bias line into logic. A walk back to a
+# net already seen, such as the start of a NOR's series stack, goes on.
 proc gate_output {start} {
     global device channel_devices gate_devices logic supply
     set queue [list $start]
@@ -109,9 +110,11 @@ proc gate_output {start} {
             set other [expr {$device($name,d) eq $net ? $device($name,s) : $device($name,d)}]
             if {[info exists supply($other)] || [info exists logic($other)]} {
                 set reached 1
+            } elseif {[info exists visited($other)]} {
+                continue
             } elseif {[info exists gate_devices($other)]} {
                 return 0
-            } elseif {![info exists visited($other)]} {
+            } else {
                 set visited($other) 1
                 lappend queue $other
             }

@@ -66,6 +66,11 @@ set cases {
         {report_line "disabled xdut.xm4 (gate xdut.gd), no rule"}
         {report_line "clamp xdut.xc1 (gate cout), no rule"}
         {report_line "outputs xdut.xm2 xdut.xm3"}}}
+    {stacked_gates stacked_gate {-logic en -logic sel -fast 1} {} {} {
+        {exit 0} {violations == 0}
+        {report_line "logic nets derived: xdut.nand xdut.nor"}
+        {report_line "switch off xdut.xs1 (gate xdut.nor), no rule"}
+        {report_line "disabled xdut.xm3 (gate xdut.gl), no rule"}}}
     {switches_without_logic_net exclusions {-fast 1} {} {} {
         {exit 0} {violations >= 1} {report_line "cascode1 nmos, gate en, over mirror1"}}}
     {gate_capacitor gate_capacitor {-fast 1} {} {} {
