@@ -16,8 +16,9 @@ include mk/plots.mk
 
 build: netlist $(BUILD)/netlist/core.spice cosim layout
 
-# The core is the drawn cell: its netlist carries the two leaves below it.
-$(BUILD)/netlist/core.spice: $(BUILD)/netlist/preamp.spice $(BUILD)/netlist/trim_dac.spice spice/core.spice
+# The core is the drawn cell: its netlist carries the three leaves below it.
+$(BUILD)/netlist/core.spice: $(BUILD)/netlist/preamp.spice $(BUILD)/netlist/trim_dac.spice \
+		$(BUILD)/netlist/hysteresis.spice spice/core.spice
 	cat $^ > $@
 
 # typical-corner function bench of the whole comparator

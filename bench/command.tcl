@@ -97,10 +97,13 @@ proc kit_cell {folder cell} {
 }
 
 # The comparator, its load, supplies and clamped bias reference, and the FAST
-# pin through a kit buffer, as every bench has them. The comparator comes
-# first, so a sample draws its mismatch as in every other bench.
-proc comparator_surroundings {vdd fast} {
-    return "xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center out comparator
+# and HYST pins through kit buffers, as every bench has them. The comparator
+# comes first, so a sample draws its mismatch as in every other bench.
+proc comparator_surroundings {vdd fast {hyst 0}} {
+    if {$hyst ni {0 1 2 3}} {
+        error "HYST setting '$hyst' is not 0, 1, 2 or 3"
+    }
+    return "xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center hyst1 hyst0 out comparator
 xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
 
 vdd vdd 0 $vdd
@@ -109,7 +112,11 @@ ibias bench ibias dc 1u
 dclamp ibias vdd clampdiode
 .model clampdiode d is=1e-14
 vfast fastsrc 0 [expr {$fast * $vdd}]
-xdrvfast fastsrc 0 0 bench bench fast sky130_fd_sc_hd__buf_1"
+xdrvfast fastsrc 0 0 bench bench fast sky130_fd_sc_hd__buf_1
+vhyst1 hyst1src 0 [expr {($hyst >> 1) * $vdd}]
+vhyst0 hyst0src 0 [expr {($hyst & 1) * $vdd}]
+xdrvh1 hyst1src 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
+xdrvh0 hyst0src 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1"
 }
 
 # trim code 0 with the half-step unit off, through kit cells

@@ -10,7 +10,7 @@
 * sampled near its end.
 
 * the comparator comes first, so each sample draws its mismatch as in every other bench
-xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center out comparator
+xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center hyst1 hyst0 out comparator
 xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
 
 * supplies, from all-zero nodes
@@ -33,6 +33,8 @@ xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
 xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
 xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
 xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
+xdrvh1 low 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
+xdrvh0 low 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
 
 * inputs through 1 kOhm at common mode 0, 0.3 and 0.6 V, 20 mV either side
 vinn innsrc 0 pwl(0 0

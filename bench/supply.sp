@@ -6,7 +6,7 @@
 .param unit={fast > 0.5 ? 1u : 20u}
 
 * the comparator comes first, so each sample draws its mismatch as in every other bench
-xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center out comparator
+xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center hyst1 hyst0 out comparator
 xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
 
 * the reference, the pin drivers and the load run from their own supply
@@ -25,6 +25,8 @@ xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
 xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
 xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
 xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
+xdrvh1 low 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
+xdrvh0 low 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
 
 * servo on the first buffer node. In the operating point it has unit gain,
 * as in the other benches, and puts INP at the trip point. The 1 F store

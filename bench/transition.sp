@@ -3,7 +3,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * the comparator comes first, so each sample draws its mismatch as in every other bench
-xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center out comparator
+xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center hyst1 hyst0 out comparator
 xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
 cwire out 0 20f
 
@@ -26,6 +26,8 @@ xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
 xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
 xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
 xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
+xdrvh1 low 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
+xdrvh0 low 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
 
 * INP = INN + trip point + step, with the servo as in the delay bench
 vinn innsrc 0 {cm}

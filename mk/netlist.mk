@@ -4,7 +4,7 @@ BUILD ?= build
 NETLIST_ROOT := $(patsubst %/mk/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 NETLIST_XSCHEM := $(NETLIST_ROOT)/xschem
 NETLIST_DIR := $(BUILD)/netlist
-NETLIST_CELLS := bias preamp trim_dac second_stage output_buffer
+NETLIST_CELLS := bias preamp trim_dac hysteresis second_stage output_buffer
 
 .PHONY: netlist
 netlist: $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice)
