@@ -6,7 +6,7 @@
 xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center hyst1 hyst0 out comparator
 xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
 
-.param fast=1 cm=0.3
+.param fast=1 cm=0.3 hyst=0
 * low power runs 20 times slower, so its timeline is scaled by 20
 .param unit={fast > 0.5 ? 1u : 20u}
 .param t1={unit} t2={2*unit} t3={3*unit} t4={4*unit} t5={5*unit} t6={6*unit} t7={7*unit} tend={8*unit}
@@ -26,8 +26,11 @@ xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
 xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
 xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
 xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
-xdrvh1 low 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
-xdrvh0 low 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
+* HYST from the setting, 00 unless a row asks for another
+vhyst1 hyst1src 0 {hyst > 1.5 ? vdd : 0}
+vhyst0 hyst0src 0 {(hyst > 0.5 && hyst < 1.5) || hyst > 2.5 ? vdd : 0}
+xdrvh1 hyst1src 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
+xdrvh0 hyst0src 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
 
 * INP = INN + trip point + step. The servo holds the first buffer node at
 * mid-supply in the operating point, then is opened and its value kept.

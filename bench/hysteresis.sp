@@ -55,19 +55,25 @@ rinp inpsrc inp 1k
 * servo puts it; the Schmitt trigger after MID can tip a marginal start.
 .nodeset v(xdut.xbuffer.mid)={vdd/2}
 
-* Each edge starts outside the window, where OUT has one state, then a
-* coarse ramp at 2 mV a time unit finds the trip point roughly, and a fine
-* ramp at 0.2 mV a unit from 3 mV short of it gives the figure. Halving the
-* fine ramp moved no trip point by more than 0.1 mV (design notes,
-* Hysteresis).
-.param far={hyst < 0.5 ? 10m : hyst < 1.5 ? 17m : hyst < 2.5 ? 23m : 36m}
+* Each edge starts outside the window, where OUT has one state, and moves
+* at once to 3 mV short of the least trip point that its row allows. A
+* coarse ramp at 2 mV a time unit then finds the trip point roughly, and a
+* fine ramp at 0.2 mV a unit from 1.5 mV short of it gives the figure.
+* With fine=0 the coarse ramps alone are measured, which suits the
+* midpoint, because their lag is nearly the same on both edges.
+.param fine=1
+.param least={hyst < 0.5 ? 0 : hyst < 1.5 ? 3.5m : hyst < 2.5 ? 7m : 14m}
+.param most={hyst < 0.5 ? 0.5m : hyst < 1.5 ? 6.5m : hyst < 2.5 ? 13m : 26m}
 .csparam half={vdd/2}
 .csparam hyst1level={hyst > 1.5 ? vdd : 0}
 .csparam hyst0level={(hyst > 0.5 && hyst < 1.5) || hyst > 2.5 ? vdd : 0}
-.csparam far={far}
+.csparam far={most + 10m}
+.csparam short={least - 3m}
+.csparam long={most + 3m}
 .csparam unit={unit}
 .csparam coarserate={2m/unit}
 .csparam finerate={0.2m/unit}
+.csparam fine={fine}
 .csparam tstep={unit/100}
 .option reltol=1e-4 trtol=1
 
@@ -85,80 +91,80 @@ alter eservo gain = 0
 alter vtrip dc = $&trip
 alter vhyst1 dc = $&hyst1level
 alter vhyst0 dc = $&hyst0level
+alter vmoveat dc = $&unit
+alter vmovefor dc = $&unit
 
-* rising edge: coarse ramp, then fine ramp
+* rising edge, from below
 let start = -far
-alter vfrom dc = $&start
-alter vnear dc = $&start
-let beyond = far
-alter vbeyond dc = $&beyond
-let rampat = 2*unit
-alter vrampat dc = $&rampat
-let rampfor = 2*far/coarserate
-alter vrampfor dc = $&rampfor
+let near = short
+let beyond = long
+let rampat = 3*unit
+let rampfor = (long - short)/coarserate
 let tend = rampat + rampfor + unit
+alter vfrom dc = $&start
+alter vnear dc = $&near
+alter vbeyond dc = $&beyond
+alter vrampat dc = $&rampat
+alter vrampfor dc = $&rampfor
 stop when v(out) > $&half
 tran $&tstep $&tend 0 $&tstep
 delete all
 meas tran coarse find v(ramp) when v(out)=$&half rise=1
-let near = coarse - 3m
-let beyond = coarse + 2m
-let moveat = unit
-let rampat = 4*unit
-let rampfor = 5m/finerate
-let tend = rampat + rampfor + unit
-alter vnear dc = $&near
-alter vbeyond dc = $&beyond
-alter vmoveat dc = $&moveat
-alter vmovefor dc = $&unit
-alter vrampat dc = $&rampat
-alter vrampfor dc = $&rampfor
-stop when v(out) > $&half
-tran $&tstep $&tend 0 $&tstep
-delete all
-meas tran level find v(ramp) when v(out)=$&half rise=1
+let level = coarse
+if fine gt 0.5
+  let near = coarse - 1.5m
+  let beyond = coarse + 1m
+  let rampat = 4*unit
+  let rampfor = 2.5m/finerate
+  let tend = rampat + rampfor + unit
+  alter vnear dc = $&near
+  alter vbeyond dc = $&beyond
+  alter vrampat dc = $&rampat
+  alter vrampfor dc = $&rampfor
+  stop when v(out) > $&half
+  tran $&tstep $&tend 0 $&tstep
+  delete all
+  meas tran level find v(ramp) when v(out)=$&half rise=1
+end
 let rise_mv = level*1000
 set rise = "$&rise_mv"
 echo "rise_mv = $rise"
-alter vmoveat dc = 1
-alter vmovefor dc = 1
 
-* falling edge: coarse ramp, then fine ramp
+* falling edge, from above
 let start = far
-alter vfrom dc = $&start
-alter vnear dc = $&start
-let beyond = -far
-alter vbeyond dc = $&beyond
-let rampat = 2*unit
-alter vrampat dc = $&rampat
-let rampfor = 2*far/coarserate
-alter vrampfor dc = $&rampfor
+let near = -short
+let beyond = -long
+let rampat = 3*unit
+let rampfor = (long - short)/coarserate
 let tend = rampat + rampfor + unit
+alter vfrom dc = $&start
+alter vnear dc = $&near
+alter vbeyond dc = $&beyond
+alter vrampat dc = $&rampat
+alter vrampfor dc = $&rampfor
 stop when v(out) < $&half
 tran $&tstep $&tend 0 $&tstep
 delete all
 meas tran coarse find v(ramp) when v(out)=$&half fall=1
-let near = coarse + 3m
-let beyond = coarse - 2m
-let moveat = unit
-let rampat = 4*unit
-let rampfor = 5m/finerate
-let tend = rampat + rampfor + unit
-alter vnear dc = $&near
-alter vbeyond dc = $&beyond
-alter vmoveat dc = $&moveat
-alter vmovefor dc = $&unit
-alter vrampat dc = $&rampat
-alter vrampfor dc = $&rampfor
-stop when v(out) < $&half
-tran $&tstep $&tend 0 $&tstep
-delete all
-meas tran level find v(ramp) when v(out)=$&half fall=1
+let level = coarse
+if fine gt 0.5
+  let near = coarse + 1.5m
+  let beyond = coarse - 1m
+  let rampat = 4*unit
+  let rampfor = 2.5m/finerate
+  let tend = rampat + rampfor + unit
+  alter vnear dc = $&near
+  alter vbeyond dc = $&beyond
+  alter vrampat dc = $&rampat
+  alter vrampfor dc = $&rampfor
+  stop when v(out) < $&half
+  tran $&tstep $&tend 0 $&tstep
+  delete all
+  meas tran level find v(ramp) when v(out)=$&half fall=1
+end
 let fall_mv = level*1000
 set fall = "$&fall_mv"
 echo "fall_mv = $fall"
-alter vmoveat dc = 1
-alter vmovefor dc = 1
 
 let window_mv = $rise - $fall
 let centre_mv = abs($rise + $fall)/2

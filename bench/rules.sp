@@ -2,7 +2,7 @@
 .include $ROOT/spice/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param fast=1 cm=0.3
+.param fast=1 cm=0.3 hyst=0
 
 xdut vdd 0 inp inn ibias fast trim4 trim3 trim2 trim1 trim0 center hyst1 hyst0 out comparator
 xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
@@ -25,8 +25,11 @@ xdrvt2 magsrc 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
 xdrvt1 magsrc 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
 xdrvt0 magsrc 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
 xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
-xdrvh1 low 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
-xdrvh0 low 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
+* HYST from the setting, 00 unless a row asks for another
+vhyst1 hyst1src 0 {hyst > 1.5 ? vdd : 0}
+vhyst0 hyst0src 0 {(hyst > 0.5 && hyst < 1.5) || hyst > 2.5 ? vdd : 0}
+xdrvh1 hyst1src 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
+xdrvh0 hyst0src 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
 
 * servo on the second-stage output through the first buffer stage, so the
 * starved inverter sits at its threshold too
@@ -47,7 +50,7 @@ rinp inpsrc inp 1k
 
 * Newton starts each operating point with MID at mid-supply, where the
 * servo puts it; the Schmitt trigger after MID can tip a marginal start.
-.nodeset v(xdut.xbuffer.mid)={vdd/2}
+.nodeset v(xdut.xbuffer.mid)={vdd/2} v(out)=0
 
 .csparam vhigh={vdd}
 .csparam half={vdd/2}

@@ -2,7 +2,7 @@
 .include $ROOT/spice/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param fast=1 cm=0.3
+.param fast=1 cm=0.3 hyst=0
 .param unit={fast > 0.5 ? 1u : 20u}
 
 * the comparator comes first, so each sample draws its mismatch as in every other bench
@@ -25,8 +25,11 @@ xdrvt2 low 0 0 bench bench trim2 sky130_fd_sc_hd__buf_1
 xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
 xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
 xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
-xdrvh1 low 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
-xdrvh0 low 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
+* HYST from the setting, 00 unless a row asks for another
+vhyst1 hyst1src 0 {hyst > 1.5 ? vdd : 0}
+vhyst0 hyst0src 0 {(hyst > 0.5 && hyst < 1.5) || hyst > 2.5 ? vdd : 0}
+xdrvh1 hyst1src 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
+xdrvh0 hyst0src 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
 
 * servo on the first buffer node. In the operating point it has unit gain,
 * as in the other benches, and puts INP at the trip point. The 1 F store

@@ -236,13 +236,13 @@ N 2820 560 2920 560 {lab=VSS}
 C {lab_pin.sym} 2920 560 0 1 {name=lMOFFHb lab=VSS}
 T {holds every pull unit off at 00} 3000 550 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MCH L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MCH L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 670 0 1 {name=lMCHd lab=NHYS}
 C {lab_pin.sym} 2780 700 0 0 {name=lMCHg lab=NCAS}
 C {lab_pin.sym} 2820 730 0 1 {name=lMCHs lab=XH}
 N 2820 700 2920 700 {lab=VSS}
 C {lab_pin.sym} 2920 700 0 1 {name=lMCHb lab=VSS}
-T {folding cascode's current density, so the reference Vds follows the folding node} 3000 690 0 0 0.25 0.25 {}
+T {as long as the folding cascodes, so the reference Vds sits near the folding node} 3000 690 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 840 0 0 {name=MRH L=12 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 810 0 1 {name=lMRHd lab=XH}
