@@ -50,7 +50,13 @@ rinp inpsrc inp 1k
 
 * Newton starts each operating point with MID at mid-supply, where the
 * servo puts it; the Schmitt trigger after MID can tip a marginal start.
-.nodeset v(xdut.xbuffer.mid)={vdd/2} v(out)=0
+.nodeset v(xdut.xbuffer.mid)={vdd/2}
+
+* With the hysteresis on, OUT is held low, where it rests with the first
+* buffer node at mid-supply, so that Newton's trial points cannot flip the
+* steering of the pull units and the servo finds the trip point in effect.
+rholdout out outlow {hyst > 0.5 ? 1 : 1e12}
+voutlow outlow 0 0
 
 .csparam vhigh={vdd}
 .csparam half={vdd/2}
