@@ -9,9 +9,9 @@ layout_begin bias
 # the DAC reference cascode, then the NMOS unit row beside the NMOS switches
 # and the NCAS stack. The DAC row has its gates at the bottom, so its sources
 # and drains go up to the top channel and only its gate line reaches the
-# channel below. The NBIAS filter's capacitor and resistor fill the space
-# under the DAC row's right end, the resistor across strips B and C and
-# their channels.
+# channel below. The NBIAS filter's capacitor and resistor stand at the
+# block's right, past the DAC row's end, the resistor across strips B and C
+# and their channels.
 
 set pmos sky130_fd_pr__pfet_01v8
 set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
@@ -171,9 +171,9 @@ set top_bottom [channel top 0 2]
 slot top VDD 0
 slot top DREF 1
 
-# Strip A: the DAC reference, 35 units with a dummy at each end
+# Strip A: the DAC reference, 18 units with a dummy at each end
 set strip_a [expr {$top_bottom - 2.51}]
-device dref $pmos 0 $strip_a {w 1.2 l 12 nf 37} bottom
+device dref $pmos 0 $strip_a {w 1.2 l 12 nf 20} bottom
 
 set ab_bottom [channel ab $strip_a 5]
 foreach {net number} {PDAC 0 IBIAS 1 VDD 3 PBIAS 4 NCAS 4} {
@@ -209,39 +209,37 @@ foreach {net number} {NBIAS 0 FAST 0 NCAS 0 NBSW 1 FASTB 1 NCASF 1} {
 # NMOS reference bank
 
 # Roles in the unit row: S a switched unit (XMREF2 to XMREF20), A the live
-# unit XMREF1, P a finger of the PBIAS sink, C the PCAS sink, D a whole unit
-# of the DAC sink that is on in both modes, E its low-power unit, F its
-# narrow unit, X a dummy. Positions mirrored about the row's centre hold
-# like roles where the counts allow, so A sits at the centroid of all 20
-# units and P, D and E with F balance about it. F is narrower, so its ring
-# stands 0.5 um from its neighbours' instead of sharing their sides.
-set bank {X S S S S S E S S D S S P C A D S P S S D S S F S S S S S X}
+# unit XMREF1, P the PBIAS sink, C the PCAS sink, D the DAC sink's whole
+# unit and N its narrow one (both on in both modes), E its low-power unit,
+# X a dummy. A sits in the middle of the row with the sinks around it. N
+# and E are narrower, so their rings stand 0.5 um from their neighbours'
+# instead of sharing their sides.
+set bank {X S S S S S S S S E S N C A P D S S S S S S S S S S X}
+array set unit_width {N 0.89 E 1.2}
 set pitch_unit 5.43
 set unit_gap 0.5
 
 # Cascodes sit over their units, stripe for stripe: each unit's drain is
-# its cascode's source. The DAC sink's two cascode fingers sit over its
-# two outer whole units.
+# its cascode's source. The DAC sink's cascode sits over its whole unit.
 set count(S) 1
-set count(P) 0
-set count(D) 0
 set x 0
 set position 0
 foreach role $bank {
-    if {$role eq "F"} {
+    set narrow [info exists unit_width($role)]
+    if {$narrow} {
         set x [expr {$x + $unit_gap}]
     }
     switch $role {
         X {set unit [expr {$position == 0 ? "dummy_left" : "dummy_right"}]; set cascode ""}
         S {set unit ref[incr count(S)]; set cascode refc$count(S)}
         A {set unit ref1; set cascode refc1}
-        P {set unit snkp[incr count(P)]; set cascode snkpc$count(P)}
+        P {set unit snkp; set cascode snkpc}
         C {set unit snkc; set cascode snkcc}
-        D {set unit snkd[incr count(D)]; set cascode [lindex {"" snkdc1 "" snkdc2} $count(D)]}
-        E {set unit snkd4; set cascode ""}
-        F {set unit snkd5; set cascode ""}
+        D {set unit snkd1; set cascode snkdc}
+        N {set unit snkd2; set cascode ""}
+        E {set unit snkd3; set cascode ""}
     }
-    set width [expr {$role eq "F" ? 0.75 : 1.5}]
+    set width [expr {$narrow ? $unit_width($role) : 1.5}]
     device $unit $nmos $x $strip_c [list w $width l 4 nf 1] bottom
     fits $unit $strip_c $bc_bottom
     set bank_unit($position) $unit
@@ -251,7 +249,7 @@ foreach role $bank {
         device $cascode $nmos $x $strip_b [list w $width l 1 nf 1]
         fits $cascode $strip_b $strip_b_top
     }
-    set x [expr {$x + $pitch_unit + ($role eq "F" ? $unit_gap : 0)}]
+    set x [expr {$x + $pitch_unit + ($narrow ? $unit_gap : 0)}]
     incr position
 }
 set bank_right $x
@@ -266,7 +264,7 @@ for {set position 0} {$position < [llength $bank]} {incr position} {
             tie $unit 0 0
             sd $unit 0 bc VSS
         }
-        S - E - F {gate $unit 0 bottom NBSW}
+        S - E {gate $unit 0 bottom NBSW}
         A {
             # up over its own finger, so the bottom channel's first slot
             # carries NBIAS alone under the bank
@@ -277,7 +275,7 @@ for {set position 0} {$position < [llength $bank]} {incr position} {
     switch $role {
         S - A - C {link $unit 0 $cascode 0}
         P {sd $unit 0 bc SNKP}
-        D - E - F {sd $unit 0 bc SNKD}
+        D - N - E {sd $unit 0 bc SNKD}
     }
     sd $unit 1 bc VSS
 }
@@ -297,17 +295,22 @@ for {set position 0} {$position < [llength $bank]} {incr position} {
     tap $cascode left bc VSS
 }
 
-# The unit rings: the run to the left of F, F, and the run to its right
-set narrow [lsearch $bank F]
-foreach position [list 0 $narrow [expr {$narrow + 1}]] {
+# The unit rings: each narrow unit's, and each run of shared rings
+set ring_starts {0}
+for {set position 1} {$position < [llength $bank]} {incr position} {
+    if {[info exists unit_width([lindex $bank $position])]} {
+        lappend ring_starts $position [expr {$position + 1}]
+    }
+}
+foreach position [lsort -integer -unique $ring_starts] {
     tap $bank_unit($position) left bc VSS
 }
 
-# The two PBIAS units in a common-centroid group: XMSRCN between the two
-# fingers of XMPREF, a dummy at each end, every drain on the left
+# The two PBIAS units side by side, XMPREF and XMSRCN, a dummy at each end,
+# every drain on the left
 set x [expr {$bank_right + 1.1}]
 set pref_top [expr {$strip_b_top - 3.81}]
-foreach {name role} {pref_dummy_left X pref_a A srcn B pref_b A pref_dummy_right X} {
+foreach {name role} {pref_dummy_left X pref A srcn B pref_dummy_right X} {
     device $name $pmos $x $pref_top {w 2.5 l 2 nf 1} bottom
     fits $name $strip_b $strip_b_top
     switch $role {
@@ -323,10 +326,10 @@ tap pref_dummy_left left ab VDD
 # Cascodes of the two PBIAS branches and the PCAS diode, sharing ring sides
 set x [expr {$x + 1.85}]
 set casc_top [expr {$strip_b_top - 5.31}]
-device prefc $pmos_lvt $x $casc_top {w 4 l 1 nf 2} bottom
+device prefc $pmos_lvt $x $casc_top {w 4 l 1 nf 1} bottom
 device srcnc $pmos_lvt [expr {$x + [width prefc]}] $casc_top {w 4 l 1 nf 1} bottom
 device pct $pmos_lvt [expr {$x + [width prefc] + [width srcnc]}] $casc_top {w 4 l 1 nf 1} bottom
-foreach {name nets} {prefc {PREF PBIAS PREF} srcnc {SRCN NCAS} pct {PCX PCAS}} {
+foreach {name nets} {prefc {PREF PBIAS} srcnc {SRCN NCAS} pct {PCX PCAS}} {
     fits $name $strip_b $strip_b_top
     set k 0
     foreach net $nets {
@@ -335,7 +338,6 @@ foreach {name nets} {prefc {PREF PBIAS PREF} srcnc {SRCN NCAS} pct {PCX PCAS}} {
     }
     gate $name 0 bc PCAS
 }
-bar prefc 0 1
 tap prefc left ab VDD
 
 # PCAS stack bottom: the long triode device and the fast-mode one
@@ -445,12 +447,11 @@ head_out rlvl 1 [expr {$ring_left - 0.5}] bc IBIAS
 head_out rlvl 4 [expr {$ring_left - 1.2}] bc NBREF
 ring_down rlvl [expr {$ring_left + 20}] bc VSS
 
-# DAC reference cascode, taller than strip B: it hangs from the strip's top
-# into the channel below at the block's right, where no via lies under it,
-# and its gate reaches the PCAS track below its ring
+# DAC reference cascode, hung from strip B's top at the block's right, its
+# gate down to the PCAS track
 set x [expr {[lindex $dev(rlvl,box) 2] + 1.0}]
-device drefc $pmos_lvt $x [expr {$strip_b_top - 7.91}] {w 6.6 l 1 nf 2} bottom
-fits drefc [expr {[track_y bc 3] + 0.15}] $strip_b_top
+device drefc $pmos_lvt $x [expr {$strip_b_top - 4.61}] {w 3.3 l 1 nf 2} bottom
+fits drefc $strip_b $strip_b_top
 foreach {k net} {0 DREF 1 PDAC 2 DREF} {
     sd drefc $k ab $net
 }
@@ -459,8 +460,8 @@ gate drefc 0 bc PCAS
 tap drefc left ab VDD
 
 # Filter capacitor: twelve fingers, sources and drains combed to its own
-# ring. It stands on strip B's floor under the DAC row's right end, where
-# the channel above has no track, and its gates reach NBIAS below.
+# ring. It stands on strip B's floor and reaches into the channel above,
+# which has no track this far right, and its gates reach NBIAS below.
 set x [expr {[lindex $dev(drefc,box) 2] + 2.2}]
 device mcapn sky130_fd_pr__nfet_01v8_lvt $x $strip_b {w 5 l 4 nf 12} bottom
 fits mcapn $strip_b [expr {[lindex $dev(dref,box) 1] - 1.0}]
@@ -473,11 +474,10 @@ gate mcapn 0 bc NBIAS
 tap mcapn left bc VSS
 
 # NBIAS filter: twenty 50 um segments in series between a dummy segment at
-# each end, 22 segments tall, so it spans strips B and C and their channels
-# under the DAC row. Both ends leave on its left, NBREF from the top one
-# above NBIAS from the bottom one, and the lower dummy ties the ring to VSS.
-# Its ring stands 0.5 um below the DAC row's ring, because at 0.35 um the two
-# taps break the diffusion spacing.
+# each end, 22 segments tall, so it spans strips B and C and their channels.
+# Both ends leave on its left, NBREF from the top one above NBIAS from the
+# bottom one, and the lower dummy ties the ring to VSS. Its top stays 0.5 um
+# below the DAC row's ring, as when the row reached over it.
 set x [expr {[lindex $dev(mcapn,box) 2] + 3.0}]
 set filter_top [expr {[lindex $dev(dref,ring) 1] - 0.5}]
 resistor rfilt $x [expr {$filter_top - 18.91}] {w 0.35 l 50 nx 22}
@@ -494,26 +494,25 @@ head_out rfilt 0 [expr {$ring_left - 1.9}] bc VSS
 
 # DAC reference row: dummies tied to their outer stripes
 sd dref 0 top VDD
-for {set k 1} {$k <= 36} {incr k} {
+for {set k 1} {$k <= 19} {incr k} {
     sd dref $k top [expr {$k % 2 ? "VDD" : "DREF"}]
 }
-sd dref 37 top DREF
-bar dref 1 35
-# finger 24 lies over the cascode
-gate dref 24 ab PDAC
+sd dref 20 top VDD
+bar dref 1 18
+gate dref 18 ab PDAC
 tie dref 0 0
-tie dref 36 37
+tie dref 19 20
 tap dref left top VDD
 
 # Jumpers between channels
 
 jump VDD [expr {$bank_right + 0.3}] top ab
 jump DREF [expr {[stripe drefc 1] + 0.15}] top ab
-jump PDAC [expr {[stripe snkdc2 1] + 1.5}] bc ab
+jump PDAC [expr {[stripe snkdc 1] + 1.5}] bc ab
 # IBIAS goes down over the right dummy, which has no cascode.
 set spare [lindex $dev(dummy_right,box) 0]
 jump IBIAS [expr {$spare - 0.5}] ab bc
-jump NBIAS [expr {[stripe snkdc2 1] + 3.0}] bc bottom
+jump NBIAS [expr {[stripe snkdc 1] + 3.0}] bc bottom
 jump PBIAS [expr {[stripe prefc 1] + 0.6}] bc ab
 jump PCAS [expr {[stripe pct 1] + 0.6}] bc ab
 jump NBSW [expr {$column_left - 0.45}] bc bottom

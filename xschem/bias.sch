@@ -372,7 +372,7 @@ T {switched unit} 4200 770 0 0 0.25 0.25 {}
 
 T {PMOS reference} 4560 -140 0 0 0.4 0.4 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=MPREF L=2 W=5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=MPREF L=2 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 -30 0 1 {name=lMPREFs lab=VDD}
 C {lab_pin.sym} 4580 0 0 0 {name=lMPREFg lab=PBIAS}
 C {lab_pin.sym} 4620 30 0 1 {name=lMPREFd lab=PREF}
@@ -381,7 +381,7 @@ C {lab_pin.sym} 4720 0 0 1 {name=lMPREFb lab=VDD}
 T {2.5/2 per uA, regular Vt} 4800 -10 0 0 0.25 0.25 {}
 N 4620 30 4620 110 {lab=PREF}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 140 0 0 {name=MPREFC L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 140 0 0 {name=MPREFC L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4580 140 0 0 {name=lMPREFCg lab=PCAS}
 C {lab_pin.sym} 4620 170 0 1 {name=lMPREFCd lab=PBIAS}
 N 4620 140 4720 140 {lab=VDD}
@@ -389,7 +389,7 @@ C {lab_pin.sym} 4720 140 0 1 {name=lMPREFCb lab=VDD}
 T {PMOS cascode, 4 um per uA} 4800 130 0 0 0.25 0.25 {}
 N 4620 170 4620 250 {lab=PBIAS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 4600 280 0 0 {name=MSNKPC L=1 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 280 0 0 {name=MSNKPC L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4580 280 0 0 {name=lMSNKPCg lab=IBIAS}
 C {lab_pin.sym} 4620 310 0 1 {name=lMSNKPCs lab=SNKP}
 N 4620 280 4720 280 {lab=VSS}
@@ -397,12 +397,12 @@ C {lab_pin.sym} 4720 280 0 1 {name=lMSNKPCb lab=VSS}
 T {cascode from the reference gate} 4800 270 0 0 0.25 0.25 {}
 N 4620 310 4620 390 {lab=SNKP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 4600 420 0 0 {name=MSNKP L=4 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 420 0 0 {name=MSNKP L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4580 420 0 0 {name=lMSNKPg lab=NBIAS}
 C {lab_pin.sym} 4620 450 0 1 {name=lMSNKPs lab=VSS}
 N 4620 420 4720 420 {lab=VSS}
 C {lab_pin.sym} 4720 420 0 1 {name=lMSNKPb lab=VSS}
-T {2 units for the PMOS reference, 2.0 uA fast and 0.10 uA low power} 4800 410 0 0 0.25 0.25 {}
+T {1 unit for the PMOS reference, 1.0 uA fast and 50 nA low power, the same density as every PBIAS copy} 4800 410 0 0 0.25 0.25 {}
 
 T {PCAS stack} 5160 -140 0 0 0.4 0.4 {}
 
@@ -474,16 +474,16 @@ T {connects MPCF in fast mode} 6000 470 0 0 0.25 0.25 {}
 
 T {DAC reference} 6360 -140 0 0 0.4 0.4 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 6400 0 0 0 {name=MDREF L=12 W=42 nf=35 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 0 0 0 {name=MDREF L=12 W=21.6 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 -30 0 1 {name=lMDREFs lab=VDD}
 C {lab_pin.sym} 6380 0 0 0 {name=lMDREFg lab=PDAC}
 C {lab_pin.sym} 6420 30 0 1 {name=lMDREFd lab=DREF}
 N 6420 0 6520 0 {lab=VDD}
 C {lab_pin.sym} 6520 0 0 1 {name=lMDREFb lab=VDD}
-T {35 DAC units, 1.2/12 each, sets the base unit: 3.0 uA fast (86 nA a unit) and 0.22 uA low power (6.4 nA a unit) at tt} 6600 -10 0 0 0.25 0.25 {}
+T {18 DAC units, 1.2/12 each, sets the base unit: 1.55 uA fast (86 nA a unit) and 115 nA low power (6.4 nA a unit) at tt} 6600 -10 0 0 0.25 0.25 {}
 N 6420 30 6420 110 {lab=DREF}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 140 0 0 {name=MDREFC L=1 W=13.2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 140 0 0 {name=MDREFC L=1 W=6.6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 6380 140 0 0 {name=lMDREFCg lab=PCAS}
 C {lab_pin.sym} 6420 170 0 1 {name=lMDREFCd lab=PDAC}
 N 6420 140 6520 140 {lab=VDD}
@@ -491,12 +491,12 @@ C {lab_pin.sym} 6520 140 0 1 {name=lMDREFCb lab=VDD}
 T {PMOS cascode at the DAC density} 6600 130 0 0 0.25 0.25 {}
 N 6420 170 6420 250 {lab=PDAC}
 
-C {sky130_fd_pr/nfet_01v8.sym} 6400 280 0 0 {name=MSNKDC L=1 W=7.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 280 0 0 {name=MSNKDC L=1 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6380 280 0 0 {name=lMSNKDCg lab=IBIAS}
 C {lab_pin.sym} 6420 310 0 1 {name=lMSNKDCs lab=SNKD}
 N 6420 280 6520 280 {lab=VSS}
 C {lab_pin.sym} 6520 280 0 1 {name=lMSNKDCb lab=VSS}
-T {cascode from the reference gate, 3 units} 6600 270 0 0 0.25 0.25 {}
+T {cascode from the reference gate, 1.5 units} 6600 270 0 0 0.25 0.25 {}
 N 6420 310 6420 390 {lab=SNKD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 6400 420 0 0 {name=MSNKD1 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -504,39 +504,23 @@ C {lab_pin.sym} 6380 420 0 0 {name=lMSNKD1g lab=NBIAS}
 C {lab_pin.sym} 6420 450 0 1 {name=lMSNKD1s lab=VSS}
 N 6420 420 6520 420 {lab=VSS}
 C {lab_pin.sym} 6520 420 0 1 {name=lMSNKD1b lab=VSS}
-T {whole unit, twice the area of a half} 6600 410 0 0 0.25 0.25 {}
+T {whole unit, on in both modes} 6600 410 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 6400 560 0 0 {name=MSNKD2 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 560 0 0 {name=MSNKD2 L=4 W=0.89 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 530 0 1 {name=lMSNKD2d lab=SNKD}
 C {lab_pin.sym} 6380 560 0 0 {name=lMSNKD2g lab=NBIAS}
 C {lab_pin.sym} 6420 590 0 1 {name=lMSNKD2s lab=VSS}
 N 6420 560 6520 560 {lab=VSS}
 C {lab_pin.sym} 6520 560 0 1 {name=lMSNKD2b lab=VSS}
-T {whole unit, twice the area of a half} 6600 550 0 0 0.25 0.25 {}
+T {on in both modes, 0.89 um carries 0.55 of a unit at tt (0.52 at ss_cold, narrow-width effect)} 6600 550 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 6400 700 0 0 {name=MSNKD3 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 700 0 0 {name=MSNKD3 L=4 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 670 0 1 {name=lMSNKD3d lab=SNKD}
-C {lab_pin.sym} 6380 700 0 0 {name=lMSNKD3g lab=NBIAS}
+C {lab_pin.sym} 6380 700 0 0 {name=lMSNKD3g lab=NBSW}
 C {lab_pin.sym} 6420 730 0 1 {name=lMSNKD3s lab=VSS}
 N 6420 700 6520 700 {lab=VSS}
 C {lab_pin.sym} 6520 700 0 1 {name=lMSNKD3b lab=VSS}
-T {whole unit, twice the area of a half} 6600 690 0 0 0.25 0.25 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 6400 840 0 0 {name=MSNKD4 L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6420 810 0 1 {name=lMSNKD4d lab=SNKD}
-C {lab_pin.sym} 6380 840 0 0 {name=lMSNKD4g lab=NBSW}
-C {lab_pin.sym} 6420 870 0 1 {name=lMSNKD4s lab=VSS}
-N 6420 840 6520 840 {lab=VSS}
-C {lab_pin.sym} 6520 840 0 1 {name=lMSNKD4b lab=VSS}
-T {low power only} 6600 830 0 0 0.25 0.25 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 6400 980 0 0 {name=MSNKD5 L=4 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6420 950 0 1 {name=lMSNKD5d lab=SNKD}
-C {lab_pin.sym} 6380 980 0 0 {name=lMSNKD5g lab=NBSW}
-C {lab_pin.sym} 6420 1010 0 1 {name=lMSNKD5s lab=VSS}
-N 6420 980 6520 980 {lab=VSS}
-C {lab_pin.sym} 6520 980 0 1 {name=lMSNKD5b lab=VSS}
-T {narrow low-power trim, 0.75 um carries 0.42 of a 1.5 um unit (narrow-width effect), lifts the low-power span 10%} 6600 970 0 0 0.25 0.25 {}
+T {low power only, 1.2 um carries 0.76 of a unit at tt (narrow-width effect)} 6600 690 0 0 0.25 0.25 {}
 
 T {NCAS stack} 6960 -140 0 0 0.4 0.4 {}
 
