@@ -34,8 +34,8 @@ The figures here are simulated with every block (bias, core, second stage and ou
 | Delay at 20 mV overdrive | low-power mode | 692 ns | 734 ns (ff_hot) | 3 us |
 | Delay at 0.4 mV overdrive | fast mode | 581 ns | 631 ns (ss_cold) | |
 | Delay at 0.4 mV overdrive | low-power mode | 7.4 us | 9.2 us (ss_cold) | |
-| Supply current | fast mode, worst of OUT low, OUT high and the input at the trip point | 53.3 uA | | 60 uA |
-| Supply current | low-power mode, same states | 2.82 uA | | 3 uA |
+| Supply current | fast mode, worst of OUT low, OUT high and the input at the trip point (supply bench, this version) | 50.8 uA | | 60 uA |
+| Supply current | low-power mode, same states | 2.66 uA | | 3 uA |
 | Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.17 mV (1.43 mV on 100 samples) | | 4 mV |
 | Trim range on each side | 30 samples a corner, both modes | 22.0 mV (least at tt) | 19.9 mV (ss_cold, fast) | 18 mV |
 | Trim step (range / 15) | | 1.5 mV | 2.2 mV (ff_hot, low power) | |
@@ -59,28 +59,28 @@ The supply current is highest with the input held at the trip point, where the b
 
 | Corner | Fast mode, trip point | OUT low | OUT high | Low power, trip point | OUT low | OUT high |
 |---|---|---|---|---|---|---|
-| tt | 53.3 uA | 50.4 uA | 43.2 uA | 2.82 uA | 2.67 uA | 2.36 uA |
-| ss_cold | 54.7 uA | 51.9 uA | 44.5 uA | 2.86 uA | 2.72 uA | 2.39 uA |
-| ss_hot | 54.2 uA | 51.3 uA | 44.3 uA | 2.91 uA | 2.76 uA | 2.46 uA |
-| ff_hot | 52.2 uA | 49.4 uA | 42.8 uA | 2.77 uA | 2.62 uA | 2.40 uA |
+| tt | 50.8 uA | 48.0 uA | 40.7 uA | 2.66 uA | 2.52 uA | 2.20 uA |
+| ss_cold | 52.1 uA | 49.3 uA | 42.0 uA | 2.70 uA | 2.56 uA | 2.23 uA |
+| ss_hot | 51.7 uA | 48.8 uA | 41.9 uA | 2.75 uA | 2.60 uA | 2.30 uA |
+| ff_hot | 49.8 uA | 47.0 uA | 40.4 uA | 2.61 uA | 2.47 uA | 2.25 uA |
 
 ![Supply current across the input range](supply.png)
 
 The peak is narrow. Within 0.05 mV above the trip point the current has fallen to the OUT-high level, and it drifts down slowly beyond that.
 
-The current goes to the branches below at the trip point (operating points of the rules bench at code 0 and cm 0 in the CI run, in uA). The folding sinks and cascodes carry current that the tail and the load mirror bring, so they are not counted again in the total. Each sink is 8 fingers of 3 um, and a 3 um finger carries 2.17 times a 1.5 um NBIAS unit, because the kit models the narrow-width effect.
+The current goes to the branches below at the trip point (operating points of the rules bench at code 0 and cm 0, in uA). The rows of the bias block and the DAC units come from `signoff sim signoff/comparator.toml rules --corner C --samples 0` on this version, the others from the CI run, and the totals are the supply bench's figures above. The folding sinks and cascodes carry current that the tail and the load mirror bring, so they are not counted again in the total. Each sink is 8 fingers of 3 um, and a 3 um finger carries 2.17 times a 1.5 um NBIAS unit, because the kit models the narrow-width effect.
 
 | Branch | Fast, tt | Fast, ss_cold | Low power, tt | Low power, ss_cold |
 |---|---|---|---|---|
 | preamplifier tail | 12.0 | 12.0 | 0.60 | 0.60 |
 | load mirror, both folding branches | 22.6 | 24.1 | 1.15 | 1.19 |
-| trim DAC units, into the dump node at code 0 | 2.66 | 2.66 | 0.20 | 0.20 |
+| trim DAC units, into the dump node at code 0 | 2.66 | 2.61 | 0.20 | 0.20 |
 | second stage | 6.0 | 6.0 | 0.30 | 0.30 |
 | output buffer, first inverter and Schmitt trigger | 3.0 | 3.0 | 0.15 | 0.15 |
-| bias: PMOS reference | 2.0 | 2.0 | 0.10 | 0.10 |
+| bias: PMOS reference | 1.0 | 1.0 | 0.05 | 0.05 |
 | bias: PCAS and NCAS generators | 2.0 | 2.0 | 0.10 | 0.10 |
-| bias: DAC reference | 3.0 | 3.0 | 0.22 | 0.22 |
-| total | 53.3 | 54.7 | 2.82 | 2.86 |
+| bias: DAC reference | 1.55 | 1.52 | 0.115 | 0.114 |
+| total | 50.8 | 52.1 | 2.66 | 2.70 |
 | each folding sink (not in the total) | 17.3 | 18.0 | 0.87 | 0.90 |
 | each folding cascode (not in the total) | 11.3 | 12.0 | 0.57 | 0.60 |
 
@@ -88,7 +88,7 @@ The output clamp closes a loop through the folding stage's 1:1 load mirror while
 
 ## Mode changes
 
-A change of FAST switches 19 of the bias block's 20 reference units in or out, which moves every bias current by 20 (the DAC's by about 14). The reference node moves within nanoseconds, but the lines that the preamplifier's branches follow do not all move at that speed: the PMOS lines need the PMOS reference's own time, and PDAC, which carries about 12 pF of DAC gates, several microseconds. If the lines arrive in the wrong order, a folding branch empties or overfills for a while and OUT swings across. The bias block therefore passes the reference to every mirror output, its own generators of PBIAS, PCAS and PDAC included, through one low-pass filter (RFILT, 1 MOhm, into the NBIAS line's 4 pF, of which MCAPN gives 2 pF). Every line then follows that one line, with a time constant of about 4 us, and the currents scale together. The filter carries no DC current, so it changes no operating point. The switched reference units keep their cascode gates on IBIAS in both modes, so that a change shares no charge with the line that biases the generators' cascodes.
+A change of FAST switches 19 of the bias block's 20 reference units in or out, which moves every bias current by 20 (the DAC's by about 14). The reference node moves within nanoseconds, but the lines that the preamplifier's branches follow do not all move at that speed: the PMOS lines need the PMOS reference's own time, and PDAC, which carries the gates of the DAC units and of their reference, several microseconds. If the lines arrive in the wrong order, a folding branch empties or overfills for a while and OUT swings across. The bias block therefore passes the reference to every mirror output, its own generators of PBIAS, PCAS and PDAC included, through one low-pass filter (RFILT, 1 MOhm, into the NBIAS line's 4 pF, of which MCAPN gives 2 pF). Every line then follows that one line, with a time constant of about 4 us, and the currents scale together. The filter carries no DC current, so it changes no operating point. The switched reference units keep their cascode gates on IBIAS in both modes, so that a change shares no charge with the line that biases the generators' cascodes.
 
 With the input held 20 mV on either side of the trip point, OUT stays within a millivolt of its rail through a change into low power and back at every corner, at trim code 0 (function bench in the CI run). After a change the bias currents settle in about 20 us, as after power-up, so a search should start no earlier than 60 us after a change of FAST, as the offset trim section says. At trim codes of +12 and above, at ff_hot with the inputs near 0 V, OUT can still fall for about 0.2 us after a change into low power while the input sits 20 mV above the trip point, and at such codes OUT should not be used for 40 us after the change. Codes that large correspond to offsets of more than 6 sigma.
 
@@ -180,7 +180,7 @@ Each block is drawn by its own Magic script from the kit's device generators (`m
 
 | Block | Width by height | Area |
 |---|---|---|
-| bias | 456 um by 23.9 um | 10,929 um2 |
+| bias | 395 um by 23.9 um | 9,459 um2 (`signoff run signoff/bias.toml`, this version) |
 | core (preamplifier and trim DAC) | 423 um by 80.6 um | 34,079 um2 |
 | second stage | 16.3 um by 14.3 um | 233 um2 |
 | output buffer | 25.9 um by 21.1 um | 545 um2 |
@@ -189,7 +189,7 @@ The core's width is set by the DAC's unit row, 31 units of 1.2/12 um with a tied
 
 ![Core layout](core_layout.png)
 
-The bias block's width is set by the DAC reference, 35 units of 1.2/12 um in one row with a dummy at each end. Beside it, the 20 NMOS reference units and the NBIAS mirror outputs of the block are interdigitated in one row with a dummy at each end and their cascodes in the same order above them, the two PBIAS units sit in a common-centroid group, and RLVL is a serpentine of four high-po segments with a dummy segment at each end. The NBIAS filter sits under the right end of the DAC row: RFILT, twenty 50 um high-po segments with a dummy at each end, and its gate capacitor MCAPN, twelve fingers of 5/4 um.
+The bias block's width is set by its middle rows. The DAC reference above them, 18 units of 1.2/12 um in one row with a dummy at each end, spans the left 247 um. Below it, the 20 NMOS reference units and the NBIAS mirror outputs of the block are interdigitated in one row with a dummy at each end and their cascodes in the same order above them, the two PBIAS units (the reference and the NCAS source) sit side by side between two dummies, and RLVL is a serpentine of four high-po segments with a dummy segment at each end. The NBIAS filter sits at the block's right end: RFILT, twenty 50 um high-po segments with a dummy at each end, and its gate capacitor MCAPN, twelve fingers of 5/4 um.
 
 ![Bias layout](bias_layout.png)
 

@@ -349,13 +349,52 @@ The filter has two costs. The bias lines now settle in about 20 us after a chang
 
 Two benches stopped converging once the filter and the Schmitt trigger were drawn. The model bench's core step deck failed at its first time point ("Timestep too small") at every corner. A 1 TOhm shunt on every node (`.option rshunt=1e12`) lets that point follow the operating point, and the parameters it then gives are those of the datasheet; we did not find which node needed it. In one CI attempt the drift bench's run at tt, sample 2, stopped at the operating point with the found code forced, and that CI run took 40 minutes. There the logic's comparator input followed OUT, whose sharp edges passed back and forth through the logic's input bridge while Newton iterated. The calibration bench now holds that input low while the code is forced, since the logic has finished its search by then, and the run converges. The trim, calibration, offset, delay, rules and transition decks also preset MID to mid-supply (see Slow output edge).
 
+## Low-power supply without room for hysteresis
+
+Programmable hysteresis will add 24 pull units of one DAC base unit each, about 0.16 uA in low power at tt, while the low-power supply stood at 2.820 uA against the 3 uA limit. The largest excess over the plan sat in the bias bank, which drew about 0.42 uA in low power where the plan had 0.2 uA. Its largest branch was the DAC reference, which the plan's budget left out: 35 units of 1.2/12 um on PDAC over three whole NBIAS units in both modes, with a whole and a 0.75 um unit switched in for low power (3.0 uA fast and 224 nA low power). The PMOS reference drew 100 nA from two units.
+
+Both branches now carry about half. The DAC reference is 18 units. Its sink is one whole unit and one 0.89 um unit in both modes, and one 1.2 um unit switched in for low power. Half of three units cannot be made of whole units, so the narrow-width effect sets the ratios. At tt a 0.89 um unit carries 0.55 of a whole one and a 1.2 um unit 0.76, and the sink carries 18/35 of the old one in both modes. The DAC base unit stays where it was, so the trim step and span rest on the same current. The PMOS reference is one 2.5/2 um unit over one NBIAS unit, the density of every PBIAS copy, so PBIAS and every copy's current are unchanged. In the layout XMSRCN now stands beside XMPREF between two dummies, because a pair of single units has no common centroid, and the bank lost its three freed positions.
+
+For the half unit we also simulated two units in series. The stack carried 0.47 of a unit in fast mode but 0.53 in low power, and a 1.5/8 um device 0.56 and 0.65, which would have moved the ratio between the modes. The narrow units hold their ratio between the modes within 1% at tt and 2% at ss_cold, but not over the corners (0.52 of a unit at ss_cold and 0.57 at ff_hot for the 0.89 um one). The old sink held fast mode on whole units alone, so the base unit now moves a little with the corner. The bias block alone on its schematic (a scratch deck of ours after `bench/bias.sp`, not committed, with a DAC unit under a cascode and its drain at 0.4 V) gives:
+
+| Corner | Base unit, fast, before | After | Base unit, low power, before | After |
+|---|---|---|---|---|
+| tt | 86.05 nA | 86.04 nA | 6.410 nA | 6.412 nA |
+| ss_cold | 84.22 nA | 82.73 nA | 6.140 nA | 6.099 nA |
+| ss_hot | 84.62 nA | 83.80 nA | 6.205 nA | 6.133 nA |
+| ff_hot | 87.41 nA | 88.68 nA | 6.607 nA | 6.664 nA |
+
+On 40 mismatch samples of the same deck at ss_cold, the current of 31 DAC units spreads by 2.8% (1 sigma) in fast mode and 3.1% in low power, against 2.4% in both before, because the sink and the reference have half their area. The reference branches now charge their gate lines with half the current, but the NBIAS filter still sets the pace. In a transient of the same deck at tt, with 31 more DAC units on PDAC, a DAC unit is 3.2% above its final current 10 us after a change into low power (2.5% before), and every copy is within 0.4% of its final current after 20 us, before and after.
+
+The extracted bias block has fewer devices, so every mismatch sample of the comparator draws anew from the core on, and no sample can be compared with its namesake of the version before. The offset at code 0 of the trim bench's samples at ss_cold correlates at -0.41 with the old one, so only the spreads can be compared.
+
+Figures of this version against the one before, every block extracted (`signoff sim signoff/comparator.toml BENCH --corner C`, `--samples 0` where no samples are named, and `signoff run signoff/bias.toml`):
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| supply, fast mode | tt | 53.27 uA | 50.82 uA |
+| supply, low power | tt | 2.820 uA | 2.661 uA |
+| bias bank on VDD, fast / low power (schematic, scratch deck) | tt | 7.00 uA / 424 nA | 4.54 uA / 265 nA |
+| trim span, fast mode, 30 samples | ss_cold | 19.88 to 22.92 mV | 19.19 to 22.46 mV |
+| trim span, low power, 30 samples | ss_cold | 21.92 to 27.58 mV | 20.43 to 26.69 mV |
+| function errors | tt, ss_cold, ss_hot, ff_hot | 0 (CI run) | 0 |
+| least saturation margin, rule violations | ss_cold | 59 mV, 0 (CI run) | 59.2 mV (XMSNKPC), 0 |
+| least saturation margin, rule violations | ff_hot | 76 mV, 0 (CI run) | 76.0 mV, 0 |
+| 20 mV delay, fast / low power | ss_hot | 57.6 / 724 ns (CI run) | 57.5 / 721 ns |
+| residual, 30 samples a mode | ss_hot | 0.99 mV (CI run) | 0.99 mV |
+| offset sigma, 30 samples | tt | 1.17 mV (CI run) | 1.83 mV (samples drawn anew) |
+| bias_mode_ratio | four corners | 19.29 to 20.10 | 19.29 to 20.10 |
+| bias block area | | 10,929 um2 | 9,459 um2 |
+
+The low-power figure leaves 0.34 uA below the limit, or 0.18 uA once the hysteresis units are added. The fast-mode supply falls by 2.45 uA. The least trim span lost 0.7 mV, of which the base unit's -1.8% at ss_cold explains about 0.4 mV, and it keeps 1.2 mV above the 18 mV row.
+
 ## Departures from the plan
 
 These follow from the failures above or from the plan's own numbers. The first two change the block ports.
 
 | Change | Reason |
 |---|---|
-| The trim DAC takes its own source gate line PDAC from the bias block, and `bias` and `core` carry it | the DAC must scale differently between the modes from PBIAS, which scales by 20; a whole unit and a narrow one switched in for low power set the ratio (13.6) |
+| The trim DAC takes its own source gate line PDAC from the bias block, and `bias` and `core` carry it | the DAC must scale differently between the modes from PBIAS, which scales by 20; a 1.2 um unit switched in for low power beside a whole and a 0.89 um unit sets the ratio (13.4 at tt) |
 | The output buffer takes PCAS as well as PBIAS | its starving device is a mirror output and needs a cascode to keep the bank's Vds |
 | NCAS and PCAS come from a copy of the cascode over a mode-switched triode device | a replica sink gated by NBIAS would have to run in triode, out of saturation |
 | The dump node is a diode-connected device | a follower replica ran dry in low power (see above) |
