@@ -1,12 +1,14 @@
-# Core layout: input pair, folding stage and trim DAC, from the kit's device generators
+# Core layout: input pair, folding stage, trim DAC and hysteresis, from the kit's device generators
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 layout_begin core
 
 # Floorplan, top to bottom: the DAC unit row, the PMOS mirrors with the DAC
-# cascodes and inverters, the two input pair rows with the DAC switches, and
-# the NMOS folding stage. Each strip takes its gate tracks from the channel on
-# its gate side and its source and drain tracks from the other.
+# cascodes and inverters, the two input pair rows with the DAC switches, the
+# NMOS folding stage with the hysteresis switches, logic and reference to its
+# right, and the hysteresis pull unit row. Each strip takes its gate tracks
+# from the channel on its gate side and its source and drain tracks from the
+# other.
 
 set pmos sky130_fd_pr__pfet_01v8
 set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
@@ -95,6 +97,10 @@ set de_bottom [channel de $strip_d 8]
 foreach {net number} {VDD 0 TAIL 1 FOLDP 2 FOLDN 3 NBIAS 4 VSS 5 NCAS 6 OUTA 7} {
     slot de $net $number
 }
+foreach {net number} {PULL 4 G1 0 G2 1 G3 2 OFF 0 HYST1 7 LOW 2 HIGH 3 OUT 4
+        HYST0 5 FULLB 2 ON 3 PCAS 0 PDAC 1} {
+    slot de $net $number
+}
 
 # Strip E: folding sinks (ABBA), folding cascodes and the output clamps
 set strip_e [expr {$de_bottom - 5.26}]
@@ -104,16 +110,56 @@ device ncasp $nmos 96.5 $strip_e {w 2.5 l 1 nf 10}
 device nclh $nmos 112.6 $strip_e {w 2 l 0.5 nf 1}
 device ncll $nmos 116.6 $strip_e {w 4 l 0.5 nf 1}
 
+# Hysteresis devices right of the clamps, 2.3 um apart to clear the n-well
+# spacing. The switches have their gates below, so that their drains reach
+# the folding tracks above.
+set x 121
+foreach {name model parameters gates} [list \
+        mstn $nmos {w 2 l 0.15 nf 1} bottom \
+        mstp $nmos {w 2 l 0.15 nf 1} bottom \
+        ms1 $nmos {w 1 l 0.15 nf 1} bottom \
+        ms2 $nmos {w 1 l 0.15 nf 1} bottom \
+        ms3 $nmos {w 1 l 0.15 nf 1} bottom \
+        hnorp $pmos {w 0.84 l 0.26 nf 4} top \
+        hnorn $nmos {w 0.42 l 0.26 nf 4} top \
+        hinvp $pmos {w 0.84 l 0.26 nf 2} top \
+        hinvn $nmos {w 0.42 l 0.26 nf 2} top \
+        honp $pmos {w 0.84 l 0.26 nf 1} top \
+        honn $nmos {w 0.42 l 0.26 nf 1} top \
+        hmodep $pmos {w 0.84 l 0.26 nf 5} top \
+        hmoden $nmos {w 0.42 l 0.26 nf 5} top \
+        href $nmos {w 0.42 l 0.26 nf 3} top \
+        hch $nmos {w 0.42 l 2 nf 1} top \
+        hkh $pmos_lvt {w 0.42 l 1 nf 1} top \
+        huh $pmos {w 1.2 l 12 nf 1} top] {
+    device $name $model $x $strip_e $parameters $gates
+    set x [expr {$x + [width $name] + 2.3}]
+}
+
 set e_bottom [channel e $strip_e 6]
 foreach {net number} {VSS 0 FOLDP 1 FOLDN 2 MIRR 3 OUTA 4 VDD 5} {
     slot e $net $number
+}
+foreach {net number} {GN 1 GP 2 ON 3 HYST1 4 FULL 4 LOW 1 HIGH 2 OFF 1 FULLB 2 NHYS 3 KH 1 UH 2 XH 4} {
+    slot e $net $number
+}
+
+# Strip F: hysteresis pull units with a dummy at each end
+set strip_f [expr {$e_bottom - 1.68}]
+device hunit $nmos 0 $strip_f {w 0.42 l 12 nf 28}
+
+set f_bottom [channel f $strip_f 5]
+foreach {net number} {VSS 0 G1 1 G2 2 G3 3 XH 4} {
+    slot f $net $number
 }
 
 foreach {names bottom top} [list dacu $strip_a $top_track \
         {ptail ptailc pload plnc plpc kc kb0 kb1 kb2 kb3 ip01 in01 ip23 in23 ipsc insc} $strip_b $ab_bottom \
         {pair1 pcapm dselc dsel01 dsel23 dsteer ddump} $strip_c $bc_bottom \
         pair2 $strip_d $cd_bottom \
-        {nsink ncasn ncasp nclh ncll} $strip_e $de_bottom] {
+        {nsink ncasn ncasp nclh ncll mstn mstp ms1 ms2 ms3 hnorp hnorn hinvp hinvn
+            honp honn hmodep hmoden href hch hkh huh} $strip_e $de_bottom \
+        hunit $strip_f $e_bottom] {
     foreach name $names {
         fits $name $bottom $top
     }
@@ -292,6 +338,74 @@ sd ncll 1 e VDD
 gate ncll 0 de NCAS
 tap ncll left e VSS
 
+# Hysteresis pull switches and steering onto the folding nodes
+sd mstn 0 de FOLDN
+sd mstn 1 de PULL
+gate mstn 0 e GN
+sd mstp 0 de PULL
+sd mstp 1 de FOLDP
+gate mstp 0 e GP
+foreach {name unit control} {ms1 G1 ON ms2 G2 HYST1 ms3 G3 FULL} {
+    sd $name 0 de $unit
+    sd $name 1 de PULL
+    gate $name 0 e $control
+}
+foreach name {mstn mstp ms1 ms2 ms3} {
+    tap $name left e VSS
+}
+
+# Hysteresis logic and reference branch. A dash is the middle stripe of a
+# series pair, which needs no wire.
+foreach {name supply stripes gates} {
+    hnorp VDD {GN - VDD - GP} {OFF HIGH LOW OFF}
+    hnorn VSS {VSS GN VSS GP VSS} {HIGH OFF LOW OFF}
+    hinvp VDD {LOW VDD HIGH} {OUT LOW}
+    hinvn VSS {LOW VSS HIGH} {OUT LOW}
+    honp VDD {ON VDD} {OFF}
+    honn VSS {ON VSS} {OFF}
+    hmodep VDD {OFF - VDD FULLB VDD FULL} {HYST0 HYST1 HYST1 HYST0 FULLB}
+    hmoden VSS {FULLB - VSS OFF VSS FULL} {HYST1 HYST0 HYST0 HYST1 FULLB}
+    href VSS {VSS NHYS KH VSS} {OFF ON OFF}
+    hch VSS {NHYS XH} {NCAS}
+    hkh VDD {UH KH} {PCAS}
+    huh VDD {UH VDD} {PDAC}
+} {
+    set k 0
+    foreach net $stripes {
+        if {$net ne "-"} {
+            sd $name $k e $net
+        }
+        incr k
+    }
+    set k 0
+    foreach net $gates {
+        gate $name $k de $net
+        incr k
+    }
+    tap $name left e $supply
+}
+
+# Pull unit row. Pairs share a drain stripe in a common-centroid order about
+# the mirror reference (finger 13), and its tied-off twin shares that drain.
+set k 2
+foreach net {G1 G3 G2 G3 G2 G3 XH G3 G1 G3 G1 G3 G2} {
+    sd hunit $k f $net
+    incr k 2
+}
+for {set k 1} {$k <= 27} {incr k 2} {
+    sd hunit $k f VSS
+}
+sd hunit 0 f VSS
+sd hunit 28 f VSS
+bar hunit 1 13
+gate hunit 13 e NHYS
+bar hunit 15 26
+gate hunit 15 e NHYS
+foreach finger {0 14 27} {
+    gate hunit $finger e VSS
+}
+tap hunit left f VSS
+
 # Jumpers between channels
 
 foreach {first second} {top ab ab bc bc cd cd de de e} {
@@ -320,13 +434,24 @@ foreach {net x} {TRIM0 234 TRIM1 234.8 TRIM2 235.6 TRIM3 236.4 TRIM4 237.2 CENTE
     jump $net $x ab bc
 }
 jump DUMP 176 bc cd
+jump VSS -1.7 e f
+foreach {net x} {G1 128.9 G2 133.21 G3 137.09} {
+    jump $net $x de f
+}
+foreach {net x} {HYST1 135.15 LOW 154.6 HIGH 155.5 ON 163.6 FULLB 173.2 OFF 174.1} {
+    jump $net $x e de
+}
+jump XH 190.8 e f
+jump PCAS 196 bc de
+jump PDAC 203.39 top de
 
 draw_tracks
 
 # Ports
 foreach {net channel_name label} {VDD top VDD VSS e VSS INP bc INP INN bc INN OUTA e OUTA
         TRIM4 ab TRIM[4] TRIM3 ab TRIM[3] TRIM2 ab TRIM[2] TRIM1 ab TRIM[1] TRIM0 ab TRIM[0]
-        CENTER ab CENTER NBIAS de NBIAS NCAS de NCAS PBIAS ab PBIAS PCAS ab PCAS PDAC top PDAC} {
+        CENTER ab CENTER NBIAS de NBIAS NCAS de NCAS PBIAS ab PBIAS PCAS ab PCAS PDAC top PDAC
+        OUT de OUT HYST1 de HYST[1] HYST0 de HYST[0]} {
     pin $net $channel_name $label
 }
 
