@@ -181,11 +181,11 @@ Each block is drawn by its own Magic script from the kit's device generators (`m
 | Block | Width by height | Area |
 |---|---|---|
 | bias | 456 um by 23.9 um | 10,929 um2 |
-| core (preamplifier and trim DAC) | 423 um by 80.6 um | 34,079 um2 |
+| core (preamplifier, trim DAC and hysteresis) | 423 um by 86.4 um | 36,522 um2 |
 | second stage | 16.3 um by 14.3 um | 233 um2 |
 | output buffer | 25.9 um by 21.1 um | 545 um2 |
 
-The core's width is set by the DAC's unit row, 31 units of 1.2/12 um with a tied-off unit and two dummies at a 12.29 um pitch. The input pair's common-centroid cross, the folding stage, the mirror's gate capacitor and the DAC's cascodes, switches and inverters sit under the left 240 um of that row.
+The core's width is set by the DAC's unit row, 31 units of 1.2/12 um with a tied-off unit and two dummies at a 12.29 um pitch. The input pair's common-centroid cross, the folding stage, the mirror's gate capacitor and the DAC's cascodes, switches and inverters sit under the left 240 um of that row. The hysteresis pull units and their mirror reference, 26 fingers of 0.42/12 um with a dummy at each end, have a row of their own at the bottom in a common-centroid order about the reference, and the leaf's switches, logic and reference sit beside the folding stage.
 
 ![Core layout](core_layout.png)
 
