@@ -129,11 +129,15 @@ foreach {name model parameters gates} [list \
         hmodep $pmos {w 0.84 l 0.26 nf 5} top \
         hmoden $nmos {w 0.42 l 0.26 nf 5} top \
         href $nmos {w 0.42 l 0.26 nf 3} top \
-        hch $nmos {w 0.42 l 2 nf 1} top \
+        hch $nmos {w 0.42 l 1 nf 1} top \
         hkh $pmos_lvt {w 0.42 l 1 nf 1} top \
         huh $pmos {w 1.2 l 12 nf 1} top] {
     device $name $model $x $strip_e $parameters $gates
     set x [expr {$x + [width $name] + 2.3}]
+    # room after the cascode for the XH, PCAS and PDAC jumpers
+    if {$name eq "hch"} {
+        set x [expr {$x + 1}]
+    }
 }
 
 set e_bottom [channel e $strip_e 6]
