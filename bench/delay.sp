@@ -9,7 +9,9 @@ xload out 0 0 bench bench load sky130_fd_sc_hd__buf_1
 .param fast=1 cm=0.3 hyst=0
 * low power runs 20 times slower, so its timeline is scaled by 20
 .param unit={fast > 0.5 ? 1u : 20u}
-.param t1={unit} t2={2*unit} t3={3*unit} t4={4*unit} t5={5*unit} t6={6*unit} t7={7*unit} tend={8*unit}
+.param t1={unit} t2={2*unit} t3={3*unit} t4={4*unit} t5={5*unit} t6={6*unit} t7={7*unit}
+* the 0.4 mV edges are left out with the hysteresis on
+.param tend={hyst > 0.5 ? 4*unit : 8*unit}
 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
@@ -34,15 +36,20 @@ xdrvh0 hyst0src 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
 
 * INP = INN + trip point + step. The servo holds the first buffer node at
 * mid-supply in the operating point, then is opened and its value kept.
+* With the hysteresis on, each step is also moved out by half the window,
+* so that it starts beyond the far trip point and ends beyond the trip
+* point in effect.
 vinn innsrc 0 {cm}
 vtrip tripsrc innsrc dc 0
 eservo servo tripsrc xdut.xbuffer.mid midsupply 1
 vmid midsupply 0 {vdd/2}
-vstep inpsrc servo dc 0 pwl(0 -0.1
+vstep step 0 dc 0 pwl(0 -0.1
 + {t1} -0.1 {t1+1n} 0.02 {t2} 0.02 {t2+1n} 0.1
 + {t3} 0.1 {t3+1n} -0.02 {t4} -0.02 {t4+1n} -0.1
 + {t5} -0.1 {t5+1n} 0.0004 {t6} 0.0004 {t6+1n} 0.1
 + {t7} 0.1 {t7+1n} -0.0004)
+vwindow window 0 0
+bstep inpsrc servo v = v(step) + v(window)*sgn(v(step))
 rinn innsrc inn 1k
 rinp inpsrc inp 1k
 
@@ -50,10 +57,7 @@ rinp inpsrc inp 1k
 * delays from the middle of each 1 ns input edge
 .meas tran rise20 trig at={t1+0.5n} targ v(out) val={vdd/2} td={t1} rise=1
 .meas tran fall20 trig at={t3+0.5n} targ v(out) val={vdd/2} td={t3} fall=1
-.meas tran rise04 trig at={t5+0.5n} targ v(out) val={vdd/2} td={t5} rise=1
-.meas tran fall04 trig at={t7+0.5n} targ v(out) val={vdd/2} td={t7} fall=1
 .meas tran tpd_ns param='max(rise20, fall20)*1e9'
-.meas tran tpd04_ns param='max(rise04, fall04)*1e9'
 
 * With this reltol and trtol, halving the step moves every delay by less
 * than 1% (design notes, Time step). At the default reltol a 20 mV edge moved
@@ -65,19 +69,52 @@ rinp inpsrc inp 1k
 * servo puts it; the Schmitt trigger after MID can tip a marginal start.
 .nodeset v(xdut.xbuffer.mid)={vdd/2}
 
+* With the hysteresis on, OUT is held low in the operating point, where it
+* rests with the first buffer node at mid-supply, so that the servo finds
+* the rising trip point; the hold is opened before the steps.
+rholdout out outlow {hyst > 0.5 ? 1 : 1e12}
+voutlow outlow 0 0
+
 .csparam half={vdd/2}
+.csparam hyst1level={hyst > 1.5 ? vdd : 0}
+.csparam hyst0level={(hyst > 0.5 && hyst < 1.5) || hyst > 2.5 ? vdd : 0}
 .csparam tend={tend}
+.csparam t5={t5} t5mid={t5+0.5n} t7={t7} t7mid={t7+0.5n}
 .csparam tstep={unit/500}
 .control
+* The trip point with HYST at 00, then with the setting, whose shift is half
+* the window
+alter vhyst1 dc = 0
+alter vhyst0 dc = 0
 op
 let servo_error = abs(v(xdut.xbuffer.mid) - half)
 if servo_error lt 0.1
   let trip = v(servo) - v(tripsrc)
   let trip_mv = trip*1000
   echo "trip_mv = $&trip_mv"
-  alter eservo gain=0
-  alter vtrip dc = $&trip
-  tran $&tstep $&tend
+  set trip = "$&trip"
+  alter vhyst1 dc = $&hyst1level
+  alter vhyst0 dc = $&hyst0level
+  op
+  let servo_error = abs(v(xdut.xbuffer.mid) - half)
+  if servo_error lt 0.1
+    let window = abs(v(servo) - v(tripsrc) - $trip)
+    let half_window_mv = window*1000
+    echo "half_window_mv = $&half_window_mv"
+    alter eservo gain=0
+    alter vtrip dc = $trip
+    alter vwindow dc = $&window
+    alter rholdout resistance = 1e12
+    tran $&tstep $&tend
+    if hyst1level + hyst0level eq 0
+      meas tran rise04 trig at=$&t5mid targ v(out) val=$&half td=$&t5 rise=1
+      meas tran fall04 trig at=$&t7mid targ v(out) val=$&half td=$&t7 fall=1
+      let tpd04_ns = max(rise04, fall04)*1e9
+      echo "tpd04_ns = $&tpd04_ns"
+    end
+  else
+    echo "servo lost with the hysteresis on: the first buffer node is $&servo_error V from mid-supply"
+  end
 else
   echo "servo lost: the first buffer node is $&servo_error V from mid-supply"
 end

@@ -49,6 +49,15 @@ rinn innsrc inn 1k
 rinp inpsrc inp 1k
 
 
+* With the hysteresis on, OUT is held low through the operating point,
+* where it rests with the first buffer node at mid-supply, so that Newton's
+* trial points cannot flip the steering of the pull units. The hold opens
+* at once, and the servo's store keeps the trip point in effect.
+sholdout out outlow holdctl 0 holdswitch
+.model holdswitch sw vt=0.5 vh=0.1 ron={hyst > 0.5 ? 1 : 1e12} roff=1e12
+vholdctl holdctl 0 pwl(0 1 1n 0)
+voutlow outlow 0 0
+
 .tran {unit/200} {12*unit}
 
 * means over the second half of each state
