@@ -37,6 +37,48 @@ print input_mv_$mv clamp_ua_$mv
     return [join $lines \n]
 }
 
+# Control lines that leave the trip point in mV in trip_value. With the
+# hysteresis on, the trip point with HYST at 00 and the one in effect with
+# OUT low give half the window, and the loop is judged below the far trip
+# point, the falling one, where OUT is low whatever it was before.
+proc trip_point {hyst half hyst1 hyst0} {
+    set lost {else
+  echo "servo lost: the first buffer node is $&servo_error V from mid-supply"
+  quit
+end}
+    if {$hyst == 0} {
+        return "op
+let servo_error = abs(v(xdut.xbuffer.mid) - $half)
+if servo_error lt 0.1
+  let trip_mv = (v(inpsrc) - v(innsrc))*1000
+  print trip_mv
+  set trip_value = \"\$&trip_mv\"
+$lost"
+    }
+    return "alter vhyst1 dc = 0
+alter vhyst0 dc = 0
+op
+let servo_error = abs(v(xdut.xbuffer.mid) - $half)
+if servo_error lt 0.1
+  let trip00_mv = (v(inpsrc) - v(innsrc))*1000
+  print trip00_mv
+  set trip00 = \"\$&trip00_mv\"
+$lost
+alter vhyst1 dc = $hyst1
+alter vhyst0 dc = $hyst0
+alter rholdout resistance = 1
+op
+let servo_error = abs(v(xdut.xbuffer.mid) - $half)
+if servo_error lt 0.1
+  let rising_mv = (v(inpsrc) - v(innsrc))*1000
+  print rising_mv
+  let trip_mv = 2*\$trip00 - rising_mv
+  print trip_mv
+  set trip_value = \"\$&trip_mv\"
+$lost
+alter rholdout resistance = 1e12"
+}
+
 set root [file normalize [pwd]]
 set folder [need SIGNOFF_DIR]
 set header [need_file [need SIGNOFF_HEADER] "model header"]
@@ -49,6 +91,16 @@ if {![string is double -strict $fast] || ($fast != 0 && $fast != 1)} {
     fail "SIGNOFF_FAST must be 0 or 1, not '$fast'"
 }
 set fast [expr {$fast == 1}]
+
+# HYST comes from the row, 00 unless it names a setting
+set hyst 0
+if {[info exists env(SIGNOFF_HYST)] && $env(SIGNOFF_HYST) ne ""} {
+    set hyst $env(SIGNOFF_HYST)
+    if {![string is double -strict $hyst] || $hyst ni {0 1 2 3 0.0 1.0 2.0 3.0}} {
+        fail "SIGNOFF_HYST must be 0, 1, 2 or 3, not '$hyst'"
+    }
+    set hyst [expr {int($hyst)}]
+}
 
 # The row has no common mode of its own
 set cm 0.3
@@ -81,7 +133,7 @@ set log [run_deck $folder loop "* stability: loop gain of the output clamp loop
 .include $top
 .include $cells
 
-[comparator_surroundings $vdd $fast]
+[comparator_surroundings $vdd $fast $hyst]
 [trim_pins_low]
 
 * servo first: INP = INN + trip point, with the first buffer node at mid-supply
@@ -95,18 +147,16 @@ rinp inpsrc inp 1k
 * Tian's probe between the clamp and its old net
 [probe_elements]
 
+* With the hysteresis on, OUT is held low while the servo finds the trip
+* point in effect, where OUT rests with the first buffer node at
+* mid-supply, so that Newton's trial points cannot flip the pull units'
+* steering. It is let go before the loop is probed.
+rholdout out outlow 1e12
+voutlow outlow 0 0
+
 .control
 save xdut.xbuffer.mid inpsrc innsrc xdut.outa stability_x vstability#branch
-op
-let servo_error = abs(v(xdut.xbuffer.mid) - [expr {$vdd/2}])
-if servo_error lt 0.1
-  let trip_mv = (v(inpsrc) - v(innsrc))*1000
-  print trip_mv
-  set trip_value = \"\$&trip_mv\"
-else
-  echo \"servo lost: the first buffer node is \$&servo_error V from mid-supply\"
-  quit
-end
+[trip_point $hyst [expr {$vdd/2}] [expr {($hyst >> 1) * $vdd}] [expr {($hyst & 1) * $vdd}]]
 
 * then INP held below the trip point
 alter eservo gain=0
