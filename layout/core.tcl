@@ -74,7 +74,7 @@ foreach {net number} {VSS 1 PCAS 2 B0B 3 B1B 4 B2B 5 B3B 6 SB 7 CB 8
 set strip_c [expr {$bc_bottom - 11.31}]
 device pair1 $pmos_lvt 0 $strip_c {w 10 l 1 nf 34}
 # The mirror's gate capacitor fills the gap beside the pair row.
-device pcapm $pmos_lvt 62 $strip_c {w 5 l 4 nf 2}
+device pcapm $pmos_lvt 62 $strip_c {w 5 l 4 nf 3}
 device dselc $nmos 148 $strip_c {w 0.42 l 0.26 nf 2}
 device dsel01 $nmos 152 $strip_c {w 0.42 l 0.26 nf 4}
 device dsel23 $nmos 157 $strip_c {w 0.42 l 0.26 nf 4}
@@ -227,10 +227,10 @@ foreach name {plnc plpc} {
 }
 
 # Gate capacitor on MIRR, channel and ring on VDD
-for {set k 0} {$k <= 2} {incr k} {
+for {set k 0} {$k <= 3} {incr k} {
     sd pcapm $k cd VDD
 }
-bar pcapm 0 1
+bar pcapm 0 2
 gate pcapm 0 bc MIRR
 tap pcapm left cd VDD
 

@@ -136,10 +136,10 @@ N 2820 140 2920 140 {lab=VSS}
 C {lab_pin.sym} 2920 140 0 1 {name=lMCLAMPLb lab=VSS}
 T {lower clamp, sources below the trip point} 3000 130 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 280 0 0 {name=MCAPM L=4 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 280 0 0 {name=MCAPM L=4 W=15 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 250 0 1 {name=lMCAPMd lab=VDD}
 C {lab_pin.sym} 2780 280 0 0 {name=lMCAPMg lab=MIRR}
 C {lab_pin.sym} 2820 310 0 1 {name=lMCAPMs lab=VDD}
 N 2820 280 2920 280 {lab=VDD}
 C {lab_pin.sym} 2920 280 0 1 {name=lMCAPMb lab=VDD}
-T {gate capacitor on MIRR, about 0.3 pF, makes the mirror pole dominant in the clamp loop; low Vt stays inverted in low power} 3000 270 0 0 0.25 0.25 {}
+T {gate capacitor on MIRR, about 0.45 pF, makes the mirror pole dominant in the clamp loop; low Vt stays inverted in low power} 3000 270 0 0 0.25 0.25 {}
