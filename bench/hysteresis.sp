@@ -59,9 +59,8 @@ rinp inpsrc inp 1k
 * at once to 3 mV short of the least trip point that its row allows. A
 * coarse ramp at 2 mV a time unit then finds the trip point roughly, and a
 * fine ramp at 0.2 mV a unit from 1.5 mV short of it gives the figure.
-* With fine=0 the coarse ramps alone are measured, which suits the
-* midpoint, because their lag is nearly the same on both edges.
-.param fine=1
+* Halving the fine ramp's rate and the step cap moved no trip point by more
+* than 0.09 mV at tt (design notes, Hysteresis).
 .param least={hyst < 0.5 ? 0 : hyst < 1.5 ? 3.5m : hyst < 2.5 ? 7m : 14m}
 .param most={hyst < 0.5 ? 0.5m : hyst < 1.5 ? 6.5m : hyst < 2.5 ? 13m : 26m}
 .csparam half={vdd/2}
@@ -73,7 +72,6 @@ rinp inpsrc inp 1k
 .csparam unit={unit}
 .csparam coarserate={2m/unit}
 .csparam finerate={0.2m/unit}
-.csparam fine={fine}
 .csparam tstep={unit/100}
 .option reltol=1e-4 trtol=1
 
@@ -110,22 +108,19 @@ stop when v(out) > $&half
 tran $&tstep $&tend 0 $&tstep
 delete all
 meas tran coarse find v(ramp) when v(out)=$&half rise=1
-let level = coarse
-if fine gt 0.5
-  let near = coarse - 1.5m
-  let beyond = coarse + 1m
-  let rampat = 4*unit
-  let rampfor = 2.5m/finerate
-  let tend = rampat + rampfor + unit
-  alter vnear dc = $&near
-  alter vbeyond dc = $&beyond
-  alter vrampat dc = $&rampat
-  alter vrampfor dc = $&rampfor
-  stop when v(out) > $&half
-  tran $&tstep $&tend 0 $&tstep
-  delete all
-  meas tran level find v(ramp) when v(out)=$&half rise=1
-end
+let near = coarse - 1.5m
+let beyond = coarse + 1m
+let rampat = 4*unit
+let rampfor = 2.5m/finerate
+let tend = rampat + rampfor + unit
+alter vnear dc = $&near
+alter vbeyond dc = $&beyond
+alter vrampat dc = $&rampat
+alter vrampfor dc = $&rampfor
+stop when v(out) > $&half
+tran $&tstep $&tend 0 $&tstep
+delete all
+meas tran level find v(ramp) when v(out)=$&half rise=1
 let rise_mv = level*1000
 set rise = "$&rise_mv"
 echo "rise_mv = $rise"
@@ -146,30 +141,25 @@ stop when v(out) < $&half
 tran $&tstep $&tend 0 $&tstep
 delete all
 meas tran coarse find v(ramp) when v(out)=$&half fall=1
-let level = coarse
-if fine gt 0.5
-  let near = coarse + 1.5m
-  let beyond = coarse - 1m
-  let rampat = 4*unit
-  let rampfor = 2.5m/finerate
-  let tend = rampat + rampfor + unit
-  alter vnear dc = $&near
-  alter vbeyond dc = $&beyond
-  alter vrampat dc = $&rampat
-  alter vrampfor dc = $&rampfor
-  stop when v(out) < $&half
-  tran $&tstep $&tend 0 $&tstep
-  delete all
-  meas tran level find v(ramp) when v(out)=$&half fall=1
-end
+let near = coarse + 1.5m
+let beyond = coarse - 1m
+let rampat = 4*unit
+let rampfor = 2.5m/finerate
+let tend = rampat + rampfor + unit
+alter vnear dc = $&near
+alter vbeyond dc = $&beyond
+alter vrampat dc = $&rampat
+alter vrampfor dc = $&rampfor
+stop when v(out) < $&half
+tran $&tstep $&tend 0 $&tstep
+delete all
+meas tran level find v(ramp) when v(out)=$&half fall=1
 let fall_mv = level*1000
 set fall = "$&fall_mv"
 echo "fall_mv = $fall"
 
 let window_mv = $rise - $fall
-let centre_mv = abs($rise + $fall)/2
 echo "window_mv = $&window_mv"
-echo "centre_mv = $&centre_mv"
 quit
 .endc
 
