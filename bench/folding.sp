@@ -44,11 +44,12 @@ rinp inpsrc inp 1k
 
 .nodeset v(xdut.xbuffer.mid)={vdd/2}
 
-* OUT is held low at the trip point, where it rests with the first buffer
-* node at mid-supply, so that Newton's trial points cannot flip the pull
-* units' steering. With 100 mV of overdrive OUT has one state and is let go.
-rholdout out outlow 1
-voutlow outlow 0 0
+* OUT is held in the state it takes, so that Newton's trial points cannot
+* flip the pull units' steering: low at the trip point, where it rests with
+* the first buffer node at mid-supply, and at 100 mV of overdrive on the
+* rail that the input calls for.
+rholdout out holdlevel 1
+vholdlevel holdlevel 0 0
 
 .csparam vhigh={vdd}
 .csparam half={vdd/2}
@@ -61,7 +62,7 @@ alter vsign dc = $&vhigh
 alter eservo gain = 1
 alter vtrip dc = 0
 alter vdrive dc = 0
-alter rholdout resistance = 1
+alter vholdlevel dc = 0
 op
 let first = v(inpsrc) - v(innsrc)
 alter vtrip dc = $&first
@@ -74,11 +75,11 @@ if servo_error lt 0.1
   let held = v(inpsrc) - v(innsrc)
   alter eservo gain = 0
   alter vtrip dc = $&held
-  alter rholdout resistance = 1e12
   alter vdrive dc = -0.1
   op
   show m : vds vgs vth vdsat id > op_below_minus15.txt
   alter vdrive dc = 0.1
+  alter vholdlevel dc = $&vhigh
   op
   show m : vds vgs vth vdsat id > op_above_minus15.txt
 else
@@ -90,7 +91,7 @@ alter vsign dc = 0
 alter eservo gain = 1
 alter vtrip dc = 0
 alter vdrive dc = 0
-alter rholdout resistance = 1
+alter vholdlevel dc = 0
 op
 let first = v(inpsrc) - v(innsrc)
 alter vtrip dc = $&first
@@ -103,11 +104,11 @@ if servo_error lt 0.1
   let held = v(inpsrc) - v(innsrc)
   alter eservo gain = 0
   alter vtrip dc = $&held
-  alter rholdout resistance = 1e12
   alter vdrive dc = -0.1
   op
   show m : vds vgs vth vdsat id > op_below_plus15.txt
   alter vdrive dc = 0.1
+  alter vholdlevel dc = $&vhigh
   op
   show m : vds vgs vth vdsat id > op_above_plus15.txt
 else
