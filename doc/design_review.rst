@@ -241,10 +241,55 @@ The comparator with every block drawn was read again, with its benches rerun wit
    * - 23
      - Stability with hysteresis. 20 mV from the near trip point lies inside a 28 to 52 mV window, so OUT may rest high with the clamp off and the bench's clamp-current check fails.
      - medium
-     - Not built yet: the hysteresis comes later, and the stability bench will then count its overdrive from the far trip point with OUT set low by a nodeset.
-     - the hysteresis rows, when they are built
+     - The stability bench counts its overdrive from the far trip point with HYST at 11 (see the review of the plan for hysteresis below).
+     - ``clamp_stability_hysteresis`` (ours)
    * - --
      - Stage threshold away from where the comparator rests. The bench of ``stage_threshold`` held the stage's output at mid-supply, while at the trip point it sits at the buffer's own threshold (0.561 V at tt in fast mode).
      - low
      - The bench servoes the stage's input until the buffer's first node is at mid-supply. The threshold spans 0.424 V (ff_hot, low power) to 0.690 V (ss_cold, fast), still wider than the 0.25 V window, and three more recorded attempts on the amplifier's size did not narrow it. The row is marked out of reach with those attempts and stays printed as unmet.
      - ``stage_threshold`` in ``signoff/second_stage.toml``; the pending list
+
+Review of the plan for hysteresis
+---------------------------------
+
+One reviewer read the plan's section on programmable hysteresis against the design as built and ran two operating points at tt on the schematic netlists. Figures after the fixes are from the CI run of this version unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - Hysteresis unit count. A trim step is two base units on one side, so N units moved between the sides give N steps of total hysteresis, not 2N, and the plan's 3, 7 and 13 units fell below every row.
+     - high
+     - 6, 12 and 24 units of one DAC base unit each, in groups of 6, 6 and 12 switched by HYST; the rows are judged on the nominal netlists at every corner, the centre on 30 samples at tt.
+     - ``hysteresis_off``, ``hysteresis_10``, ``hysteresis_20``, ``hysteresis_40`` (ours, every corner, both modes); ``hysteresis_centre`` (30 samples at tt)
+   * - 12
+     - Hysteresis current into the busy node. PMOS units steered into the node that moves the trip point land on the folding node that the overdriven input already loads, and at tt in low power, code +15 and 100 mV of overdrive 154 nA cut its cascode to 0.3 nA.
+     - high
+     - NMOS pull units fed from one DAC unit through an NMOS mirror pull from the quiet node, FOLDN while OUT is low and FOLDP while OUT is high, and their gates are off at 00. The remaining shortfall in low power comes from the DAC at full scale against the sink, not from the units, and stands in the pending list (design notes, Folding branch under overdrive).
+     - ``folding_branch`` (ours, pending in low power), ``sizing_rules_hysteresis`` and ``saturation_margin_hysteresis`` (ours)
+   * - 14
+     - Restated clamp row with hysteresis. Hysteresis current moved onto FOLDP would cut the OUTA-side cascode further while the clamp conducts.
+     - medium
+     - The units pull from FOLDN while OUT is low, which is when the clamp conducts, so the OUTA-side cascode keeps its current. Drawn, the hysteresis added wiring to the folding nodes, and the mirror's gate capacitor grew to 0.45 pF to keep the peak under 1.3 at ff_hot.
+     - ``clamp_stability`` and ``clamp_stability_hysteresis`` (ours)
+   * - 15
+     - Model rows without limits. t0 + Q/(gm x overdrive) is right at 20 mV by construction and wrong elsewhere, and the plan gave the new rows no limit.
+     - low
+     - A delay law with parameters from block runs at the corner, and rows of ours at 1 and 100 mV in fast mode and at 1 and 20 mV in low power, at most 20%, with the model's hysteresis at HYST 11.
+     - the model bench's rows
+   * - 23
+     - Stability with hysteresis. 20 mV from the near trip point lies inside the window, so OUT may rest high with the clamp off.
+     - medium
+     - The bench finds the trip point with HYST at 00 and the rising one with OUT held low, and counts each overdrive from the falling one, where OUT is low whatever came before.
+     - ``clamp_stability_hysteresis`` (ours)
+   * - --
+     - Checked and not faults: the hysteresis sign against TRIM[4] (a positive code adds current into FOLDP and raises the trip point, as pulling from FOLDN does), the centring (the same units move between the sides), the search's gating by ``cal_busy``, and the fast-mode supply with 24 units.
+     - --
+     - --
+     - ``hysteresis_40`` (a window of the right sign), ``hysteresis_centre``, the logic bench's hysteresis cases, ``supply_hysteresis_fast``

@@ -14,6 +14,7 @@ The figures here are simulated with every block (bias, core, second stage and ou
 | FAST | digital in | 1 fast mode, 0 low-power mode; the bias lines follow a change in about 20 us |
 | TRIM[4:0] | digital in | trim code in sign-magnitude: TRIM[4] is the sign (1 negative), TRIM[3:0] the magnitude |
 | CENTER | digital in | adds half a step against the sign; driven by the search, low otherwise |
+| HYST[1:0] | digital in | hysteresis: 00 none, 01 10 mV, 10 20 mV, 11 40 mV (rising minus falling trip point); driven from the search's `hyst` outputs, which hold 00 while it runs |
 | OUT | digital out | 1 when INP is above INN plus the trip point; drives one sky130_fd_sc_hd input |
 
 ## Operating conditions

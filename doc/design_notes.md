@@ -388,6 +388,35 @@ Figures of this version against the one before, every block extracted (`signoff 
 
 The low-power figure leaves 0.34 uA below the limit, or 0.18 uA once the hysteresis units are added. The fast-mode supply falls by 2.45 uA. The least trim span lost 0.7 mV, of which the base unit's -1.8% at ss_cold explains about 0.4 mV, and it keeps 1.2 mV above the 18 mV row.
 
+## Hysteresis
+
+HYST[1:0] moves 0, 6, 12 or 24 NMOS pull units between the folding nodes. Each unit is a 0.42/12 um NMOS that copies one DAC base unit (86 nA in fast mode and 6.4 nA in low power at tt), so the hysteresis follows the trim step over the corners and modes. With OUT low the units pull from FOLDN, which raises the trip point, and with OUT high from FOLDP, which lowers it. They pull from the node that the overdriven input leaves quiet, so the busy folding branch never loses current to them. The unit length gives the mirror 140 mV of overdrive at ss_cold in fast mode, and its reference sits under a cascode on NCAS, so its Vds follows the folding node that the units see. The feed unit is dumped to VSS at 00, so PDAC's load never changes with the setting. Local NOR gates switch both steering devices off at 00.
+
+The hysteresis bench measures each trip point by a ramp from its own side: the input starts outside the window, jumps to 3 mV short of the least trip point that the row allows, and a coarse ramp (2 mV a time unit) and then a fine one (0.2 mV a unit, from 1.5 mV short of the coarse crossing) cross it, each stopping at OUT's crossing. Halving the fine ramp's rate and the step cap together moved each trip point by at most 0.09 mV at tt (extracted, `signoff sim signoff/comparator.toml hysteresis --corner tt` against a copy of the deck with both halved):
+
+| Mode, HYST | Window, fine ramp | Window, halved | Rising point moved |
+|---|---|---|---|
+| fast, 00 | 0.410 mV | 0.256 mV | 0.072 mV |
+| fast, 11 | 36.79 mV | 36.64 mV | 0.066 mV |
+| low power, 00 | 0.251 mV | 0.153 mV | 0.040 mV |
+| low power, 11 | 41.08 mV | 40.99 mV | 0.037 mV |
+
+The window at 00 is the ramp's own lag, which shrinks with the rate. The centre row takes the two trip points from operating points instead, one with OUT held low and one with OUT held high, which are the trip points of an infinitely slow ramp. At tt they give windows of 36.50 and 40.97 mV and midpoints within 0.007 mV of the trip point at 00, against 0.024 and 0.038 mV from the ramps, and they take a tenth of the time on the 30 samples.
+
+Five things failed on the way.
+
+- The rule checker took the outputs of the decode NOR and NAND for analog nets, so the pull units showed as a live mirror at 00 with 15 violations. Its walk from a gate's output through the series stack came back to the output itself, which drives gates, and gave up. A walk that returns to a net already seen now goes on, and a rules test (`stacked_gates`) covers it.
+- With the steering driven from OUT alone, the rules bench's first operating point at tt in fast mode found the servo's outer solution (the input 0.9 V low and MID at a rail), although nothing pulled at 00. Newton's trial points with OUT between the rails turned both steering devices half on and shorted the folding nodes. The NOR gates now hold both off at 00, and the benches' operating points at 00 are as before.
+- With HYST at 11, a servo operating point never converged at cm 0 in low power: the servo and the hysteresis make a relaxation oscillator, and ngspice's transient operating point ran for over ten minutes. Every bench that needs the trip point in effect with the hysteresis on (rules, supply, delay, folding, stability, centre) holds OUT low through a 1 Ohm source while the servo settles, where OUT rests anyway with MID at mid-supply, and lets it go, or holds it in the state the input calls for, before anything else.
+- The reference cascode was drawn 2 um long so that its current density matched the folding cascodes', but the rule checker groups it with them, whose length is 1 um, and flagged unequal lengths. It is 1 um now; its reference then sits about 30 mV above the folding node in fast mode, well within the rules' 100 mV.
+- Drawn, the hysteresis added the steering devices and about 75 um of track to each folding node, and the clamp loop's peak at ff_hot rose to 1.301 in fast mode with HYST at 00 (1.309 at 11). The gate capacitor on MIRR is now 15/4 um (about 0.45 pF), which brought the peaks to 1.276 and 1.289 (`signoff sim signoff/comparator.toml stability --corner ff_hot`), and the 20 mV delay at ss_hot, cm 0.6 moved from 57.6 to 58.6 ns.
+
+## Folding branch under overdrive
+
+Our row holds each folding cascode to a quarter of its balanced current at 100 mV of overdrive either way, codes -15 and +15, HYST 11. At code -15 and 100 mV above the trip point the FOLDN branch carries the sink less the whole tail and the whole DAC, while its balanced current includes half the pull units' current. In fast mode it keeps 0.39 to 0.45 of it, but in low power, where the DAC is a larger part of the tail (k of 0.6 against 0.45), it keeps 0.248 at tt, 0.227 at ff_hot, 0.271 at ss_cold and 0.338 at ss_hot (schematic, `signoff sim signoff/comparator.toml folding --schematic`). The pull units themselves take nothing from the busy node.
+
+Attempt 1 cut the low-power DAC only, by narrowing the low-power unit of the DAC reference sink (XMSNKD3) from 1.2 um to 1.0 and 0.8 um. At 1.0 um the branch kept 0.269 at tt and 0.248 at ff_hot, and at 0.8 um (with ff_hot left out, its run did not converge before the bench's operating points held OUT) 0.282 at tt, 0.305 at ss_cold and 0.371 at ss_hot, but the low-power trim span at ss_cold fell from 23.03 to 20.19 mV on the nominal schematic (`signoff sim signoff/comparator.toml trim --corner ss_cold --schematic --samples 0`), which on the mismatch samples (least 20.43 mV at 1.2 um) would leave the locked 18 mV floor without margin. The sink stays at 1.2 um, and the row stays pending. A larger low-power sink would cost 0.11 to 0.22 uA of the 0.18 uA left under the low-power supply limit with HYST at 11.
+
 ## Departures from the plan
 
 These follow from the failures above or from the plan's own numbers. The first two change the block ports.
