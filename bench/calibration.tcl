@@ -104,11 +104,13 @@ vzero zero 0 0
 * held low, because an operating point that passes OUT's sharp edges back
 * and forth through the logic can fail to converge.
 bcomp comp 0 v = v(hold) > 0.5 ? 0 : v(out)
-abridge_in \[clk reset start comp zero zero zero zero zero zero\]
-+ \[d_clk d_reset d_start d_comp d_load d_in4 d_in3 d_in2 d_in1 d_in0\] to_digital
+* HYST is held at 00 and the logic's HYST outputs drive nothing, since the
+* comparator has no hysteresis pins yet.
+abridge_in \[clk reset start comp zero zero zero zero zero zero zero zero\]
++ \[d_clk d_reset d_start d_comp d_load d_in4 d_in3 d_in2 d_in1 d_in0 d_hystin1 d_hystin0\] to_digital
 .model to_digital adc_bridge in_low=[expr {$vdd/2}] in_high=[expr {$vdd/2}] rise_delay=100p fall_delay=100p
-asearch \[d_clk d_reset d_start d_comp d_load d_in4 d_in3 d_in2 d_in1 d_in0\]
-+ \[d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_center d_busy d_done\] search_logic
+asearch \[d_clk d_reset d_start d_comp d_load d_in4 d_in3 d_in2 d_in1 d_in0 d_hystin1 d_hystin0\]
++ \[d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_center d_busy d_done d_hyst1 d_hyst0\] search_logic
 .model search_logic d_cosim simulation=\"$library\" delay=1n
 abridge_out \[d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_center d_busy d_done\]
 + \[logic4 logic3 logic2 logic1 logic0 logiccenter busy done\] to_analog

@@ -4,7 +4,8 @@
 // Each trim bit takes comp through one synchroniser flop, so the bit is itself the
 // second stage and judges its own trial two edges after it was set. cal_start,
 // trim_load and the release of rst_n come from the firmware's clock, and each
-// passes two flops before the search sees it.
+// passes two flops before the search sees it. hyst follows hyst_in except while
+// cal_busy is high, when it is 00, so the found code centres the hysteresis.
 //
 //   edge               action
 //   -2                 cal_start first sampled high
@@ -21,7 +22,9 @@ module trim_search (
     input  logic       comp,
     input  logic       trim_load,
     input  logic [4:0] trim_in,
+    input  logic [1:0] hyst_in,
     output logic [4:0] trim,
+    output logic [1:0] hyst,
     output logic       center,
     output logic       cal_busy,
     output logic       cal_done
@@ -61,6 +64,9 @@ module trim_search (
             comp_sample <= comp;
         end
     end
+
+    // hysteresis off while busy
+    assign hyst = cal_busy ? 2'b00 : hyst_in;
 
     // search
     // trim_in is taken straight from the pins on load_request, so the firmware

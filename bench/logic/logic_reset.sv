@@ -12,14 +12,18 @@ module logic_reset;
     // it, and a few more
     localparam int WATCH_CYCLES = 24;
 
-    // Every input starts unknown, as at power-up.
+    // Every input starts unknown, as at power-up, except hyst_in. It passes
+    // straight to hyst while the search is idle, so an unknown pin would
+    // show there whatever reset does; it toggles between known levels.
     logic       clk;
     logic       rst_n;
     logic       cal_start;
     logic       comp;
     logic       trim_load;
     logic [4:0] trim_in;
+    logic [1:0] hyst_in = 2'b00;
     wire  [4:0] trim;
+    wire  [1:0] hyst;
     wire        center;
     wire        cal_busy;
     wire        cal_done;
@@ -31,7 +35,9 @@ module logic_reset;
         .comp     (comp),
         .trim_load(trim_load),
         .trim_in  (trim_in),
+        .hyst_in  (hyst_in),
         .trim     (trim),
+        .hyst     (hyst),
         .center   (center),
         .cal_busy (cal_busy),
         .cal_done (cal_done)
@@ -49,7 +55,7 @@ module logic_reset;
     // Icarus 13 can return 1 from $isunknown of a known concatenation, so we
     // test for X and Z with a reduction instead.
     function automatic bit outputs_unknown;
-        return (^{trim, center, cal_busy, cal_done}) === 1'bx;
+        return (^{trim, center, cal_busy, cal_done, hyst}) === 1'bx;
     endfunction
 
     // Every clock edge and every output change is a check once watching is
@@ -63,7 +69,7 @@ module logic_reset;
         if (outputs_unknown()) unknowns++;
     endtask
 
-    always @(clk or trim or center or cal_busy or cal_done)
+    always @(clk or trim or center or cal_busy or cal_done or hyst)
         if (watching) check();
 
     // fixed-seed stimulus
@@ -92,6 +98,7 @@ module logic_reset;
             comp = random_level(unknown_inputs);
             trim_in = {random_level(unknown_inputs), random_level(unknown_inputs), random_level(unknown_inputs),
                        random_level(unknown_inputs), random_level(unknown_inputs)};
+            hyst_in = {random_level(1'b0), random_level(1'b0)};
         end
 
     // The comparator answers every trial after release, with a known level.

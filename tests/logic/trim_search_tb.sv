@@ -19,7 +19,9 @@ module trim_search_tb;
     logic       comp = 1'b0;
     logic       trim_load = 1'b0;
     logic [4:0] trim_in = 5'd0;
+    logic [1:0] hyst_in = 2'b00;
     wire  [4:0] trim;
+    wire  [1:0] hyst;
     wire        center;
     wire        cal_busy;
     wire        cal_done;
@@ -31,7 +33,9 @@ module trim_search_tb;
         .comp     (comp),
         .trim_load(trim_load),
         .trim_in  (trim_in),
+        .hyst_in  (hyst_in),
         .trim     (trim),
+        .hyst     (hyst),
         .center   (center),
         .cal_busy (cal_busy),
         .cal_done (cal_done)

@@ -107,11 +107,13 @@ The search of `trim_search` finds the code with the inputs shorted. It sets the 
 | cal_start | in | a rising edge starts a search when idle; taken through a two-flop synchroniser |
 | comp | in | OUT, taken through a two-flop synchroniser |
 | trim_load, trim_in[4:0] | in | a rising edge of trim_load writes trim_in and aborts a search; trim_load is taken through a two-flop synchroniser |
+| hyst_in[1:0] | in | hysteresis setting |
 | trim[4:0] | out | the code at the DAC, also its readback |
 | center | out | high while a search runs |
 | cal_busy, cal_done | out | search running; search finished, until the next start or load |
+| hyst[1:0] | out | hyst_in, held at 00 while cal_busy is high |
 
-cal_start, trim_load and rst_n may come from any clock. Times are given in periods of clk (1 us in fast mode, 20 us in low power).
+cal_start, trim_load, hyst_in and rst_n may come from any clock. hyst drives the comparator's HYST pins. It follows hyst_in through one gate while the logic is idle and is 00 from the edge that raises cal_busy to the edge that raises cal_done, so a search always runs with the hysteresis off and the code it finds centres the hysteresis window. A change of hyst_in during a search takes effect at cal_done. Times are given in periods of clk (1 us in fast mode, 20 us in low power).
 
 | Timing | Periods | Fast mode | Low power |
 |---|---|---|---|
