@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# model: block runs set the real-number model, then model and transistors at 20 mV
+# model: block runs set the real-number model, then model and transistors at 1 to 100 mV
 
 set here [file dirname [file normalize [info script]]]
 set bench_name model
@@ -22,11 +22,18 @@ foreach tool {iverilog vvp} {
 }
 
 set cm 0.3
-set overdrive_mv 20.0
 set half [expr {$vdd/2}]
 
 # mode, FAST level and time scale
 set modes [list fast $vdd 1 lp 0 20]
+
+# Each edge is run from an operating point 100 mV beyond its trip point,
+# stepped at 10 ns and watched until the end of its window (fast-mode ns,
+# low power 20 times as long), with the time step capped at a 500th of the
+# delay bench's segment, as there.
+set step_at_ns 10.0
+set windows_ns {1 1000.0 20 300.0 100 200.0}
+set cap_ns 2.0
 
 # The wires that the top level estimates between the blocks load them here too
 set wires {}
@@ -65,29 +72,8 @@ xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
 cwire_out2 out2 0 [dict get $wires out2]"
 }
 
-# Back end alone. A servo holds the buffer's first node at mid-supply in an
-# operating point, which gives the threshold; with its gain at zero, the
-# input is a ramp from `from` to `to` that starts at `start`.
-proc back_end {control} {
-    global half
-    return "* back end of the comparator
-[back_end_blocks in]
-eservo in ramp xbuffer.mid midsupply -1000
-vmid midsupply 0 $half
-vfrom from 0 0
-vto to 0 0
-vstart start 0 0
-vramp duration 0 1
-bramp ramp 0 v = v(from) + (v(to) - v(from))*min(1, max(0, (time - v(start))/v(duration)))
-
-.control
-$control
-quit
-.endc
-.end"
-}
-
-# threshold of the back end
+# threshold of the back end, where a servo holds the buffer's first node at
+# mid-supply
 set control {}
 foreach {mode level span} $modes {
     append control "
@@ -98,7 +84,16 @@ let ${mode}_servo_error = abs(v(xbuffer.mid) - $half)
 print ${mode}_vth2 ${mode}_servo_error
 "
 }
-set log [run_deck $folder threshold [back_end $control]]
+set log [run_deck $folder threshold "* back end of the comparator
+[back_end_blocks in]
+eservo in 0 xbuffer.mid midsupply -1000
+vmid midsupply 0 $half
+
+.control
+$control
+quit
+.endc
+.end"]
 foreach {mode level span} $modes {
     set vth2($mode) [value $log ${mode}_vth2 threshold]
 }
@@ -110,19 +105,19 @@ foreach {mode level span} $modes {
 
 # Core, loaded by the back end. With OUTA held at the threshold through
 # vsense, a servo on INP finds the zero of the holding current (the trip
-# point), and AC from INP gives gm. With OUTA let go and the input 100 mV to
-# either side, OUTA rests on a clamp. Stepped from there to 20 mV on the
-# other side, the core takes OUTA to the threshold in the time that Q takes
-# at gm times 20 mV, so that time gives Q, with the folding nodes' recovery in
-# it.
+# point), AC from INP gives gm, and the current with the input 300 mV to
+# either side gives imax. With OUTA let go, each edge is stepped from 100 mV
+# beyond the trip point to each of the law's overdrives on the other side,
+# and OUT's delay sets that edge's t0, Q and tau.
 proc core_runs {mode level span} {
-    global vdd half vth2 overdrive_mv
+    global vdd half vth2 law_overdrives step_at_ns windows_ns cap_ns
     set threshold $vth2($mode)
     set text "
 * $mode mode
 alter vfast dc = $level
-alter vfrom dc = $threshold
-alter vto dc = $threshold
+alter vbase dc = $threshold
+alter vstepfrom dc = 0
+alter vstepto dc = 0
 alter rhold resistance = 1m
 alter vin dc = 0
 alter hservo gain = 1e9
@@ -153,45 +148,33 @@ alter @vin\[acmag\] = 1
 ac lin 1 1k 1k
 let gm = abs(i(vsense))
 echo \"${mode}_gm = \$&gm\"
-set gm = \"\$&gm\"
 alter @vin\[acmag\] = 0
 
-alter rhold resistance = 1e15
-let below = \$trip0 - 0.1
-alter vin dc = \$&below
+let level = \$trip0 + 0.3
+alter vin dc = \$&level
 op
-let vhi = v(outa)
-echo \"${mode}_vhi = \$&vhi\"
-set vhi = \"\$&vhi\"
-let above = \$trip0 + 0.1
-alter vin dc = \$&above
+let upper = abs(i(vsense))
+set upper = \"\$&upper\"
+let level = \$trip0 - 0.3
+alter vin dc = \$&level
 op
-let vlo = v(outa)
-echo \"${mode}_vlo = \$&vlo\"
-set vlo = \"\$&vlo\"
+let imax = (\$upper + abs(i(vsense)))/2
+echo \"${mode}_imax = \$&imax\"
 alter vin dc = \$trip0
-alter rhold resistance = 1m
-"
-    set start [expr {50e-9*$span}]
-    set stop [expr {$start + 400e-9*$span}]
-    foreach outa {fall rise} far {-0.1 0.1} near "$overdrive_mv $overdrive_mv" sign {1 -1} {
-        append text "
 alter rhold resistance = 1e15
-alter vstepfrom dc = $far
-alter vstepto dc = [expr {$sign*$near*1e-3}]
-alter vstepat dc = $start
-tran [expr {$stop/2000}] $stop
-meas tran crossing when v(outa)=$threshold $outa=1
-let q_$outa = \$gm*${overdrive_mv}e-3*(crossing - [expr {$start + 0.5e-9}])
-echo \"${mode}_q_$outa = \$&q_$outa\"
-let speed = abs(deriv(v(outa)))
-meas tran slope find speed at=crossing
-echo \"${mode}_slope_$outa = \$&slope\"
-alter vstepat dc = 1
-alter vstepfrom dc = 0
-alter vstepto dc = 0
-alter rhold resistance = 1m
 "
+    set start [expr {$step_at_ns*1e-9*$span}]
+    foreach overdrive $law_overdrives {
+        set stop [expr {$start + [dict get $windows_ns $overdrive]*1e-9*$span}]
+        foreach edge {rise fall} far {-0.1 0.1} sign {1 -1} {
+            append text "
+alter vstepfrom dc = $far
+alter vstepto dc = [expr {$sign*$overdrive*1e-3}]
+alter vstepat dc = $start
+tran [expr {$cap_ns*1e-9*$span}] $stop
+meas tran ${mode}_$edge$overdrive trig at=[expr {$start + 0.5e-9}] targ v(out) val=$half $edge=1
+"
+        }
     }
     return $text
 }
@@ -219,63 +202,32 @@ vt0 t0 0 0
 vcenter center 0 0
 vsense outa hold dc 0
 rhold hold base 1m
+vbase base 0 0
 
 * A 1 TOhm shunt on every node lets the step's first time point follow the
 * operating point. Without it that point failed to converge at every corner
 * once the bias block's NBIAS filter was drawn.
 .option rshunt=1e12
-vfrom from 0 0
-vto to 0 0
-vstart start 0 0
-vduration duration 0 1
-bbase base 0 v = v(from) + (v(to) - v(from))*min(1, max(0, (time - v(start))/v(duration)))
 
 .control
+save out inp inn vsense#branch
 $control
 quit
 .endc
 .end"]
-set readings {}
-foreach {mode level span} $modes {
-    foreach name {trip0 gm trip_plus trip_minus vhi vlo q_fall q_rise slope_fall slope_rise} {
-        dict set readings $mode $name [value $log ${mode}_$name core]
+set names {trip0 gm trip_plus trip_minus imax}
+foreach edge {rise fall} {
+    foreach overdrive $law_overdrives {
+        lappend names $edge$overdrive
     }
 }
-
-# Back-end delay from a ramp through the threshold at the slope that OUTA has
-# there in the core's own step
-set control "alter eservo gain = 0"
-foreach {mode level span} $modes {
-    append control "
-alter vfast dc = $level
-"
-    foreach edge {rise fall} outa {fall rise} from {vhi vlo} to {vlo vhi} direction {fall rise} {
-        set start [dict get $readings $mode $from]
-        set stop [dict get $readings $mode $to]
-        set duration [expr {abs($stop - $start)/[dict get $readings $mode slope_$outa]}]
-        set begin [expr {30e-9*$span}]
-        set end [expr {$begin + $duration + 150e-9*$span}]
-        append control "
-alter vfrom dc = $start
-alter vto dc = $stop
-alter vstart dc = $begin
-alter vramp dc = $duration
-tran [expr {$end/2000}] $end
-meas tran ${mode}_t0_$edge trig v(in) val=$vth2($mode) $direction=1 targ v(out) val=$half $edge=1
-"
-    }
-}
-set log [run_deck $folder back_end [back_end $control]]
-foreach {mode level span} $modes {
-    foreach edge {rise fall} {
-        dict set readings $mode t0_$edge [value $log ${mode}_t0_$edge back_end]
-    }
-}
-
-# parameters of each mode
 set parameters {}
 foreach {mode level span} $modes {
-    if {[catch {mode_parameters [dict get $readings $mode] $overdrive_mv} values]} {
+    set readings {}
+    foreach name $names {
+        dict set readings $name [value $log ${mode}_$name core]
+    }
+    if {[catch {mode_parameters $readings} values]} {
         fail "block runs, $mode mode: $values"
     }
     dict set parameters $mode $values
@@ -292,9 +244,14 @@ if {[catch {exec vvp -n $simulation +comparator_params=$parameter_file 2>@1} out
     fail "the model's run failed: $output"
 }
 write_file [file join $folder model.log] $output
-foreach edge {rise fall} {
-    if {[catch {log_value $output ${edge}20_ns} model_$edge]} {
-        fail "model run: [set model_$edge]; see [file join $folder model.log]"
+foreach {mode level span} $modes {
+    foreach overdrive $law_overdrives {
+        foreach edge {rise fall} {
+            if {[catch {log_value $output ${mode}_$edge${overdrive}_ns} delay] || $delay <= 0} {
+                fail "model run: no $mode $edge edge at $overdrive mV ($delay); see [file join $folder model.log]"
+            }
+            set model_delay($mode,$overdrive,$edge) $delay
+        }
     }
 }
 
@@ -355,19 +312,124 @@ foreach edge {rise fall} {
     }
 }
 
+# The transistors at the other overdrives, each edge from an operating point
+# 100 mV beyond the trip point that a servo found in that mode, and watched
+# over its window from 0.5 ns after the step
+set comparisons {fast 1 fast 100 lp 1 lp 20}
+set control {}
+foreach {mode level span} $modes {
+    set start [expr {$step_at_ns*1e-9*$span}]
+    append control "
+* $mode mode
+alter vfast dc = $level
+alter eservo gain = 1
+alter vtrip dc = 0
+alter vstepfrom dc = 0
+alter vstepto dc = 0
+op
+let servo_error = abs(v(xdut.xbuffer.mid) - $half)
+echo \"${mode}_servo_error = \$&servo_error\"
+let trip = v(servo) - v(tripsrc)
+alter eservo gain = 0
+alter vtrip dc = \$&trip
+alter vstepat dc = $start
+"
+    foreach {compared overdrive} $comparisons {
+        if {$compared ne $mode} {
+            continue
+        }
+        set stop [expr {$start + [dict get $windows_ns $overdrive]*1e-9*$span}]
+        foreach edge {rise fall} far {-0.1 0.1} sign {1 -1} {
+            set name ${mode}_$edge$overdrive
+            append control "
+alter vstepfrom dc = $far
+alter vstepto dc = [expr {$sign*$overdrive*1e-3}]
+tran [expr {$cap_ns*1e-9*$span}] $stop
+let $name = -1
+meas tran $name trig at=[expr {$start + 0.5e-9}] targ v(out) val=$half $edge=1
+let ${name}_ns = ${name}*1e9
+print ${name}_ns
+"
+        }
+    }
+}
+set run [run_deck $folder transistor_edges "* delay at 1 and 100 mV in fast mode, 1 and 20 mV in low power
+.include $header
+.include $netlist
+.include $top
+.include $cells
+[time_options]
+
+[comparator_surroundings $vdd 1]
+[trim_pins_low]
+
+vinn innsrc 0 $cm
+vtrip tripsrc innsrc dc 0
+eservo servo tripsrc xdut.xbuffer.mid midsupply 1
+vmid midsupply 0 $half
+vstepfrom stepfrom 0 0
+vstepto stepto 0 0
+vstepat stepat 0 1
+bstep inpsrc servo v = v(stepfrom) + (v(stepto) - v(stepfrom))*min(1, max(0, (time - v(stepat))/1e-9))
+rinn innsrc inn 1k
+rinp inpsrc inp 1k
+
+.control
+save out servo tripsrc xdut.xbuffer.mid
+$control
+quit
+.endc
+.end" {{^\s*Error: measure\s+(fast|lp)_(rise|fall)\d+\s}}]
+foreach {mode level span} $modes {
+    if {[value $run ${mode}_servo_error transistor_edges] >= 0.1} {
+        fail "transistor_edges: the servo lost the first buffer node in $mode mode; see [file join $folder transistor_edges.log]"
+    }
+}
+
 # worse edge of each, as the delay bench reports it
 if {[catch {
-    set model_delay [worse_edge $model_rise $model_fall "the model"]
-    set transistor_delay [worse_edge $transistor_rise $transistor_fall "the transistors"]
-    set error_pct [bounded_error_pct $model_delay $transistor_delay $bound]
+    set model_delay_20 [worse_edge $model_delay(fast,20,rise) $model_delay(fast,20,fall) "the model"]
+    set transistor_delay_20 [worse_edge $transistor_rise $transistor_fall "the transistors"]
+    set error_pct [bounded_error_pct $model_delay_20 $transistor_delay_20 $bound]
 } message]} {
     fail $message
 }
+set figures {}
+foreach {mode overdrive} $comparisons {
+    set span [expr {$mode eq "fast" ? 1 : 20}]
+    set window [expr {[dict get $windows_ns $overdrive]*$span - 0.5}]
+    set bounded 0
+    foreach edge {rise fall} {
+        if {[catch {edge_or_bound [log_value $run ${mode}_$edge${overdrive}_ns] $window} reading]} {
+            fail "transistor_edges: $mode $edge edge at $overdrive mV: $reading; see [file join $folder transistor_edges.log]"
+        }
+        lassign $reading transistor_edge($edge) missing
+        if {$missing} {
+            puts "transistor_edges: no $edge_name($edge) edge in $mode mode at $overdrive mV within $window ns of its step, so their delay and the error are lower bounds"
+            set bounded 1
+        }
+    }
+    set prefix [expr {$mode eq "fast" ? "" : "lp_"}]
+    if {[catch {
+        set model_worse [worse_edge $model_delay($mode,$overdrive,rise) $model_delay($mode,$overdrive,fall) "the model"]
+        set transistor_worse [worse_edge $transistor_edge(rise) $transistor_edge(fall) "the transistors"]
+        set error [bounded_error_pct $model_worse $transistor_worse $bounded]
+    } message]} {
+        fail "$mode mode, $overdrive mV: $message"
+    }
+    lappend figures ${prefix}model_tpd_${overdrive}mv_ns [format %.4g $model_worse] \
+        ${prefix}transistor_tpd_${overdrive}mv_ns [format %.4g $transistor_worse] \
+        ${prefix}delay_error_${overdrive}mv_pct [format %.3g $error]
+}
+
 foreach mode {fast lp} {
     dict for {name value} [dict get $parameters $mode] {
         puts [format "%s_%s = %.6g" $mode $name $value]
     }
 }
-puts [format "model_tpd_ns = %.4g" $model_delay]
-puts [format "transistor_tpd_ns = %.4g" $transistor_delay]
+puts [format "model_tpd_ns = %.4g" $model_delay_20]
+puts [format "transistor_tpd_ns = %.4g" $transistor_delay_20]
 puts [format "delay_error_pct = %.3g" $error_pct]
+foreach {name value} $figures {
+    puts "$name = $value"
+}

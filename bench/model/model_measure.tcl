@@ -2,12 +2,153 @@
 
 source [file join [file dirname [info script]] .. measure.tcl]
 
-# One mode's parameters from its block readings. Each edge has its own charge
-# and back-end delay, and the model carries the edge that is slower at the
-# comparison overdrive. Readings are in V, A, C and s; the result in mV, uS,
-# fC and ns, keyed as the model's parameter file names them.
-proc mode_parameters {readings overdrive_mv} {
-    foreach name {trip0 trip_plus trip_minus gm q_fall q_rise t0_fall t0_rise} {
+# The overdrives (mV) at which the block runs time each edge, smallest first
+set law_overdrives {1 20 100}
+
+# The model's law, as model/comparator.sv states it. Currents in uA, times
+# in ns, charges in fC.
+proc preamp_current {gm_us imax_ua overdrive_mv} {
+    return [expr {$imax_ua*tanh($gm_us*$overdrive_mv*1e-3/$imax_ua)}]
+}
+
+# charge that the preamp output takes in time_ns after it leaves its clamp
+proc law_charge {time_ns tau_ns current_ua} {
+    return [expr {$current_ua*($time_ns - $tau_ns*(1.0 - exp(-double($time_ns)/$tau_ns)))}]
+}
+
+# t0 + T, where the charge reaches Q at T
+proc law_delay {t0_ns q_fc tau_ns current_ua} {
+    set low 0.0
+    set high [expr {$q_fc/$current_ua + $tau_ns}]
+    while {[law_charge $high $tau_ns $current_ua] < $q_fc} {
+        set high [expr {2.0*$high}]
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low + $high)/2.0}]
+        if {[law_charge $middle $tau_ns $current_ua] < $q_fc} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {$t0_ns + ($low + $high)/2.0}]
+}
+
+# The tau at which the same charge is reached in time_small at current_small
+# and in time_large at current_large, or an empty string if none
+proc law_tau {time_small current_small time_large current_large} {
+    set low [expr {log(1e-6*$time_large)}]
+    set high [expr {log(1e6*$time_small)}]
+    set gap_low [expr {[law_charge $time_small [expr {exp($low)}] $current_small] \
+        - [law_charge $time_large [expr {exp($low)}] $current_large]}]
+    set gap_high [expr {[law_charge $time_small [expr {exp($high)}] $current_small] \
+        - [law_charge $time_large [expr {exp($high)}] $current_large]}]
+    if {$gap_low*$gap_high > 0} {
+        return ""
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low + $high)/2.0}]
+        set tau [expr {exp($middle)}]
+        set gap [expr {[law_charge $time_small $tau $current_small] - [law_charge $time_large $tau $current_large]}]
+        if {$gap*$gap_low > 0} {
+            set low $middle
+            set gap_low $gap
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {exp(($low + $high)/2.0)}]
+}
+
+# One edge's t0, Q and tau from its delays at three overdrives, smallest
+# first, and the law's currents there. The law goes through all three with
+# the smallest t0 of at least zero that does it; where none does, t0 is zero
+# and the law goes through the outer two. Returns t0_ns q_fc tau_ns.
+proc edge_law {currents delays} {
+    if {[llength $currents] != 3 || [llength $delays] != 3} {
+        error "an edge needs three currents and three delays"
+    }
+    foreach value [concat $currents $delays] {
+        if {![string is double -strict $value] || ![is_finite $value] || $value <= 0} {
+            error "'$value' is not a positive number"
+        }
+    }
+    lassign $currents current1 current2 current3
+    lassign $delays delay1 delay2 delay3
+    if {!($current1 < $current2 && $current2 < $current3)} {
+        error "the currents do not grow with the overdrive ($currents uA)"
+    }
+    if {!($delay1 > $delay2 && $delay2 > $delay3)} {
+        error "the delays do not fall with the overdrive ([join $delays {, }] ns)"
+    }
+
+    # gap at the middle overdrive for a given t0, or an empty string
+    set gap [list apply {{t0 currents delays} {
+        lassign $currents current1 current2 current3
+        lassign $delays delay1 delay2 delay3
+        set tau [law_tau [expr {$delay1 - $t0}] $current1 [expr {$delay3 - $t0}] $current3]
+        if {$tau eq ""} {
+            return ""
+        }
+        set q [law_charge [expr {$delay1 - $t0}] $tau $current1]
+        return [expr {[law_charge [expr {$delay2 - $t0}] $tau $current2] - $q}]
+    }}]
+
+    set steps 400
+    set previous_t0 ""
+    set previous_gap ""
+    set found ""
+    for {set index 0} {$index < $steps && $found eq ""} {incr index} {
+        set t0 [expr {$delay3*$index/double($steps)}]
+        set value [{*}$gap $t0 $currents $delays]
+        if {$value ne "" && $previous_gap ne "" && $value*$previous_gap <= 0} {
+            set low $previous_t0
+            set high $t0
+            set low_gap $previous_gap
+            for {set step 0} {$step < 60} {incr step} {
+                set middle [expr {($low + $high)/2.0}]
+                set middle_gap [{*}$gap $middle $currents $delays]
+                if {$middle_gap eq ""} {
+                    break
+                }
+                if {$middle_gap*$low_gap > 0} {
+                    set low $middle
+                    set low_gap $middle_gap
+                } else {
+                    set high $middle
+                }
+            }
+            set found [expr {($low + $high)/2.0}]
+        }
+        if {$value ne "" && $value == 0} {
+            set found $t0
+        }
+        set previous_t0 $t0
+        set previous_gap $value
+    }
+    if {$found eq ""} {
+        set found 0.0
+    }
+    set tau [law_tau [expr {$delay1 - $found}] $current1 [expr {$delay3 - $found}] $current3]
+    if {$tau eq ""} {
+        error "no t0, Q and tau of the law give delays of [join $delays {, }] ns"
+    }
+    return [dict create t0_ns $found q_fc [law_charge [expr {$delay1 - $found}] $tau $current1] tau_ns $tau]
+}
+
+# One mode's parameters from its block readings: trip points and gm from
+# operating points, imax with the pair fully steered, and each edge's delays
+# at the law's overdrives (keys rise1, fall20 and so on). Readings are in V,
+# A and s; the result in mV, uS, uA, ns and fC, keyed as the model's
+# parameter file names them.
+proc mode_parameters {readings} {
+    set names {trip0 trip_plus trip_minus gm imax}
+    foreach edge {rise fall} {
+        foreach overdrive $::law_overdrives {
+            lappend names $edge$overdrive
+        }
+    }
+    foreach name $names {
         if {![dict exists $readings $name]} {
             error "the block runs give no $name"
         }
@@ -19,36 +160,43 @@ proc mode_parameters {readings overdrive_mv} {
     if {$trip_plus <= $trip_minus} {
         error "the trip point does not rise with the code ([format %.3g $trip_minus] V at -15, [format %.3g $trip_plus] V at +15)"
     }
-    foreach name {gm q_fall q_rise t0_fall t0_rise} {
+    foreach name {gm imax} {
         if {[set $name] <= 0} {
             error "$name is [set $name], not positive"
         }
     }
 
-    # OUT rises when OUTA falls from its upper clamp, and falls when OUTA rises
     set gm_us [expr {$gm*1e6}]
-    set slowest {}
-    foreach edge {rise fall} outa {fall rise} {
-        set q_fc [expr {[set q_$outa]*1e15}]
-        set t0_ns [expr {[set t0_$edge]*1e9}]
-        set delay [expr {$t0_ns + $q_fc/($gm_us*$overdrive_mv)*1e3}]
-        if {$slowest eq "" || $delay > [lindex $slowest 0]} {
-            set slowest [list $delay $q_fc $t0_ns]
-        }
+    set imax_ua [expr {$imax*1e6}]
+    set currents {}
+    foreach overdrive $::law_overdrives {
+        lappend currents [preamp_current $gm_us $imax_ua $overdrive]
     }
-    return [dict create \
+    set parameters [dict create \
         offset_mv [expr {$trip0*1e3}] \
         step_mv [expr {($trip_plus - $trip_minus)*1e3/30.0}] \
-        t0_ns [lindex $slowest 2] \
-        q_fc [lindex $slowest 1] \
-        gm_us $gm_us]
+        gm_us $gm_us \
+        imax_ua $imax_ua]
+    foreach edge {rise fall} {
+        set delays {}
+        foreach overdrive $::law_overdrives {
+            lappend delays [expr {[set $edge$overdrive]*1e9}]
+        }
+        if {[catch {edge_law $currents $delays} law]} {
+            error "$edge edge: $law"
+        }
+        dict for {name value} $law {
+            dict set parameters ${edge}_$name $value
+        }
+    }
+    return $parameters
 }
 
 # The model's parameter file, fast mode and low power
 proc parameter_text {fast lp} {
     set lines {}
     foreach mode {fast lp} {
-        foreach name {offset_mv step_mv t0_ns q_fc gm_us} {
+        foreach name {offset_mv step_mv gm_us imax_ua rise_t0_ns rise_q_fc rise_tau_ns fall_t0_ns fall_q_fc fall_tau_ns} {
             lappend lines [format "%s.%s %.6g" $mode $name [dict get [set $mode] $name]]
         }
     }
@@ -98,4 +246,3 @@ proc bounded_error_pct {model transistors bound} {
     }
     return [delay_error_pct $model $transistors]
 }
-
