@@ -6,26 +6,46 @@ module logic_bench;
     // Model parameters come from the runner, which reads them from the
     // parameter files. The late model is the review's comparator, whose
     // every answer arrives close to a clock period after its trial.
-    parameter real FAST_OFFSET_MV = 0.0;
-    parameter real FAST_STEP_MV   = 0.0;
-    parameter real FAST_T0_NS     = 0.0;
-    parameter real FAST_Q_FC      = 0.0;
-    parameter real FAST_GM_US     = 0.0;
-    parameter real LP_OFFSET_MV   = 0.0;
-    parameter real LP_STEP_MV     = 0.0;
-    parameter real LP_T0_NS       = 0.0;
-    parameter real LP_Q_FC        = 0.0;
-    parameter real LP_GM_US       = 0.0;
-    parameter real LATE_FAST_OFFSET_MV = 0.0;
-    parameter real LATE_FAST_STEP_MV   = 0.0;
-    parameter real LATE_FAST_T0_NS     = 0.0;
-    parameter real LATE_FAST_Q_FC      = 0.0;
-    parameter real LATE_FAST_GM_US     = 0.0;
-    parameter real LATE_LP_OFFSET_MV   = 0.0;
-    parameter real LATE_LP_STEP_MV     = 0.0;
-    parameter real LATE_LP_T0_NS       = 0.0;
-    parameter real LATE_LP_Q_FC        = 0.0;
-    parameter real LATE_LP_GM_US       = 0.0;
+    parameter real FAST_OFFSET_MV           = 0.0;
+    parameter real FAST_STEP_MV             = 0.0;
+    parameter real FAST_GM_US               = 0.0;
+    parameter real FAST_IMAX_UA             = 0.0;
+    parameter real FAST_RISE_T0_NS          = 0.0;
+    parameter real FAST_RISE_Q_FC           = 0.0;
+    parameter real FAST_RISE_TAU_NS         = 0.0;
+    parameter real FAST_FALL_T0_NS          = 0.0;
+    parameter real FAST_FALL_Q_FC           = 0.0;
+    parameter real FAST_FALL_TAU_NS         = 0.0;
+    parameter real LP_OFFSET_MV             = 0.0;
+    parameter real LP_STEP_MV               = 0.0;
+    parameter real LP_GM_US                 = 0.0;
+    parameter real LP_IMAX_UA               = 0.0;
+    parameter real LP_RISE_T0_NS            = 0.0;
+    parameter real LP_RISE_Q_FC             = 0.0;
+    parameter real LP_RISE_TAU_NS           = 0.0;
+    parameter real LP_FALL_T0_NS            = 0.0;
+    parameter real LP_FALL_Q_FC             = 0.0;
+    parameter real LP_FALL_TAU_NS           = 0.0;
+    parameter real LATE_FAST_OFFSET_MV      = 0.0;
+    parameter real LATE_FAST_STEP_MV        = 0.0;
+    parameter real LATE_FAST_GM_US          = 0.0;
+    parameter real LATE_FAST_IMAX_UA        = 0.0;
+    parameter real LATE_FAST_RISE_T0_NS     = 0.0;
+    parameter real LATE_FAST_RISE_Q_FC      = 0.0;
+    parameter real LATE_FAST_RISE_TAU_NS    = 0.0;
+    parameter real LATE_FAST_FALL_T0_NS     = 0.0;
+    parameter real LATE_FAST_FALL_Q_FC      = 0.0;
+    parameter real LATE_FAST_FALL_TAU_NS    = 0.0;
+    parameter real LATE_LP_OFFSET_MV        = 0.0;
+    parameter real LATE_LP_STEP_MV          = 0.0;
+    parameter real LATE_LP_GM_US            = 0.0;
+    parameter real LATE_LP_IMAX_UA          = 0.0;
+    parameter real LATE_LP_RISE_T0_NS       = 0.0;
+    parameter real LATE_LP_RISE_Q_FC        = 0.0;
+    parameter real LATE_LP_RISE_TAU_NS      = 0.0;
+    parameter real LATE_LP_FALL_T0_NS       = 0.0;
+    parameter real LATE_LP_FALL_Q_FC        = 0.0;
+    parameter real LATE_LP_FALL_TAU_NS      = 0.0;
     parameter int  SEED = 1;
     parameter int  CYCLE_LIMIT = 100000;
 
@@ -56,11 +76,13 @@ module logic_bench;
     logic       cal_start = 1'b0;
     logic       trim_load = 1'b0;
     logic [4:0] trim_in = 5'd0;
+    logic [1:0] hyst_in = 2'b00;
     logic       fast = 1'b1;
     logic       late = 1'b0;
     real        inp = COMMON_MODE;
     real        inn = COMMON_MODE;
     wire  [4:0] trim;
+    wire  [1:0] hyst;
     wire        center;
     wire        cal_busy;
     wire        cal_done;
@@ -75,30 +97,40 @@ module logic_bench;
         .comp     (comp),
         .trim_load(trim_load),
         .trim_in  (trim_in),
+        .hyst_in  (hyst_in),
         .trim     (trim),
+        .hyst     (hyst),
         .center   (center),
         .cal_busy (cal_busy),
         .cal_done (cal_done)
     );
 
-    // Both models integrate on time steps of their own, so the idle one is
-    // held in low power, where its step is longest.
+    // Both models see every input, and the one not in use is held in low
+    // power.
     comparator_model #(
-        .FAST_OFFSET_MV(FAST_OFFSET_MV), .FAST_STEP_MV(FAST_STEP_MV), .FAST_T0_NS(FAST_T0_NS),
-        .FAST_Q_FC(FAST_Q_FC), .FAST_GM_US(FAST_GM_US),
-        .LP_OFFSET_MV(LP_OFFSET_MV), .LP_STEP_MV(LP_STEP_MV), .LP_T0_NS(LP_T0_NS),
-        .LP_Q_FC(LP_Q_FC), .LP_GM_US(LP_GM_US)
+        .FAST_OFFSET_MV(FAST_OFFSET_MV), .FAST_STEP_MV(FAST_STEP_MV), .FAST_GM_US(FAST_GM_US),
+        .FAST_IMAX_UA(FAST_IMAX_UA), .FAST_RISE_T0_NS(FAST_RISE_T0_NS), .FAST_RISE_Q_FC(FAST_RISE_Q_FC),
+        .FAST_RISE_TAU_NS(FAST_RISE_TAU_NS), .FAST_FALL_T0_NS(FAST_FALL_T0_NS),
+        .FAST_FALL_Q_FC(FAST_FALL_Q_FC), .FAST_FALL_TAU_NS(FAST_FALL_TAU_NS), .LP_OFFSET_MV(LP_OFFSET_MV),
+        .LP_STEP_MV(LP_STEP_MV), .LP_GM_US(LP_GM_US), .LP_IMAX_UA(LP_IMAX_UA), .LP_RISE_T0_NS(LP_RISE_T0_NS),
+        .LP_RISE_Q_FC(LP_RISE_Q_FC), .LP_RISE_TAU_NS(LP_RISE_TAU_NS), .LP_FALL_T0_NS(LP_FALL_T0_NS),
+        .LP_FALL_Q_FC(LP_FALL_Q_FC), .LP_FALL_TAU_NS(LP_FALL_TAU_NS)
     ) main_model (
-        .inp(inp), .inn(inn), .fast(fast && !late), .trim(trim), .center(center), .out(main_out)
+        .inp(inp), .inn(inn), .fast(fast && !late), .trim(trim), .center(center), .hyst(hyst), .out(main_out)
     );
 
     comparator_model #(
-        .FAST_OFFSET_MV(LATE_FAST_OFFSET_MV), .FAST_STEP_MV(LATE_FAST_STEP_MV), .FAST_T0_NS(LATE_FAST_T0_NS),
-        .FAST_Q_FC(LATE_FAST_Q_FC), .FAST_GM_US(LATE_FAST_GM_US),
-        .LP_OFFSET_MV(LATE_LP_OFFSET_MV), .LP_STEP_MV(LATE_LP_STEP_MV), .LP_T0_NS(LATE_LP_T0_NS),
-        .LP_Q_FC(LATE_LP_Q_FC), .LP_GM_US(LATE_LP_GM_US)
+        .FAST_OFFSET_MV(LATE_FAST_OFFSET_MV), .FAST_STEP_MV(LATE_FAST_STEP_MV), .FAST_GM_US(LATE_FAST_GM_US),
+        .FAST_IMAX_UA(LATE_FAST_IMAX_UA), .FAST_RISE_T0_NS(LATE_FAST_RISE_T0_NS),
+        .FAST_RISE_Q_FC(LATE_FAST_RISE_Q_FC), .FAST_RISE_TAU_NS(LATE_FAST_RISE_TAU_NS),
+        .FAST_FALL_T0_NS(LATE_FAST_FALL_T0_NS), .FAST_FALL_Q_FC(LATE_FAST_FALL_Q_FC),
+        .FAST_FALL_TAU_NS(LATE_FAST_FALL_TAU_NS), .LP_OFFSET_MV(LATE_LP_OFFSET_MV),
+        .LP_STEP_MV(LATE_LP_STEP_MV), .LP_GM_US(LATE_LP_GM_US), .LP_IMAX_UA(LATE_LP_IMAX_UA),
+        .LP_RISE_T0_NS(LATE_LP_RISE_T0_NS), .LP_RISE_Q_FC(LATE_LP_RISE_Q_FC),
+        .LP_RISE_TAU_NS(LATE_LP_RISE_TAU_NS), .LP_FALL_T0_NS(LATE_LP_FALL_T0_NS),
+        .LP_FALL_Q_FC(LATE_LP_FALL_Q_FC), .LP_FALL_TAU_NS(LATE_LP_FALL_TAU_NS)
     ) late_model (
-        .inp(inp), .inn(inn), .fast(fast && late), .trim(trim), .center(center), .out(late_out)
+        .inp(inp), .inn(inn), .fast(fast && late), .trim(trim), .center(center), .hyst(hyst), .out(late_out)
     );
 
     // clock
@@ -115,12 +147,23 @@ module logic_bench;
         clk = 1'b0;
     end
 
-    // model in use
+    // model in use, edges indexed 1 rising and 0 falling
     real offset_mv;
     real step_mv;
-    real t0_ns;
-    real charge_ns_mv;
+    real gm_us;
+    real imax_ua;
+    real t0_ns[2];
+    real q_fc[2];
+    real tau_ns[2];
     string model_name;
+
+    task automatic set_model(input real offset, input real step, input real gm, input real imax, input real rise_t0,
+                             input real rise_q, input real rise_tau, input real fall_t0, input real fall_q,
+                             input real fall_tau);
+        offset_mv = offset; step_mv = step; gm_us = gm; imax_ua = imax;
+        t0_ns[1] = rise_t0; q_fc[1] = rise_q; tau_ns[1] = rise_tau;
+        t0_ns[0] = fall_t0; q_fc[0] = fall_q; tau_ns[0] = fall_tau;
+    endtask
 
     task automatic select_model(input bit late_model, input bit fast_mode);
         @(negedge clk);
@@ -128,29 +171,34 @@ module logic_bench;
         fast = fast_mode;
         period_ns = fast_mode ? FAST_PERIOD_NS : LP_PERIOD_NS;
         case ({late_model, fast_mode})
-            2'b01: begin
-                offset_mv = FAST_OFFSET_MV; step_mv = FAST_STEP_MV; t0_ns = FAST_T0_NS;
-                charge_ns_mv = FAST_Q_FC / FAST_GM_US * 1.0e3;
-            end
-            2'b00: begin
-                offset_mv = LP_OFFSET_MV; step_mv = LP_STEP_MV; t0_ns = LP_T0_NS;
-                charge_ns_mv = LP_Q_FC / LP_GM_US * 1.0e3;
-            end
-            2'b11: begin
-                offset_mv = LATE_FAST_OFFSET_MV; step_mv = LATE_FAST_STEP_MV; t0_ns = LATE_FAST_T0_NS;
-                charge_ns_mv = LATE_FAST_Q_FC / LATE_FAST_GM_US * 1.0e3;
-            end
-            default: begin
-                offset_mv = LATE_LP_OFFSET_MV; step_mv = LATE_LP_STEP_MV; t0_ns = LATE_LP_T0_NS;
-                charge_ns_mv = LATE_LP_Q_FC / LATE_LP_GM_US * 1.0e3;
-            end
+            2'b01: set_model(FAST_OFFSET_MV, FAST_STEP_MV, FAST_GM_US, FAST_IMAX_UA, FAST_RISE_T0_NS, FAST_RISE_Q_FC,
+                             FAST_RISE_TAU_NS, FAST_FALL_T0_NS, FAST_FALL_Q_FC, FAST_FALL_TAU_NS);
+            2'b00: set_model(LP_OFFSET_MV, LP_STEP_MV, LP_GM_US, LP_IMAX_UA, LP_RISE_T0_NS, LP_RISE_Q_FC,
+                             LP_RISE_TAU_NS, LP_FALL_T0_NS, LP_FALL_Q_FC, LP_FALL_TAU_NS);
+            2'b11: set_model(LATE_FAST_OFFSET_MV, LATE_FAST_STEP_MV, LATE_FAST_GM_US, LATE_FAST_IMAX_UA,
+                             LATE_FAST_RISE_T0_NS, LATE_FAST_RISE_Q_FC, LATE_FAST_RISE_TAU_NS, LATE_FAST_FALL_T0_NS,
+                             LATE_FAST_FALL_Q_FC, LATE_FAST_FALL_TAU_NS);
+            default: set_model(LATE_LP_OFFSET_MV, LATE_LP_STEP_MV, LATE_LP_GM_US, LATE_LP_IMAX_UA,
+                               LATE_LP_RISE_T0_NS, LATE_LP_RISE_Q_FC, LATE_LP_RISE_TAU_NS, LATE_LP_FALL_T0_NS,
+                               LATE_LP_FALL_Q_FC, LATE_LP_FALL_TAU_NS);
         endcase
         model_name = fast_mode ? "fast" : "lp";
         model_name = {model_name, late_model ? " late" : " main"};
-        if (!(step_mv > 0.0 && charge_ns_mv > 0.0 && t0_ns > 0.0))
-            $fatal(1, "logic_bench: the %s model has no step, t0 or Q/gm", model_name);
+        if (!(step_mv > 0.0 && gm_us > 0.0 && imax_ua > 0.0 && q_fc[0] > 0.0 && q_fc[1] > 0.0 && tau_ns[0] > 0.0
+              && tau_ns[1] > 0.0))
+            $fatal(1, "logic_bench: the %s model has no step, gm, imax, Q or tau", model_name);
+
+        // An idle model follows the inputs in low power, so its answers
+        // can be in flight for a low-power t0 and a period. They must land
+        // before the first case; the late model's take 18 fast periods.
+        #(LP_PERIOD_NS + (late_model ? max_of(LATE_LP_RISE_T0_NS, LATE_LP_FALL_T0_NS)
+                                     : max_of(LP_RISE_T0_NS, LP_FALL_T0_NS)));
         repeat (3) @(negedge clk);
     endtask
+
+    function automatic real max_of(input real first, input real second);
+        return first > second ? first : second;
+    endfunction
 
     // overdrive of the search's closest trial, the distance to the nearest
     // boundary between two codes
@@ -169,17 +217,53 @@ module logic_bench;
         return closest;
     endfunction
 
-    // model's delay from the far clamp, t0 + Q / (gm * overdrive)
-    function automatic real model_delay_ns(input real overdrive_mv);
-        return t0_ns + charge_ns_mv / overdrive_mv;
+    // The model's law, as its header states it: from the far clamp an edge
+    // takes t0 + T, where Q = current * (T - tau * (1 - exp(-T / tau))).
+    function automatic real law_charge(input int direction, input real time_ns, input real current_ua);
+        return current_ua * (time_ns - tau_ns[direction] * (1.0 - $exp(-time_ns / tau_ns[direction])));
     endfunction
 
-    // overdrive at which that delay is the given fraction of a period
+    // slower edge's delay at an overdrive
+    function automatic real model_delay_ns(input real overdrive_mv);
+        real current_ua;
+        real low;
+        real high;
+        real slowest;
+        slowest = 0.0;
+        current_ua = imax_ua * $tanh(gm_us * overdrive_mv * 1.0e-3 / imax_ua);
+        for (int direction = 0; direction < 2; direction++) begin
+            low = 0.0;
+            high = q_fc[direction] / current_ua + tau_ns[direction];
+            while (law_charge(direction, high, current_ua) < q_fc[direction]) high = 2.0 * high;
+            repeat (60) begin
+                if (law_charge(direction, (low + high) / 2.0, current_ua) < q_fc[direction])
+                    low = (low + high) / 2.0;
+                else
+                    high = (low + high) / 2.0;
+            end
+            if (t0_ns[direction] + high > slowest) slowest = t0_ns[direction] + high;
+        end
+        return slowest;
+    endfunction
+
+    // overdrive at which the slower edge takes the given fraction of a period
     function automatic real overdrive_for(input real fraction);
-        if (fraction * period_ns <= t0_ns)
-            $fatal(1, "logic_bench: the %s model's t0 of %.1f ns leaves no overdrive for %.2f of a period",
-                   model_name, t0_ns, fraction);
-        return charge_ns_mv / (fraction * period_ns - t0_ns);
+        real time_ns;
+        real current_ua;
+        real largest;
+        largest = 0.0;
+        for (int direction = 0; direction < 2; direction++) begin
+            time_ns = fraction * period_ns - t0_ns[direction];
+            if (time_ns <= 0.0)
+                $fatal(1, "logic_bench: the %s model's t0 of %.1f ns leaves no overdrive for %.2f of a period",
+                       model_name, t0_ns[direction], fraction);
+            current_ua = q_fc[direction] / (time_ns - tau_ns[direction] * (1.0 - $exp(-time_ns / tau_ns[direction])));
+            if (current_ua >= imax_ua)
+                $fatal(1, "logic_bench: the %s model cannot decide within %.2f of a period", model_name, fraction);
+            if (imax_ua * $atanh(current_ua / imax_ua) / gm_us * 1.0e3 > largest)
+                largest = imax_ua * $atanh(current_ua / imax_ua) / gm_us * 1.0e3;
+        end
+        return largest;
     endfunction
 
     // fixed-seed phases
@@ -489,11 +573,107 @@ module logic_bench;
                            edges_text(busy_edge, center_edge, done_edge)));
     endtask
 
+    // HYST cases
+    // hyst must be 00 whenever cal_busy is high. Each change of either is
+    // checked 1 ps later, once both have settled.
+    int hyst_leaks = 0;
+
+    always @(hyst or cal_busy) begin
+        #0.001;
+        if (cal_busy === 1'b1 && hyst !== 2'b00) hyst_leaks++;
+    end
+
+    // While idle, hyst follows hyst_in at once.
+    task automatic hyst_idle_case;
+        logic [1:0] settings[4] = '{2'b01, 2'b11, 2'b10, 2'b00};
+        begin_case();
+        foreach (settings[index]) begin
+            after_edge(edges + 1);
+            hyst_in = settings[index];
+            #0.001;
+            require(hyst === settings[index], $sformatf("hyst_%b_for_%b", hyst, settings[index]));
+        end
+        end_case($sformatf("hyst_idle %s hyst follows hyst_in while idle", model_name));
+    endtask
+
+    // A search with HYST at 11 finds the code that it finds at 00, because
+    // the comparator sees hyst, which holds 00 while the search runs.
+    task automatic hyst_search_case(input real offset_value);
+        int rise_edge;
+        int busy_edge;
+        int center_edge;
+        int done_edge;
+        int found[2];
+        int leaks_before;
+        logic [1:0] settings[2] = '{2'b00, 2'b11};
+        begin_case();
+        set_offset(offset_value);
+        leaks_before = hyst_leaks;
+        foreach (settings[index]) begin
+            after_edge(edges + 1);
+            hyst_in = settings[index];
+            request_search(1'b0, edges + 1, rise_edge);
+            follow_search(rise_edge, busy_edge, center_edge, done_edge);
+            found[index] = signed_code(trim);
+            require(hyst === settings[index], $sformatf("hyst_%b_after_done", hyst));
+        end
+        require(found[1] == found[0], $sformatf("code_%s_at_11", code_text(found[1])));
+        require(found[0] == nearest_code(offset_value), $sformatf("expected=%s", code_text(nearest_code(offset_value))));
+        require(hyst_leaks == leaks_before, "hyst_not_00_while_busy");
+        after_edge(edges + 1);
+        hyst_in = 2'b00;
+        end_case($sformatf("hyst_search %s offset=%+.3fmV code=%s at HYST 00, %s at 11", model_name, offset_value,
+                           code_text(found[0]), code_text(found[1])));
+    endtask
+
+    // hyst_in changed after search edge change_edge reaches hyst only on the
+    // edge that raises cal_done.
+    task automatic hyst_change_case(input int change_edge, input logic [1:0] setting);
+        int rise_edge;
+        int busy_edge;
+        int center_edge;
+        int done_edge;
+        int hyst_edge;
+        int leaks_before;
+        begin_case();
+        set_offset(-5.4 * step_mv);
+        leaks_before = hyst_leaks;
+        request_search(1'b0, edges + 1, rise_edge);
+        fork
+            begin
+                after_edge(rise_edge + ACT_EDGE + change_edge);
+                hyst_in = setting;
+            end
+            begin
+                while (hyst !== setting && edges - rise_edge < WAIT_LIMIT) @(hyst or clk);
+                hyst_edge = hyst === setting ? edges - rise_edge : -1;
+            end
+            follow_search(rise_edge, busy_edge, center_edge, done_edge);
+        join
+        require(hyst_edge == DONE_EDGE, $sformatf("hyst_at_edge_%0d", hyst_edge));
+        require(hyst_leaks == leaks_before, "hyst_not_00_while_busy");
+        after_edge(edges + 1);
+        hyst_in = 2'b00;
+        end_case($sformatf("hyst_change %s hyst_in %b after search edge %0d reaches hyst at edge %0d %s", model_name,
+                           setting, change_edge, hyst_edge, edges_text(busy_edge, center_edge, done_edge)));
+    endtask
+
+    // boundaries on both sides, near the top of the range and at the carry
+    task automatic hyst_search_cases;
+        real overdrive_mv;
+        overdrive_mv = overdrive_for(NEAR_FRACTION);
+        hyst_search_case(0.5 * step_mv + overdrive_mv);
+        hyst_search_case(-2.5 * step_mv - overdrive_mv);
+        hyst_search_case(7.5 * step_mv - overdrive_mv);
+        hyst_search_case(-11.5 * step_mv + overdrive_mv);
+    endtask
+
     // searches at one mode's clock, with its model parameters
     task automatic search_cases(input bit fast_mode);
         select_model(1'b0, fast_mode);
         boundary_sweep();
         saturated_cases();
+        hyst_search_cases();
         select_model(1'b1, fast_mode);
         late_cases();
     endtask
@@ -514,6 +694,10 @@ module logic_bench;
         held_start_case();
         busy_start_case(2);
         busy_start_case(LAST_ABORT);
+        hyst_idle_case();
+        hyst_change_case(0, 2'b11);
+        hyst_change_case(6, 2'b10);
+        hyst_change_case(11, 2'b01);
     endtask
 
     // run

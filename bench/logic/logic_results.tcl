@@ -1,8 +1,10 @@
 # Readers of the logic bench's model parameters and logs
 
 set model_parameter_names {
-    fast.offset_mv fast.step_mv fast.t0_ns fast.q_fc fast.gm_us
-    lp.offset_mv lp.step_mv lp.t0_ns lp.q_fc lp.gm_us
+    fast.offset_mv fast.step_mv fast.gm_us fast.imax_ua
+    fast.rise_t0_ns fast.rise_q_fc fast.rise_tau_ns fast.fall_t0_ns fast.fall_q_fc fast.fall_tau_ns
+    lp.offset_mv lp.step_mv lp.gm_us lp.imax_ua
+    lp.rise_t0_ns lp.rise_q_fc lp.rise_tau_ns lp.fall_t0_ns lp.fall_q_fc lp.fall_tau_ns
 }
 
 # A parameter file holds "name value" lines of the comparator model, each

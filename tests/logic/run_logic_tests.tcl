@@ -20,14 +20,17 @@ if {$build eq ""} {
 
 # Parameter cases: name, file, and either {values NAME VALUE ...} or {error TEXT}
 set parameter_cases {
-    {parameters_tt model_tt.txt {values fast.offset_mv 0 fast.step_mv 1.5 fast.t0_ns 36.5 fast.q_fc 19.02
-        fast.gm_us 100 lp.offset_mv 0 lp.step_mv 1.7 lp.t0_ns 659 lp.q_fc 14.08 lp.gm_us 5}}
-    {parameters_late model_late.txt {values fast.t0_ns 900 fast.q_fc 1.9 lp.t0_ns 18000 lp.q_fc 1.9}}
+    {parameters_tt model_tt.txt {values fast.offset_mv 0 fast.step_mv 1.533 fast.gm_us 110.9 fast.imax_ua 11.8
+        fast.rise_t0_ns 28.92 fast.rise_q_fc 22.91 fast.rise_tau_ns 17.79 fast.fall_t0_ns 0 fast.fall_q_fc 21.37
+        fast.fall_tau_ns 86.2 lp.offset_mv 0 lp.step_mv 1.731 lp.gm_us 7.483 lp.imax_ua 0.5925 lp.rise_t0_ns 457.4
+        lp.rise_q_fc 14.25 lp.rise_tau_ns 190.7 lp.fall_t0_ns 0 lp.fall_q_fc 20.62 lp.fall_tau_ns 855.4}}
+    {parameters_late model_late.txt {values fast.rise_t0_ns 900 fast.fall_t0_ns 900 fast.rise_q_fc 1.9
+        lp.rise_t0_ns 18000 lp.fall_t0_ns 18000 lp.fall_q_fc 1.9}}
     {parameters_missing absent.txt {error "are missing"}}
     {parameters_lacks_gm params_lacks_gm.txt {error "lacks lp.gm_us"}}
     {parameters_garbled params_garbled.txt {error "line 5: '3x5' is not a finite number"}}
     {parameters_nan params_nan.txt {error "line 4: 'nan' is not a finite number"}}
-    {parameters_unknown params_unknown.txt {error "line 10: unknown parameter lp.tau_ns"}}
+    {parameters_unknown params_unknown.txt {error "line 10: unknown parameter fast.fall_charge_fc"}}
     {parameters_twice params_twice.txt {error "line 7: fast.step_mv is given twice"}}
     {parameters_three_words params_three_words.txt {error "line 3: 'name value' expected, found 'fast.step_mv 1.5 mV'"}}
 }
