@@ -35,10 +35,11 @@ proc law_delay {t0_ns q_fc tau_ns current_ua} {
 }
 
 # The tau at which the same charge is reached in time_small at current_small
-# and in time_large at current_large, or an empty string if none
+# and in time_large at current_large, or an empty string if none. A current
+# that lags by more than a hundred times the slower edge is not sought.
 proc law_tau {time_small current_small time_large current_large} {
     set low [expr {log(1e-6*$time_large)}]
-    set high [expr {log(1e6*$time_small)}]
+    set high [expr {log(100.0*$time_small)}]
     set gap_low [expr {[law_charge $time_small [expr {exp($low)}] $current_small] \
         - [law_charge $time_large [expr {exp($low)}] $current_large]}]
     set gap_high [expr {[law_charge $time_small [expr {exp($high)}] $current_small] \
@@ -60,10 +61,25 @@ proc law_tau {time_small current_small time_large current_large} {
     return [expr {exp(($low + $high)/2.0)}]
 }
 
+# The law through the outer two of three delays for a given t0, as a dict of
+# t0_ns, q_fc, tau_ns and gap, the charge by which it misses the middle
+# delay; or an empty dict where no tau takes it through the outer two
+proc law_through {t0 currents delays} {
+    lassign $currents current1 current2 current3
+    lassign $delays delay1 delay2 delay3
+    set tau [law_tau [expr {$delay1 - $t0}] $current1 [expr {$delay3 - $t0}] $current3]
+    if {$tau eq ""} {
+        return {}
+    }
+    set q [law_charge [expr {$delay1 - $t0}] $tau $current1]
+    return [dict create t0_ns $t0 q_fc $q tau_ns $tau gap [expr {[law_charge [expr {$delay2 - $t0}] $tau $current2] - $q}]]
+}
+
 # One edge's t0, Q and tau from its delays at three overdrives, smallest
-# first, and the law's currents there. The law goes through all three with
-# the smallest t0 of at least zero that does it; where none does, t0 is zero
-# and the law goes through the outer two. Returns t0_ns q_fc tau_ns.
+# first, and the law's currents there. The law goes through the outer two
+# delays, with the smallest t0 of at least zero that takes it through the
+# middle one as well; where none does, with the t0 that brings it closest
+# there. Returns t0_ns q_fc tau_ns.
 proc edge_law {currents delays} {
     if {[llength $currents] != 3 || [llength $delays] != 3} {
         error "an edge needs three currents and three delays"
@@ -82,58 +98,49 @@ proc edge_law {currents delays} {
         error "the delays do not fall with the overdrive ([join $delays {, }] ns)"
     }
 
-    # gap at the middle overdrive for a given t0, or an empty string
-    set gap [list apply {{t0 currents delays} {
-        lassign $currents current1 current2 current3
-        lassign $delays delay1 delay2 delay3
-        set tau [law_tau [expr {$delay1 - $t0}] $current1 [expr {$delay3 - $t0}] $current3]
-        if {$tau eq ""} {
-            return ""
-        }
-        set q [law_charge [expr {$delay1 - $t0}] $tau $current1]
-        return [expr {[law_charge [expr {$delay2 - $t0}] $tau $current2] - $q}]
-    }}]
-
+    # t0 from zero to just short of the smallest delay
     set steps 400
-    set previous_t0 ""
-    set previous_gap ""
-    set found ""
-    for {set index 0} {$index < $steps && $found eq ""} {incr index} {
-        set t0 [expr {$delay3*$index/double($steps)}]
-        set value [{*}$gap $t0 $currents $delays]
-        if {$value ne "" && $previous_gap ne "" && $value*$previous_gap <= 0} {
-            set low $previous_t0
-            set high $t0
-            set low_gap $previous_gap
+    set laws {}
+    set previous {}
+    for {set index 0} {$index < $steps} {incr index} {
+        set law [law_through [expr {$delay3*$index/double($steps)}] $currents $delays]
+        if {[dict size $law] && [dict get $law gap] == 0} {
+            return [dict remove $law gap]
+        }
+        if {[dict size $law] && [dict size $previous] && [dict get $law gap]*[dict get $previous gap] < 0} {
+            set low $previous
+            set high $law
             for {set step 0} {$step < 60} {incr step} {
-                set middle [expr {($low + $high)/2.0}]
-                set middle_gap [{*}$gap $middle $currents $delays]
-                if {$middle_gap eq ""} {
+                set middle [law_through [expr {([dict get $low t0_ns] + [dict get $high t0_ns])/2.0}] $currents $delays]
+                if {![dict size $middle]} {
                     break
                 }
-                if {$middle_gap*$low_gap > 0} {
+                if {[dict get $middle gap]*[dict get $low gap] > 0} {
                     set low $middle
-                    set low_gap $middle_gap
                 } else {
                     set high $middle
                 }
             }
-            set found [expr {($low + $high)/2.0}]
+            return [dict remove $high gap]
         }
-        if {$value ne "" && $value == 0} {
-            set found $t0
+        if {[dict size $law]} {
+            lappend laws $law
         }
-        set previous_t0 $t0
-        set previous_gap $value
+        set previous $law
     }
-    if {$found eq ""} {
-        set found 0.0
-    }
-    set tau [law_tau [expr {$delay1 - $found}] $current1 [expr {$delay3 - $found}] $current3]
-    if {$tau eq ""} {
+    if {![llength $laws]} {
         error "no t0, Q and tau of the law give delays of [join $delays {, }] ns"
     }
-    return [dict create t0_ns $found q_fc [law_charge [expr {$delay1 - $found}] $tau $current1] tau_ns $tau]
+
+    set closest {}
+    foreach law $laws {
+        set miss [expr {abs([law_delay [dict get $law t0_ns] [dict get $law q_fc] [dict get $law tau_ns] $current2] \
+            - $delay2)}]
+        if {$closest eq "" || $miss < [lindex $closest 0]} {
+            set closest [list $miss $law]
+        }
+    }
+    return [dict remove [lindex $closest 1] gap]
 }
 
 # One mode's parameters from its block readings: trip points and gm from

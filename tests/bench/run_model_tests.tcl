@@ -71,6 +71,22 @@ foreach index {0 2} {
     check law_through_point_$index [near $got $expected 1e-6] "$got against $expected"
 }
 
+# ff_hot's falling edge in fast mode, flatter than the law can follow: the
+# law still goes through 1 and 100 mV and comes within 6% at 20 mV
+set currents {}
+foreach overdrive $law_overdrives {
+    lappend currents [preamp_current 104.541 11.7712 $overdrive]
+}
+set delays {218.2299 53.25412 26.17232}
+set law [edge_law $currents $delays]
+check flat_law_t0 [expr {[dict get $law t0_ns] >= 0}] $law
+foreach index {0 1 2} tolerance {1e-6 3.2 1e-6} {
+    set current [lindex $currents $index]
+    set expected [lindex $delays $index]
+    set got [law_delay [dict get $law t0_ns] [dict get $law q_fc] [dict get $law tau_ns] $current]
+    check flat_law_point_$index [near $got $expected $tolerance] "$got against $expected"
+}
+
 refused law_two_points {edge_law {0.1 9} {300 40}} "*three*"
 refused law_delays_rise {edge_law {0.1 2 9} {300 40 50}} "*do not fall*"
 refused law_currents_fall {edge_law {2 0.1 9} {300 60 40}} "*do not grow*"
