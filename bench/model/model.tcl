@@ -314,7 +314,9 @@ foreach edge {rise fall} {
 
 # The transistors at the other overdrives, each edge from an operating point
 # 100 mV beyond the trip point that a servo found in that mode, and watched
-# over its window from 0.5 ns after the step
+# over its window from 0.5 ns after the step. Where the servo finds no trip
+# point, the mode's edges are not run and count as missing, so the planted
+# fault that breaks low power still leaves the locked figure standing.
 set comparisons {fast 1 fast 100 lp 1 lp 20}
 set control {}
 foreach {mode level span} $modes {
@@ -329,6 +331,7 @@ alter vstepto dc = 0
 op
 let servo_error = abs(v(xdut.xbuffer.mid) - $half)
 echo \"${mode}_servo_error = \$&servo_error\"
+if servo_error lt 0.1
 let trip = v(servo) - v(tripsrc)
 alter eservo gain = 0
 alter vtrip dc = \$&trip
@@ -352,6 +355,8 @@ print ${name}_ns
 "
         }
     }
+    append control "end
+"
 }
 set run [run_deck $folder transistor_edges "* delay at 1 and 100 mV in fast mode, 1 and 20 mV in low power
 .include $header
@@ -381,8 +386,9 @@ quit
 .endc
 .end" {{^\s*Error: measure\s+(fast|lp)_(rise|fall)\d+\s}}]
 foreach {mode level span} $modes {
-    if {[value $run ${mode}_servo_error transistor_edges] >= 0.1} {
-        fail "transistor_edges: the servo lost the first buffer node in $mode mode; see [file join $folder transistor_edges.log]"
+    set servo_lost($mode) [expr {[value $run ${mode}_servo_error transistor_edges] >= 0.1}]
+    if {$servo_lost($mode)} {
+        puts "transistor_edges: the servo found no trip point in $mode mode, so its edges count as missing"
     }
 }
 
@@ -400,7 +406,12 @@ foreach {mode overdrive} $comparisons {
     set window [expr {[dict get $windows_ns $overdrive]*$span - 0.5}]
     set bounded 0
     foreach edge {rise fall} {
-        if {[catch {edge_or_bound [log_value $run ${mode}_$edge${overdrive}_ns] $window} reading]} {
+        if {$servo_lost($mode)} {
+            set reading -1
+        } else {
+            set reading [value $run ${mode}_$edge${overdrive}_ns transistor_edges]
+        }
+        if {[catch {edge_or_bound $reading $window} reading]} {
             fail "transistor_edges: $mode $edge edge at $overdrive mV: $reading; see [file join $folder transistor_edges.log]"
         }
         lassign $reading transistor_edge($edge) missing
