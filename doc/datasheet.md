@@ -128,9 +128,9 @@ A search makes its five decisions in 10 cycles and raises cal_done 2 cycles late
 
 Each mode has its own code, because the offset moves between the modes (up to 0.70 mV over the 30 samples at tt, trim bench in the CI run). A production tester should run the search in both modes and store both codes, and the application must load the matching code with trim_load after every change of FAST. Start a search no earlier than 60 us after power-up or a change of FAST, so that the bias lines have settled; the function bench decides correctly on inputs that change 26 us after a change into low power and 6 us after a change back to fast mode, at every corner.
 
-`trim_search` goes through the stock OpenROAD flow on sky130hd at its fastest clock, 1 MHz, with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate (`flow` in `signoff/comparator.toml`, `make flow`). In the CI run it routed with no violation. Setup slack was 798.2 ns at the slow corner and 799.3 ns at the fast one, and hold slack 0.26 ns and 0.10 ns, the flow having repaired hold to its 0.1 ns margin. Every input but clk is asynchronous and reaches a synchroniser, so the constraints bound those inputs to one period and give them no hold check.
+`trim_search` goes through the stock OpenROAD flow on sky130hd at its fastest clock, 1 MHz, with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate (`flow` in `signoff/comparator.toml`, `make flow`). With the HYST gate (`signoff sim signoff/comparator.toml flow`, this version) it routed with no violation. Setup slack was 798.2 ns at the slow corner and 799.3 ns at the fast one, and hold slack 0.23 ns and 0.09 ns. Every input but clk is asynchronous and reaches a synchroniser, or passes through one gate to hyst (hyst_in), so the constraints bound those inputs to one period and give them no hold check.
 
-A self-checking testbench runs the logic around the real-number model (`logic` in `signoff/comparator.toml`): 148 cases of searches across the trim range and on both sides of every step boundary at both clock rates, loads, aborts, held and asynchronous requests, and a comparator that answers close to a period late. A reset test in Icarus checks that no output is unknown after reset and during the first clocks. Both found nothing in the CI run.
+A self-checking testbench runs the logic around the real-number model (`logic` in `signoff/comparator.toml`): 160 cases of searches across the trim range and on both sides of every step boundary at both clock rates, loads, aborts, held and asynchronous requests, a comparator that answers close to a period late, and HYST. A search with hyst_in at 11 must find the code that it finds at 00 (the model's HYST is the logic's hyst, so a hysteresis of 24 steps would otherwise move every trial), hyst must follow hyst_in while idle, and a change of hyst_in during a search must reach hyst on the edge that raises cal_done. A reset test in Icarus checks that no output is unknown after reset and during the first clocks. Both found nothing on this version (`signoff sim signoff/comparator.toml logic`).
 
 ## Decision
 
@@ -144,37 +144,47 @@ The buffer's first inverter and its Schmitt trigger are starved from the bias, s
 
 ## Real-number model
 
-`model/comparator.sv` (module `comparator_model`) stands in for the comparator in chip simulation. It has the same pins, with INP and INN as real numbers in volts, and reads like its equations. The trip point is
+`model/comparator.sv` (module `comparator_model`) stands in for the comparator in chip simulation. It has the same pins, with INP and INN as real numbers in volts, and HYST[1:0] for the hysteresis that is being added to the circuit. It reads like its equations:
 
-    trip = offset + step * code - (CENTER ? sign * step / 2 : 0)
+    trip    = offset + step * code - (CENTER ? sign * step / 2 : 0) + (OUT ? -1 : 1) * units(HYST) * step / 2
+    current = imax * tanh(gm * (INP - INN - trip) / imax)
+    di/dt   = (current - i) / tau
+    dq/dt   = i,  with -Q_rise <= q <= Q_fall
+    OUT     = q > 0, t0 after q crosses zero
 
-where code is the signed trim code and sign its sign. The preamplifier output is a charge q that integrates gm times the overdrive and is held within +-Q by the output clamp, and OUT follows the sign of q after t0. A step from beyond the clamp therefore takes
+Here code is the signed trim code and sign its sign. The current is the input pair's large-signal current into the preamplifier output, which saturates at imax. It reaches the output through the folding branch, which follows it with the time constant tau, and charges the output, whose clamp holds q (and takes the current) at Q_rise below zero or Q_fall above. A step from beyond the clamp therefore takes t0 + T, where
 
-    delay = t0 + Q / (gm * overdrive)
+    Q = current * (T - tau * (1 - exp(-T / tau)))
 
-Each mode has its own five parameters, which `+comparator_params=FILE` reads as `name value` lines (for example `fast.q_fc 76.0`) or which can be set as module parameters. The model bench (`model` in `signoff/comparator.toml`) takes them from block runs at each corner, with every block extracted. The back end (second stage and output buffer, with its own bias and load) gives its threshold and t0. The core, loaded by the back end, gives the trip points at codes 0 and +-15 and gm from a servo operating point with OUTA held at that threshold. Q is gm at 20 mV times the time the core takes to bring OUTA from its clamp to the threshold after a step from 100 mV on one side to 20 mV on the other. Each edge has its own Q and t0, and the model carries the slower edge. The parameters from the CI run, at cm 0.3 V:
+Each edge has its own t0, Q and tau (rising when the current is positive), and each mode its own parameters, ten in all, which `+comparator_params=FILE` reads as `name value` lines (for example `fast.rise_q_fc 22.9`) or which can be set as module parameters. The model moves its state on in closed form at every change of an input and at every crossing or clamp, so it has no time step of its own. An unknown FAST counts as low power.
 
-| Corner | Mode | offset (mV) | step (mV) | t0 (ns) | Q (fC) | gm (uS) |
-|---|---|---|---|---|---|---|
-| tt | fast | -0.003 | 1.533 | 30.3 | 49.8 | 110.9 |
-| tt | low power | 0.084 | 1.731 | 440 | 37.3 | 7.48 |
-| ss_cold | fast | -0.305 | 1.395 | 34.8 | 48.7 | 122.0 |
-| ss_cold | low power | -0.049 | 1.579 | 497 | 36.6 | 8.13 |
-| ss_hot | fast | -0.080 | 1.620 | 29.4 | 57.0 | 105.1 |
-| ss_hot | low power | 0.084 | 1.930 | 416 | 40.5 | 6.68 |
-| ff_hot | fast | 0.172 | 1.622 | 29.1 | 50.3 | 104.5 |
-| ff_hot | low power | 0.197 | 1.935 | 454 | 36.7 | 6.73 |
+HYST pulls N units of half a trim step each from the quiet folding node, with N of 0, 6, 12 and 24 for HYST 00, 01, 10 and 11, so the trip point moves up by N/2 steps while OUT is low and down by N/2 steps while OUT is high, and the hysteresis (rising trip point less falling) is N steps. A slow triangle into the model (`bench/model/model_tb.sv` with `+hysteresis` and the tt parameters below) gives 24.08 steps at HYST 11 and 0.08 at HYST 00 in fast mode, and 24.06 and 0.06 in low power. The 0.08 step is the triangle's own lag, and the model tests hold both settings within 0.2 step of 24 and 0.
 
-The model's fast-mode delay at 20 mV, run in Icarus with the delay bench's two steps, against the transistors' in the same run (`model.delay_error_pct`, at most 20%):
+The model bench (`model` in `signoff/comparator.toml`) takes the parameters from block runs at each corner, with every block extracted. With the core's output held at the back end's threshold, a servo gives the trip points at codes 0 and +-15, AC from the input gives gm, and the current with the input 300 mV to either side gives imax. With the output let go, the core and back end are stepped from 100 mV beyond the trip point to 1, 20 and 100 mV on the other side, and OUT's delays at the three overdrives set each edge's t0, Q and tau. The law goes through the delays at 1 and 100 mV, and t0 (at least zero) makes it go through 20 mV as well, or as close as it can come. The parameters at cm 0.3 V (`signoff sim signoff/comparator.toml model --corner C` on this version):
 
-| Corner | Model | Transistors | Error |
-|---|---|---|---|
-| tt | 52.5 ns | 53.0 ns | 0.8% |
-| ss_cold | 54.4 ns | 55.1 ns | 1.2% |
-| ss_hot | 56.4 ns | 57.2 ns | 1.3% |
-| ff_hot | 53.0 ns | 55.1 ns | 3.8% |
+| Corner | Mode | offset (mV) | step (mV) | gm (uS) | imax (uA) | rising t0 (ns) | rising Q (fC) | rising tau (ns) | falling t0 (ns) | falling Q (fC) | falling tau (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | fast | -0.003 | 1.533 | 110.9 | 11.8 | 28.92 | 22.91 | 17.79 | 0 | 21.37 | 86.2 |
+| tt | low power | 0.084 | 1.731 | 7.483 | 0.5925 | 457.4 | 14.25 | 190.7 | 0 | 20.62 | 855.4 |
+| ss_cold | fast | -0.305 | 1.395 | 122 | 11.78 | 34.22 | 20.99 | 15.73 | 0 | 32.2 | 48.34 |
+| ss_cold | low power | -0.049 | 1.579 | 8.127 | 0.5913 | 523 | 14.45 | 124.6 | 0 | 32.25 | 416.2 |
+| ss_hot | fast | -0.080 | 1.620 | 105.1 | 11.8 | 27.16 | 25.99 | 23.72 | 0 | 8.785 | 226.5 |
+| ss_hot | low power | 0.084 | 1.930 | 6.679 | 0.5931 | 412.3 | 15.6 | 283.2 | 0 | 10.68 | 1631 |
+| ff_hot | fast | 0.172 | 1.622 | 104.5 | 11.77 | 27.81 | 22.3 | 20.9 | 2.094 | 0.2716 | 8918 |
+| ff_hot | low power | 0.197 | 1.935 | 6.731 | 0.5925 | 460.4 | 13.24 | 265.7 | 3.807 | 7.069 | 3130 |
 
-In low power the law gives 689 ns at tt, 722 ns at ss_cold, 718 ns at ss_hot and 726 ns at ff_hot, against 692, 708, 724 and 734 ns from the delay bench at cm 0 and 0.6 (a comparison of this datasheet, not a sign-off row). The offset is the nominal one. Mismatch moves it by about 1.4 mV (1 sigma, 100 samples at tt), so a chip-level run should draw its own offset. The law takes its Q at 20 mV and does not hold near the trip point. At 0.4 mV the transistors decide in 562 ns and the law gives 1.15 us (tt, fast mode, cm 0.3), so the model is pessimistic there.
+At ff_hot the fast falling edge follows the square root of the current over the whole range, which the law reaches only as tau grows and Q shrinks, so its values there are large and small, and the law is 5% fast at 20 mV on that edge.
+
+The model's delay against the transistors', each the worse edge after a step from 100 mV on the other side, from the same runs. The 20 mV figure in fast mode is the locked row `model_delay` and comes from the delay bench's timeline. The other four are the figures of our rows, at most 20% each (`model.delay_error_1mv_pct`, `model.delay_error_100mv_pct`, `model.lp_delay_error_1mv_pct` and `model.lp_delay_error_20mv_pct`), each step from an operating point. Each cell gives the model, the transistors and the error.
+
+| Corner | Fast, 1 mV | Fast, 20 mV | Fast, 100 mV | Low power, 1 mV | Low power, 20 mV |
+|---|---|---|---|---|---|
+| tt | 275.3 / 277.7 ns, 0.86% | 52.4 / 52.96 ns, 1.1% | 39.57 / 39.96 ns, 0.97% | 3.598 / 3.61 us, 0.33% | 688.6 / 690.6 ns, 0.28% |
+| ss_cold | 312.3 / 314.8 ns, 0.8% | 54.29 / 55.05 ns, 1.4% | 43.56 / 44.24 ns, 1.5% | 4.384 / 4.396 us, 0.26% | 711.2 / 712.3 ns, 0.15% |
+| ss_hot | 298.1 / 299.9 ns, 0.62% | 56.48 / 57.21 ns, 1.3% | 40.4 / 40.84 ns, 1.1% | 3.031 / 3.04 us, 0.27% | 718 / 720.1 ns, 0.29% |
+| ff_hot | 262 / 263.9 ns, 0.72% | 53.32 / 55.1 ns, 3.2% | 39.33 / 39.73 ns, 1% | 2.971 / 2.973 us, 0.06% | 729.7 / 731.2 ns, 0.2% |
+
+Between and below the three overdrives the law was checked at tt, where it is 7.6% fast at 5 mV and 5.7% slow at 0.4 mV in fast mode (96.7 against 104.6 ns, 568 against 537 ns), and 2.8% fast and 5.2% slow in low power (1.20 against 1.23 us, 7.74 against 7.36 us), with the transistors stepped from an operating point as in the model bench. The law of t0 + Q/(gm x overdrive) that the model had before gave 479 ns against 278 ns at 1 mV (+73%) and 34.8 ns against 40.0 ns at 100 mV (-13%) at tt in fast mode, and was 14 to 113% slow at 1 mV over the corners and modes. The offset is the nominal one. Mismatch moves it by about 1.4 mV (1 sigma, 100 samples at tt), so a chip-level run should draw its own offset.
 
 ## Area
 

@@ -349,6 +349,38 @@ The filter has two costs. The bias lines now settle in about 20 us after a chang
 
 Two benches stopped converging once the filter and the Schmitt trigger were drawn. The model bench's core step deck failed at its first time point ("Timestep too small") at every corner. A 1 TOhm shunt on every node (`.option rshunt=1e12`) lets that point follow the operating point, and the parameters it then gives are those of the datasheet; we did not find which node needed it. In one CI attempt the drift bench's run at tt, sample 2, stopped at the operating point with the found code forced, and that CI run took 40 minutes. There the logic's comparator input followed OUT, whose sharp edges passed back and forth through the logic's input bridge while Newton iterated. The calibration bench now holds that input low while the code is forced, since the logic has finished its search by then, and the run converges. The trim, calibration, offset, delay, rules and transition decks also preset MID to mid-supply (see Slow output edge).
 
+## Model delay law fitted at one overdrive
+
+The model stated the delay as t0 + Q/(gm x overdrive), with Q from the core's step to 20 mV, so it met the transistors at 20 mV and nowhere else. At tt in fast mode it gave 479 ns at 1 mV against 278 ns and 34.8 ns at 100 mV against 40.0 ns, and in low power 5.42 us at 1 mV against 3.61 us (the CI run's parameters against this version's transistors in the model bench). Block steps at 1, 5, 20 and 100 mV at tt, in a copy of the model bench's core deck that also timed OUTA's crossing of the back end's threshold, showed why. The charge that takes OUTA from its clamp to that threshold (the time to the crossing times the pair's current) is 21 fC at 1 mV and 96 fC at 100 mV for OUT's rising edge. At 1 mV the upper clamp itself pulls OUTA down by 140 mV in the first 10 ns, while at 100 mV the current into OUTA lags the pair by a few nanoseconds, because the folding nodes must move first. OUT's falling edge goes as the current to the power 0.6 over the whole range, because OUTA leaves the lower clamp with FOLDP pulled down and its cascode in triode, so the current into OUTA builds up with FOLDP instead of stepping. The pair's large-signal current (a tanh that saturates near the tail current) matters only at 100 mV.
+
+We tried four laws on those block delays. Fitted through 1 and 100 mV, t0 + Q/I with the tanh current missed 5 and 20 mV by up to 37%, and an exponential clamp with OUTA's capacitance and a lag missed OUTA's rise from the lower clamp by 29% at 20 mV. A second integrator for the back end met the rising edges within 4% but the falling ones no better than 16 to 22%. A current that follows the pair's with a time constant tau into a clamped charge Q, with a fixed back-end delay t0, met both edges in both modes within 5.3%. The model now has that law, with its own t0, Q and tau for each edge from block steps at 1, 20 and 100 mV. Checked between and below those points at tt, it is 7.6% fast at 5 mV and 5.7% slow at 0.4 mV in fast mode, and 2.8% fast and 5.2% slow in low power, where the old law was 15% and 115% slow, and 17% and 75% (transistors stepped from an operating point as in the model bench, cm 0.3).
+
+At ff_hot the fast falling edge is flatter still (218, 53 and 26 ns at 1, 20 and 100 mV), and no t0 of at least zero takes the law through all three. The law then goes through 1 and 100 mV with the t0 that brings it closest at 20 mV, 5% fast there. Tau runs up to 8.9 us and Q down to 0.27 fC, the limit in which the current into OUTA is still ramping when OUT switches. The slower edge at 20 mV is the rising one, which the law meets, so the locked figure is not affected.
+
+## Model woken by its own inputs
+
+The new law has no closed-form time, so the model moves its state on in closed form from one event to the next: a change of any input, or the time at which q reaches zero or a clamp under the present drive, which it finds by bisection before and after the moment at which its current changes sign. Two faults came with that. Woken by a change of TRIM, the model read the trip point through continuous assignments that Icarus had not updated yet, so it kept the old drive and the logic bench's searches ended on wrong codes. It now reads its ports directly. And in the logic bench FAST was still unknown when the model started, so its clamps and charge were zero and it woke every picosecond without moving, which filled 1.5 GB in ten minutes without advancing the bench's clock, so the cycle limit never came. The model now starts once FAST is known and takes an unknown FAST as low power.
+
+## Late model's answers in flight
+
+The logic bench holds the model that is not in use in low power, where it still follows the inputs. The late model's low-power t0 is 18 us, so answers that it had scheduled during the main model's searches were still arriving when the bench switched to it in fast mode. Once the new HYST cases had moved the timing, the first late case found code +4 instead of +1 (offset -1.138 mV). The old model had the same hazard. The bench now waits the selected model's low-power t0 and one low-power period before its first case.
+
+## Planted fault voided by the new steps
+
+With the second stage's bias pins swapped, the planted fault for the model row, the comparator has no trip point in low power at tt and ff_hot, and the servo of the bench's new low-power steps lost MID and stopped the run. That would have voided the locked figure as well, so the fault would count as a crash again. A mode whose servo finds no trip point now counts its edges as missing, as a missing edge already did, and the fault is caught at 96.8% (tt) and 97.3% (ff_hot), with every new figure a lower bound of 72% or more (`signoff sim signoff/comparator.toml model --corner C` with the fault's patch applied to a working copy).
+
+## Model bench time
+
+The bench now runs twelve block steps (three overdrives, two edges, two modes) and eight transistor steps beside the delay bench's 20 mV timeline, which it keeps for the locked figure. Each step starts from an operating point 100 mV beyond the trip point and runs only over its own window, with the step capped at 2 ns in fast mode and 40 ns in low power, as in the delay bench. The back end's ramps are gone, since the block steps time OUT directly. A run at tt took 77 s before and 105 to 114 s after (`signoff sim signoff/comparator.toml model --corner tt`, three runs on a machine shared with other jobs). Halving the cap moved every parameter by at most 1.5% and every delay by at most 0.2% at tt:
+
+| Figure | 2 ns cap (40 ns in low power) | 1 ns (20 ns) |
+|---|---|---|
+| model and transistors, fast, 20 mV | 52.40 / 52.96 ns | 52.37 / 52.96 ns |
+| model and transistors, fast, 1 mV | 275.3 / 277.7 ns | 275.4 / 277.8 ns |
+| model and transistors, fast, 100 mV | 39.57 / 39.96 ns | 39.58 / 39.96 ns |
+| model and transistors, low power, 1 mV | 3598 / 3610 ns | 3602 / 3610 ns |
+| model and transistors, low power, 20 mV | 688.6 / 690.6 ns | 688.6 / 690.8 ns |
+
 ## Departures from the plan
 
 These follow from the failures above or from the plan's own numbers. The first two change the block ports.
@@ -365,7 +397,7 @@ These follow from the failures above or from the plan's own numbers. The first t
 | A tied-off unit (MUCD) shares the half-step unit's drain stripe | pairs of units share drain stripes in the unit row |
 | The input pair is drawn as 32 fingers of 10 um a side and the folding sinks as 8 fingers of 3 um | four 80 um segments a side in the common-centroid cross, and an ABBA ABBA row of sinks |
 | A search ends 14 to 15 periods after cal_start rises, not 12 | two-flop synchronisers on cal_start and trim_load and a synchronised reset release, from the review of the search logic |
-| The model takes Q from the core's own 20 mV step and carries the slower edge's Q and t0 | OUTA's capacitance alone missed the folding node's recovery on the falling edge (see above) |
+| The model's current follows the pair's tanh current with a lag tau into a clamped charge Q, after which OUT switches t0 later, and each edge has its own t0, Q and tau from block steps at 1, 20 and 100 mV | t0 + Q/(gm x overdrive) with Q from the 20 mV step was 72% slow at 1 mV (see Model delay law fitted at one overdrive) |
 | The load cascodes are 20/0.5 um and a 10/4 um low-Vt gate capacitor (MCAPM) sits on the mirror gate | the clamp loop's sensitivity peak (see above) |
 | The second stage's threshold spans 0.42 to 0.69 V, not 0.45 to 0.7 V | one common-source device spreads by 0.27 V over the modes and corners (see above) |
 | The bias is drawn as planned, without a reference whose Vds follows the folding node | three attempts at one met neither skew crossing whole without taking a locked corner below its margin (see Crossings) |
