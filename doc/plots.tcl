@@ -43,13 +43,13 @@ write_file [file join $work .spiceinit] "set num_threads=1\nset ngbehavior=hsa"
 set env(SPICE_USERINIT_DIR) $work
 
 # Comparator and its surroundings, trim pins through kit buffers
-proc circuit {title fast code} {
+proc circuit {title fast code {hyst 0}} {
     global header netlists vdd
     set text "* $title\n.include $header\n"
     foreach netlist $netlists {
         append text ".include $netlist\n"
     }
-    append text ".temp 27\n[time_options]\n\n[comparator_surroundings $vdd $fast]\n"
+    append text ".temp 27\n[time_options]\n\n[comparator_surroundings $vdd $fast $hyst]\n"
     foreach bit {4 3 2 1 0} level [code_levels $code] {
         append text "vtrim$bit trimsrc$bit 0 [expr {$level*$vdd}]\n"
         append text "xdrvt$bit trimsrc$bit 0 0 bench bench trim$bit sky130_fd_sc_hd__buf_1\n"
@@ -218,4 +218,44 @@ foreach microvolts [lsort -integer [dict keys $supply(1)]] {
         [format %.4g [dict get $supply(1) $microvolts]] [format %.4g [dict get $supply(0) $microvolts]]]
 }
 write_table [file join $work supply.dat] {input_mv fast_ua low_power_ua} $rows
-puts "plots: wrote delay.dat, trim.dat and supply.dat in $work"
+# OUT against a slow triangle at each HYST setting, fast mode: the input
+# rises from 30 mV below the trip point with HYST at 00 to 30 mV above it
+# and falls back, at 0.5 mV a microsecond. The trip point is found with
+# HYST at 00, because a servo around the hysteresis has no settled point.
+set triangle_points 1201
+set blocks {}
+foreach hyst {0 1 2 3} {
+    set text [circuit "OUT against a triangle, HYST $hyst" 1 0 $hyst]
+    append text [inputs "dc 0 pwl(0 -0.03 120u 0.03 240u -0.03)"]
+    set table [file join $work hysteresis_$hyst.txt]
+    file delete $table
+    append text ".csparam half=[expr {$vdd/2}]\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "alter vhyst1 dc = 0\nalter vhyst0 dc = 0\n$servo_open\n"
+    append text "alter vhyst1 dc = [expr {($hyst >> 1)*$vdd}]\nalter vhyst0 dc = [expr {($hyst & 1)*$vdd}]\n"
+    append text "tran 0.2u 240u 0 0.2u
+linearize v(inpsrc) v(servo) v(out)
+let input_mv = (v(inpsrc) - v(servo))*1000
+let level = v(out)
+wrdata $table input_mv level
+quit\n.endc\n.end\n"
+    set log [run_deck $work hysteresis_$hyst $text]
+    reading "triangle, HYST $hyst" {
+        held_trip $log p0
+        set columns [read_table $table {input_mv level} $triangle_points]
+    }
+    set rows {}
+    foreach input [lindex $columns 1] level [lindex $columns 2] {
+        lappend rows [list [format %.4g $input] [format %.4g $level]]
+    }
+    lappend blocks $rows
+}
+set channel [open [file join $work hysteresis.dat] w]
+puts $channel "# input_mv out_v, one block for each HYST setting 00, 01, 10, 11"
+foreach rows $blocks {
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    puts $channel "\n"
+}
+close $channel
+puts "plots: wrote delay.dat, trim.dat, supply.dat and hysteresis.dat in $work"

@@ -2,7 +2,7 @@
 
 BUILD ?= build
 PLOTS_DIR := $(BUILD)/plots
-PLOTS := delay trim supply
+PLOTS := delay trim supply hysteresis
 
 .PHONY: plots plots-tools plots-test
 
