@@ -32,22 +32,32 @@ xdrvh1 hyst1src 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
 xdrvh0 hyst0src 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
 
 * INP = INN + trip point + ramp. The servo holds the first buffer node at
-* mid-supply in the operating point with HYST at 00, then is opened and its
-* value kept, so every ramp is counted from that trip point.
+* mid-supply in the operating points, then is opened and the trip point
+* with HYST at 00 kept, so the ramp is counted from it.
 vinn innsrc 0 {cm}
 vtrip tripsrc innsrc dc 0
 eservo servo tripsrc xdut.xbuffer.mid midsupply 1
 vmid midsupply 0 {vdd/2}
-bramp ramp 0 v = v(from) + (v(near) - v(from))*min(1, max(0, (time - v(moveat))/v(movefor)))
-+ + (v(beyond) - v(near))*min(1, max(0, (time - v(rampat))/v(rampfor)))
 eramp inpsrc servo ramp 0 1
-vfrom from 0 0
-vnear near 0 0
-vbeyond beyond 0 0
-vmoveat moveat 0 1
-vmovefor movefor 0 1
-vrampat rampat 0 1
-vrampfor rampfor 0 1
+
+* The ramp: from below the window, a move to 1.5 mV short of the rising
+* trip point of an infinitely slow ramp, the fine ramp up to 1 mV beyond
+* it, a move above the window, a move to 1.5 mV short of the falling trip
+* point and the fine ramp down. Moves take a time unit, the fine ramps
+* 0.2 mV a unit.
+.param finefor={12.5*unit}
+.param t1={unit} t2={3*unit} t3={t2 + finefor + 2*unit} t4={t3 + 3*unit} t5={t4 + 3*unit} tend={t5 + finefor + 2*unit}
+bramp ramp 0 v = v(below) + (v(risefrom) - v(below))*min(1, max(0, (time - {t1})/{unit}))
++ + (v(riseto) - v(risefrom))*min(1, max(0, (time - {t2})/{finefor}))
++ + (v(above) - v(riseto))*min(1, max(0, (time - {t3})/{unit}))
++ + (v(fallfrom) - v(above))*min(1, max(0, (time - {t4})/{unit}))
++ + (v(fallto) - v(fallfrom))*min(1, max(0, (time - {t5})/{finefor}))
+vbelow below 0 0
+vrisefrom risefrom 0 0
+vriseto riseto 0 0
+vabove above 0 0
+vfallfrom fallfrom 0 0
+vfallto fallto 0 0
 rinn innsrc inn 1k
 rinp inpsrc inp 1k
 
@@ -55,110 +65,85 @@ rinp inpsrc inp 1k
 * servo puts it; the Schmitt trigger after MID can tip a marginal start.
 .nodeset v(xdut.xbuffer.mid)={vdd/2}
 
-* Each edge starts outside the window, where OUT has one state, and moves
-* at once to 3 mV short of the least trip point that its row allows. A
-* coarse ramp at 2 mV a time unit then finds the trip point roughly, and a
-* fine ramp at 0.2 mV a unit from 1.5 mV short of it gives the figure.
-* Halving the fine ramp's rate and the step cap moved no trip point by more
-* than 0.09 mV at tt (design notes, Hysteresis).
-.param least={hyst < 0.5 ? 0 : hyst < 1.5 ? 3.5m : hyst < 2.5 ? 7m : 14m}
-.param most={hyst < 0.5 ? 0.5m : hyst < 1.5 ? 6.5m : hyst < 2.5 ? 13m : 26m}
+* With the hysteresis on, OUT is held in each state while the servo finds
+* that state's trip point, as an infinitely slow ramp would: the rising one
+* with OUT low, the falling one with OUT high. Held, OUT cannot flip the
+* pull units' steering under Newton's trial points. It is let go for the
+* ramps, which start on their own side of the window. Halving the fine
+* ramp's rate and the step cap moved no trip point by more than 0.09 mV at
+* tt (design notes, Hysteresis).
+rholdout out holdlevel 1e12
+vholdlevel holdlevel 0 0
+
+.param far={hyst < 0.5 ? 10m : hyst < 1.5 ? 17m : hyst < 2.5 ? 23m : 36m}
 .csparam half={vdd/2}
+.csparam high={vdd}
 .csparam hyst1level={hyst > 1.5 ? vdd : 0}
 .csparam hyst0level={(hyst > 0.5 && hyst < 1.5) || hyst > 2.5 ? vdd : 0}
-.csparam far={most + 10m}
-.csparam short={least - 3m}
-.csparam long={most + 3m}
-.csparam unit={unit}
-.csparam coarserate={2m/unit}
-.csparam finerate={0.2m/unit}
-.csparam tstep={unit/100}
+.csparam far={far}
+.csparam tstep={unit/10}
+.csparam tend={tend}
 .option reltol=1e-4 trtol=1
 
 .control
 op
 let servo_error = abs(v(xdut.xbuffer.mid) - half)
 if servo_error ge 0.1
-  echo "servo lost: the first buffer node is $&servo_error V from mid-supply"
+  echo "servo lost with HYST at 00: the first buffer node is $&servo_error V from mid-supply"
   quit
 end
 let trip = v(servo) - v(tripsrc)
 let trip00_mv = trip*1000
 echo "trip00_mv = $&trip00_mv"
-alter eservo gain = 0
-alter vtrip dc = $&trip
+set trip = "$&trip"
+
 alter vhyst1 dc = $&hyst1level
 alter vhyst0 dc = $&hyst0level
-alter vmoveat dc = $&unit
-alter vmovefor dc = $&unit
+alter rholdout resistance = 1
+op
+let servo_error = abs(v(xdut.xbuffer.mid) - half)
+if servo_error ge 0.1
+  echo "servo lost with OUT low: the first buffer node is $&servo_error V from mid-supply"
+  quit
+end
+let static_rise = v(servo) - v(tripsrc) - $trip
+set static_rise = "$&static_rise"
+alter vholdlevel dc = $&high
+op
+let servo_error = abs(v(xdut.xbuffer.mid) - half)
+if servo_error ge 0.1
+  echo "servo lost with OUT high: the first buffer node is $&servo_error V from mid-supply"
+  quit
+end
+let static_fall = v(servo) - v(tripsrc) - $trip
+let static_rise_mv = $static_rise*1000
+let static_fall_mv = static_fall*1000
+echo "static_rise_mv = $&static_rise_mv"
+echo "static_fall_mv = $&static_fall_mv"
 
-* rising edge, from below
-let start = -far
-let near = short
-let beyond = long
-let rampat = 3*unit
-let rampfor = (long - short)/coarserate
-let tend = rampat + rampfor + unit
-alter vfrom dc = $&start
-alter vnear dc = $&near
-alter vbeyond dc = $&beyond
-alter vrampat dc = $&rampat
-alter vrampfor dc = $&rampfor
-stop when v(out) > $&half
+let below = -far
+let risefrom = $static_rise - 1.5m
+let riseto = $static_rise + 1m
+let fallfrom = static_fall + 1.5m
+let fallto = static_fall - 1m
+alter vbelow dc = $&below
+alter vrisefrom dc = $&risefrom
+alter vriseto dc = $&riseto
+alter vabove dc = $&far
+alter vfallfrom dc = $&fallfrom
+alter vfallto dc = $&fallto
+alter eservo gain = 0
+alter vtrip dc = $trip
+alter rholdout resistance = 1e12
+save out ramp
 tran $&tstep $&tend 0 $&tstep
-delete all
-meas tran coarse find v(ramp) when v(out)=$&half rise=1
-let near = coarse - 1.5m
-let beyond = coarse + 1m
-let rampat = 4*unit
-let rampfor = 2.5m/finerate
-let tend = rampat + rampfor + unit
-alter vnear dc = $&near
-alter vbeyond dc = $&beyond
-alter vrampat dc = $&rampat
-alter vrampfor dc = $&rampfor
-stop when v(out) > $&half
-tran $&tstep $&tend 0 $&tstep
-delete all
-meas tran level find v(ramp) when v(out)=$&half rise=1
-let rise_mv = level*1000
-set rise = "$&rise_mv"
-echo "rise_mv = $rise"
-
-* falling edge, from above
-let start = far
-let near = -short
-let beyond = -long
-let rampat = 3*unit
-let rampfor = (long - short)/coarserate
-let tend = rampat + rampfor + unit
-alter vfrom dc = $&start
-alter vnear dc = $&near
-alter vbeyond dc = $&beyond
-alter vrampat dc = $&rampat
-alter vrampfor dc = $&rampfor
-stop when v(out) < $&half
-tran $&tstep $&tend 0 $&tstep
-delete all
-meas tran coarse find v(ramp) when v(out)=$&half fall=1
-let near = coarse + 1.5m
-let beyond = coarse - 1m
-let rampat = 4*unit
-let rampfor = 2.5m/finerate
-let tend = rampat + rampfor + unit
-alter vnear dc = $&near
-alter vbeyond dc = $&beyond
-alter vrampat dc = $&rampat
-alter vrampfor dc = $&rampfor
-stop when v(out) < $&half
-tran $&tstep $&tend 0 $&tstep
-delete all
-meas tran level find v(ramp) when v(out)=$&half fall=1
-let fall_mv = level*1000
-set fall = "$&fall_mv"
-echo "fall_mv = $fall"
-
-let window_mv = $rise - $fall
+meas tran rising find v(ramp) when v(out)=$&half rise=1
+meas tran falling find v(ramp) when v(out)=$&half fall=1
+let rise_mv = rising*1000
+let fall_mv = falling*1000
+let window_mv = rise_mv - fall_mv
+echo "rise_mv = $&rise_mv"
+echo "fall_mv = $&fall_mv"
 echo "window_mv = $&window_mv"
 quit
 .endc
