@@ -1,5 +1,5 @@
 * behavioural stand-in for the comparator, with known trip point, delays and current
-.subckt comparator VDD VSS INP INN IBIAS FAST TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] CENTER OUT
+.subckt comparator VDD VSS INP INN IBIAS FAST TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] CENTER HYST[1] HYST[0] OUT
 + offset=0 trim_plus=1.5m trim_minus=1.5m gain=1e6
 + rise=10n fall=10n rise04=10n fall04=10n
 + idd_low=20u idd_high=20u idd_trip=20u
