@@ -19,7 +19,7 @@ set xrange [-30:30]
 set xtics 10
 set yrange [-0.1:1.9]
 set grid xtics ytics lc rgb "#d8d8d8"
-set key top left
+set key right center
 
 plot ARG1 index 0 using 1:2 with lines lw 2 lc rgb "#7f7f7f" title "HYST 00", \
      ARG1 index 1 using 1:2 with lines lw 2 lc rgb "#1f5fa8" title "HYST 01", \
