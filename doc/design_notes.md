@@ -466,7 +466,7 @@ These follow from the failures above or from the plan's own numbers. The first t
 | The input pair is drawn as 32 fingers of 10 um a side and the folding sinks as 8 fingers of 3 um | four 80 um segments a side in the common-centroid cross, and an ABBA ABBA row of sinks |
 | A search ends 14 to 15 periods after cal_start rises, not 12 | two-flop synchronisers on cal_start and trim_load and a synchronised reset release, from the review of the search logic |
 | The model's current follows the pair's tanh current with a lag tau into a clamped charge Q, after which OUT switches t0 later, and each edge has its own t0, Q and tau from block steps at 1, 20 and 100 mV | t0 + Q/(gm x overdrive) with Q from the 20 mV step was 72% slow at 1 mV (see Model delay law fitted at one overdrive) |
-| The load cascodes are 20/0.5 um and a 10/4 um low-Vt gate capacitor (MCAPM) sits on the mirror gate | the clamp loop's sensitivity peak (see above) |
+| The load cascodes are 20/0.5 um and a 15/4 um low-Vt gate capacitor (MCAPM, about 0.45 pF) sits on the mirror gate | the clamp loop's sensitivity peak, which the hysteresis' wiring on the folding nodes raised again (see Clamp loop at its stability bound and Hysteresis) |
 | The second stage's threshold spans 0.42 to 0.69 V, not 0.45 to 0.7 V | one common-source device spreads by 0.27 V over the modes and corners (see above) |
 | The bias is drawn as planned, without a reference whose Vds follows the folding node | three attempts at one met neither skew crossing whole without taking a locked corner below its margin (see Crossings) |
 | The search runs at the default reltol, the other time benches at 1e-4 | its codes and trip points do not move with the step, and the search is half of CI (see Time step) |
@@ -474,3 +474,7 @@ These follow from the failures above or from the plan's own numbers. The first t
 | The Schmitt trigger's feedback path is enabled by IN through a copy of XMINV1N | it carries the starving current at the trip point and must draw nothing with MID at VDD (see Slow output edge) |
 | Every mirror output of the bias block and the core's folding sinks sit on one filtered line, NBIAS, behind RFILT (1 MOhm) and MCAPN from the reference node NBREF | the bias lines arrived in the wrong order after a change of FAST and swung OUT across (see Mode changes) |
 | The 19 switched reference units keep their cascode gates on IBIAS in both modes, with no transmission gates | the switched cascode gates kicked IBIAS at a change of FAST (see Mode changes) |
+| The hysteresis' feed unit is dumped to VSS at 00, where the plan switched the pull units' gates off only | PDAC's load then never changes with the setting, and the units' gates are off all the same |
+| The steering devices are driven by NOR gates of the decision and the setting, not by OUT's inverter alone | with both on at 00, Newton's trial points shorted the folding nodes and the servo benches found a false operating point (see Hysteresis) |
+| The benches hold OUT in its state through a 1 Ohm source while a servo finds a trip point with the hysteresis on, where the plan set OUT low by a nodeset | a servo around the hysteresis oscillates in ngspice's transient operating point, and a nodeset did not stop it (see Hysteresis) |
+| The centre row takes both trip points from operating points with OUT held, not from ramps | the trip points of an infinitely slow ramp, at a tenth of the run time on the 30 samples (see Hysteresis) |
