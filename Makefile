@@ -64,13 +64,29 @@ bench-test: build
 loop-test:
 	tclsh tests/bench/run_loop_tests.tcl -build $(BUILD)/loop-test
 
-check: build tests
+# Every configuration runs at once, beside the tests, because the
+# comparator's takes most of the time and the others fit in its shadow. Each
+# writes its own log, printed in turn once all have finished.
+CHECK_DIR := $(BUILD)/check
+
+check: build
+	@rm -rf $(CHECK_DIR) && mkdir -p $(CHECK_DIR)
 	@for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > $(CHECK_DIR)/$$name.log 2>&1; echo $$? > $(CHECK_DIR)/$$name.status ) & \
+	done; \
+	$(MAKE) --no-print-directory tests; tests=$$?; \
+	wait; \
+	failed=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+		cat $(CHECK_DIR)/$$name.log; \
+		test "$$(cat $(CHECK_DIR)/$$name.status 2>/dev/null)" = 0 || { echo "== signoff run $$config failed"; failed=1; }; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	test $$tests = 0 && test $$failed = 0
 
 clean:
 	rm -rf $(BUILD)

@@ -25,15 +25,15 @@ xdrvt1 low 0 0 bench bench trim1 sky130_fd_sc_hd__buf_1
 xdrvt0 low 0 0 bench bench trim0 sky130_fd_sc_hd__buf_1
 xdrvc low 0 0 bench bench center sky130_fd_sc_hd__buf_1
 
-* HYST starts at 00 for the trip point and is set before the ramps
+* HYST is set from the row before the first operating point
 vhyst1 hyst1src 0 0
 vhyst0 hyst0src 0 0
 xdrvh1 hyst1src 0 0 bench bench hyst1 sky130_fd_sc_hd__buf_1
 xdrvh0 hyst0src 0 0 bench bench hyst0 sky130_fd_sc_hd__buf_1
 
-* INP = INN + trip point + ramp. The servo holds the first buffer node at
-* mid-supply in the operating points, then is opened and the trip point
-* with HYST at 00 kept, so the ramp is counted from it.
+* INP = INN + servo + ramp. The servo holds the first buffer node at
+* mid-supply in the operating points and is then opened, so that the ramp
+* alone sets the input.
 vinn innsrc 0 {cm}
 vtrip tripsrc innsrc dc 0
 eservo servo tripsrc xdut.xbuffer.mid midsupply 1
@@ -86,17 +86,6 @@ vholdlevel holdlevel 0 0
 .option reltol=1e-4 trtol=1
 
 .control
-op
-let servo_error = abs(v(xdut.xbuffer.mid) - half)
-if servo_error ge 0.1
-  echo "servo lost with HYST at 00: the first buffer node is $&servo_error V from mid-supply"
-  quit
-end
-let trip = v(servo) - v(tripsrc)
-let trip00_mv = trip*1000
-echo "trip00_mv = $&trip00_mv"
-set trip = "$&trip"
-
 alter vhyst1 dc = $&hyst1level
 alter vhyst0 dc = $&hyst0level
 alter rholdout resistance = 1
@@ -106,7 +95,7 @@ if servo_error ge 0.1
   echo "servo lost with OUT low: the first buffer node is $&servo_error V from mid-supply"
   quit
 end
-let static_rise = v(servo) - v(tripsrc) - $trip
+let static_rise = v(servo) - v(tripsrc)
 set static_rise = "$&static_rise"
 alter vholdlevel dc = $&high
 op
@@ -115,13 +104,24 @@ if servo_error ge 0.1
   echo "servo lost with OUT high: the first buffer node is $&servo_error V from mid-supply"
   quit
 end
-let static_fall = v(servo) - v(tripsrc) - $trip
+let static_fall = v(servo) - v(tripsrc)
 let static_rise_mv = $static_rise*1000
 let static_fall_mv = static_fall*1000
 echo "static_rise_mv = $&static_rise_mv"
 echo "static_fall_mv = $&static_fall_mv"
 
-let below = -far
+* A rising point more than 0.1 mV below the falling one is a dead band,
+* where OUT has no stable state and a ramp sees it oscillate, so that window
+* is the figure. With HYST at 00 the two points agree within microvolts.
+if $static_rise lt static_fall - 0.1m
+  let window_mv = static_rise_mv - static_fall_mv
+  echo "dead band: the rising trip point lies below the falling one"
+  echo "window_mv = $&window_mv"
+  quit
+end
+
+let below = static_fall - far
+let above = $static_rise + far
 let risefrom = $static_rise - 1.5m
 let riseto = $static_rise + 1m
 let fallfrom = static_fall + 1.5m
@@ -129,11 +129,10 @@ let fallto = static_fall - 1m
 alter vbelow dc = $&below
 alter vrisefrom dc = $&risefrom
 alter vriseto dc = $&riseto
-alter vabove dc = $&far
+alter vabove dc = $&above
 alter vfallfrom dc = $&fallfrom
 alter vfallto dc = $&fallto
 alter eservo gain = 0
-alter vtrip dc = $trip
 alter rholdout resistance = 1e12
 save out ramp
 tran $&tstep $&tend 0 $&tstep

@@ -143,6 +143,23 @@ The preamplifier output is clamped about 0.4 V above and below its trip point, s
 
 The buffer's first inverter and its Schmitt trigger are starved from the bias, so that the buffer draws little with the input at the trip point, and four unstarved inverters after the Schmitt trigger drive OUT. Both edges of OUT take at most 0.48 ns from 10% to 90% into one standard-cell input and 20 fF of wire, in both modes and at every corner (0.25 ns fast and 0.32 ns in low power at tt, transition bench on this version). The Schmitt trigger switches with MID, the first inverter's output, at 0.18 to 0.34 V on the way down and 0.34 to 0.58 V on the way up, below mid-supply at every corner, so its output rests at VSS while the input sits at the trip point.
 
+## Hysteresis
+
+HYST[1:0] opens a window between the rising and the falling trip point. The window is made by 6, 12 or 24 pull units, each a copy of one trim DAC base unit, which move between the two folding nodes with OUT, so it follows the trim step over the corners and modes. Its centre stays at the trip point with HYST at 00, because the same units serve both sides. The search logic holds HYST at 00 while it runs, so the code it finds centres the window.
+
+| Corner | Fast, 00 | 01 | 10 | 11 | Low power, 00 | 01 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.41 | 9.39 | 18.45 | 36.79 | 0.25 | 10.26 | 20.33 | 41.08 |
+| ss_cold | 0.37 | 8.42 | 16.51 | 32.89 | 0.29 | 9.37 | 18.53 | 37.31 |
+| ss_hot | 0.39 | 9.76 | 19.22 | 38.36 | 0.23 | 11.23 | 22.30 | 45.02 |
+| ff_hot | 0.37 | 10.03 | 19.69 | 39.32 | 0.22 | 11.49 | 22.84 | 46.23 |
+
+The table gives the rising less the falling trip point in mV, each from a ramp of 0.2 mV/us in fast mode (10 uV/us in low power) from its own side (hysteresis bench). With HYST at 00 the figure is the ramp's own lag. The limits of our rows are 1 mV, 7 to 13 mV, 14 to 26 mV and 28 to 52 mV. On 30 mismatch samples at tt the window's midpoint lies within 0.20 mV of the trip point with HYST at 00 in fast mode and within 0.63 mV in low power.
+
+![OUT against a slow triangle](hysteresis.png)
+
+With HYST at 11 the pull units add 2.0 uA in fast mode and 0.15 uA in low power: the supply at tt is 52.93 uA and 2.819 uA. The delay 20 mV beyond the trip point in effect, from 100 mV beyond the other, is 61.0 to 68.6 ns in fast mode and 777 to 793 ns in low power over the corners (cm 0.3). At HYST 00 the units and their feed draw one DAC unit at most, which is dumped to VSS.
+
 ## Real-number model
 
 `model/comparator.sv` (module `comparator_model`) stands in for the comparator in chip simulation. It has the same pins, with INP and INN as real numbers in volts, and HYST[1:0] for the hysteresis that is being added to the circuit. It reads like its equations:

@@ -392,7 +392,7 @@ The low-power figure leaves 0.34 uA below the limit, or 0.18 uA once the hystere
 
 HYST[1:0] moves 0, 6, 12 or 24 NMOS pull units between the folding nodes. Each unit is a 0.42/12 um NMOS that copies one DAC base unit (86 nA in fast mode and 6.4 nA in low power at tt), so the hysteresis follows the trim step over the corners and modes. With OUT low the units pull from FOLDN, which raises the trip point, and with OUT high from FOLDP, which lowers it. They pull from the node that the overdriven input leaves quiet, so the busy folding branch never loses current to them. The unit length gives the mirror 140 mV of overdrive at ss_cold in fast mode, and its reference sits under a cascode on NCAS, so its Vds follows the folding node that the units see. The feed unit is dumped to VSS at 00, so PDAC's load never changes with the setting. Local NOR gates switch both steering devices off at 00.
 
-The hysteresis bench measures each trip point by a ramp from its own side. It first finds the trip point with HYST at 00, then, with the setting on, the rising and falling trip points of an infinitely slow ramp from two operating points with OUT held low and held high. One transient then starts below the window, moves to 1.5 mV short of the rising point, ramps up at 0.2 mV a time unit to 1 mV beyond it, moves above the window and does the same downwards. The figures are the input where OUT crosses mid-supply on each fine ramp. Halving the ramps' rate and the step cap together moved each trip point by at most 0.08 mV at tt (extracted, `signoff sim signoff/comparator.toml hysteresis --corner tt` against a copy of the deck with both halved):
+The hysteresis bench measures each trip point by a ramp from its own side. With the setting on, it first finds the rising and falling trip points of an infinitely slow ramp from two operating points with OUT held low and held high. One transient then starts below the window, moves to 1.5 mV short of the rising point, ramps up at 0.2 mV a time unit to 1 mV beyond it, moves above the window and does the same downwards. The figures are the input where OUT crosses mid-supply on each fine ramp. Halving the ramps' rate and the step cap together moved each trip point by at most 0.08 mV at tt (extracted, `signoff sim signoff/comparator.toml hysteresis --corner tt` against a copy of the deck with both halved):
 
 | Mode, HYST | Window | Window, halved | Operating points |
 |---|---|---|---|
@@ -401,7 +401,7 @@ The hysteresis bench measures each trip point by a ramp from its own side. It fi
 | low power, 00 | 0.251 mV | 0.153 mV | 0 |
 | low power, 11 | 41.08 mV | 40.99 mV | 40.97 mV |
 
-The window at 00 is the ramp's own lag, which shrinks with the rate, and the ramps end 0.1 to 0.3 mV beyond the operating points' trip points. The centre row takes both trip points from the operating points alone, which gives midpoints within 0.007 mV of the trip point at 00 at tt, and costs a few seconds on each of the 30 samples. A first version of the bench found each trip point with a coarse ramp and then a fine one in four transients, each starting from its own operating point; every operating point of the extracted comparator needs gmin stepping, and with a step cap of a hundredth of a unit the bench took 51 s a run. With the operating points as the coarse estimate, one transient and a cap of a tenth of a unit it takes about 19 s, with the same trip points within 0.1 uV.
+The window at 00 is the ramp's own lag, which shrinks with the rate, and the ramps end 0.1 to 0.3 mV beyond the operating points' trip points. The centre row takes both trip points from the operating points alone, which gives midpoints within 0.007 mV of the trip point at 00 at tt, and costs a few seconds on each of the 30 samples. A first version of the bench found each trip point with a coarse ramp and then a fine one in four transients, each starting from its own operating point; every operating point of the extracted comparator needs gmin stepping, and with a step cap of a hundredth of a unit the bench took 51 s a run. With the operating points as the coarse estimate, one transient and a cap of a tenth of a unit it takes 8 to 18 s, with the same windows within 0.1 uV. In the first CI run the planted fault that inverts the steering made each faulty run oscillate through its ramps for minutes; where the held operating points already show the rising point more than 0.1 mV below the falling one, the bench now gives that dead band as the window and runs no transient.
 
 Five things failed on the way.
 
