@@ -481,11 +481,19 @@ $control
 quit
 .endc
 .end"]
+# Where the servo finds no trip point (the planted fault that breaks low
+# power), that mode prints no hysteresis figures, so its row has no value
+# and fails, while the delay figures still stand.
 foreach {mode level span} $modes {
+    set lost {}
     foreach state {low high} {
         if {[value $run ${mode}_${state}_error transistor_hysteresis] >= 0.1} {
-            fail "transistor_hysteresis: the servo lost the first buffer node in $mode mode with OUT held $state; see [file join $folder transistor_hysteresis.log]"
+            lappend lost $state
         }
+    }
+    if {[llength $lost] > 0} {
+        puts "transistor_hysteresis: the servo lost the first buffer node in $mode mode with OUT held [join $lost { and }], so that mode has no hysteresis figures; see [file join $folder transistor_hysteresis.log]"
+        continue
     }
     set transistor_window [expr {1000*([value $run ${mode}_rising_mv transistor_hysteresis] - [value $run ${mode}_falling_mv transistor_hysteresis])}]
     if {$transistor_window <= 0} {
