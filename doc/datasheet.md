@@ -149,10 +149,10 @@ HYST[1:0] opens a window between the rising and the falling trip point. The wind
 
 | Corner | Fast, 00 | 01 | 10 | 11 | Low power, 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.41 | 9.39 | 18.45 | 36.79 | 0.25 | 10.26 | 20.33 | 41.08 |
-| ss_cold | 0.37 | 8.42 | 16.51 | 32.89 | 0.29 | 9.37 | 18.53 | 37.31 |
-| ss_hot | 0.39 | 9.76 | 19.22 | 38.36 | 0.23 | 11.23 | 22.30 | 45.02 |
-| ff_hot | 0.37 | 10.03 | 19.69 | 39.32 | 0.22 | 11.49 | 22.84 | 46.23 |
+| tt | 0.41 | 9.39 | 18.44 | 36.77 | 0.25 | 10.26 | 20.33 | 41.08 |
+| ss_cold | 0.37 | 8.42 | 16.51 | 32.87 | 0.29 | 9.37 | 18.53 | 37.31 |
+| ss_hot | 0.39 | 9.76 | 19.22 | 38.35 | 0.23 | 11.23 | 22.29 | 45.02 |
+| ff_hot | 0.37 | 10.03 | 19.69 | 39.31 | 0.22 | 11.49 | 22.86 | 46.23 |
 
 The table gives the rising less the falling trip point in mV, each from a ramp of 0.2 mV/us in fast mode (10 uV/us in low power) from its own side (hysteresis bench). With HYST at 00 the figure is the ramp's own lag. The limits of our rows are 1 mV, 7 to 13 mV, 14 to 26 mV and 28 to 52 mV. On 30 mismatch samples at tt the window's midpoint lies within 0.20 mV of the trip point with HYST at 00 in fast mode and within 0.63 mV in low power.
 
@@ -162,7 +162,7 @@ With HYST at 11 the pull units add 2.0 uA in fast mode and 0.15 uA in low power:
 
 ## Real-number model
 
-`model/comparator.sv` (module `comparator_model`) stands in for the comparator in chip simulation. It has the same pins, with INP and INN as real numbers in volts, and HYST[1:0] for the hysteresis that is being added to the circuit. It reads like its equations:
+`model/comparator.sv` (module `comparator_model`) stands in for the comparator in chip simulation. It has the same pins, with INP and INN as real numbers in volts. It reads like its equations:
 
     trip    = offset + step * code - (CENTER ? sign * step / 2 : 0) + (OUT ? -1 : 1) * units(HYST) * step / 2
     current = imax * tanh(gm * (INP - INN - trip) / imax)
@@ -178,31 +178,31 @@ Each edge has its own t0, Q and tau (rising when the current is positive), and e
 
 HYST pulls N units of half a trim step each from the quiet folding node, with N of 0, 6, 12 and 24 for HYST 00, 01, 10 and 11, so the trip point moves up by N/2 steps while OUT is low and down by N/2 steps while OUT is high, and the hysteresis (rising trip point less falling) is N steps. A slow triangle into the model (`bench/model/model_tb.sv` with `+hysteresis` and the tt parameters below) gives 24.08 steps at HYST 11 and 0.08 at HYST 00 in fast mode, and 24.06 and 0.06 in low power. The 0.08 step is the triangle's own lag, and the model tests hold both settings within 0.2 step of 24 and 0.
 
-The model bench (`model` in `signoff/comparator.toml`) takes the parameters from block runs at each corner, with every block extracted. With the core's output held at the back end's threshold, a servo gives the trip points at codes 0 and +-15, AC from the input gives gm, and the current with the input 300 mV to either side gives imax. With the output let go, the core and back end are stepped from 100 mV beyond the trip point to 1, 20 and 100 mV on the other side, and OUT's delays at the three overdrives set each edge's t0, Q and tau. The law goes through the delays at 1 and 100 mV, and t0 (at least zero) makes it go through 20 mV as well, or as close as it can come. The parameters at cm 0.3 V (`signoff sim signoff/comparator.toml model --corner C` on this version):
+The model bench (`model` in `signoff/comparator.toml`) takes the parameters from block runs at each corner, with every block extracted. With the core's output held at the back end's threshold, a servo gives the trip points at codes 0 and +-15, AC from the input gives gm, and the current with the input 300 mV to either side gives imax. With the output let go, the core and back end are stepped from 100 mV beyond the trip point to 1, 20 and 100 mV on the other side, and OUT's delays at the three overdrives set each edge's t0, Q and tau. The law goes through the delays at 1 and 100 mV, and t0 (at least zero) makes it go through 20 mV as well, or as close as it can come. The parameters at cm 0.3 V (model bench, CI run):
 
 | Corner | Mode | offset (mV) | step (mV) | gm (uS) | imax (uA) | rising t0 (ns) | rising Q (fC) | rising tau (ns) | falling t0 (ns) | falling Q (fC) | falling tau (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | -0.003 | 1.533 | 110.9 | 11.8 | 28.92 | 22.91 | 17.79 | 0 | 21.37 | 86.2 |
-| tt | low power | 0.084 | 1.731 | 7.483 | 0.5925 | 457.4 | 14.25 | 190.7 | 0 | 20.62 | 855.4 |
-| ss_cold | fast | -0.305 | 1.395 | 122 | 11.78 | 34.22 | 20.99 | 15.73 | 0 | 32.2 | 48.34 |
-| ss_cold | low power | -0.049 | 1.579 | 8.127 | 0.5913 | 523 | 14.45 | 124.6 | 0 | 32.25 | 416.2 |
-| ss_hot | fast | -0.080 | 1.620 | 105.1 | 11.8 | 27.16 | 25.99 | 23.72 | 0 | 8.785 | 226.5 |
-| ss_hot | low power | 0.084 | 1.930 | 6.679 | 0.5931 | 412.3 | 15.6 | 283.2 | 0 | 10.68 | 1631 |
-| ff_hot | fast | 0.172 | 1.622 | 104.5 | 11.77 | 27.81 | 22.3 | 20.9 | 2.094 | 0.2716 | 8918 |
-| ff_hot | low power | 0.197 | 1.935 | 6.731 | 0.5925 | 460.4 | 13.24 | 265.7 | 3.807 | 7.069 | 3130 |
+| tt | fast | -0.003 | 1.533 | 110.9 | 11.8 | 28.56 | 24.01 | 18.66 | 0 | 18.63 | 114.1 |
+| tt | low power | 0.084 | 1.732 | 7.484 | 0.5926 | 447.5 | 14.23 | 231.2 | 0 | 17.52 | 1160 |
+| ss_cold | fast | -0.305 | 1.370 | 122 | 11.78 | 33.88 | 20.75 | 19.12 | 0 | 31.13 | 57.14 |
+| ss_cold | low power | -0.049 | 1.566 | 8.127 | 0.5914 | 504.9 | 14.4 | 167.1 | 0 | 31.45 | 490.8 |
+| ss_hot | fast | -0.080 | 1.603 | 105.1 | 11.8 | 27.01 | 27.77 | 23.74 | 0 | 3.787 | 605.7 |
+| ss_hot | low power | 0.084 | 1.905 | 6.68 | 0.5931 | 405.8 | 15.65 | 317.2 | 0 | 6.428 | 3106 |
+| ff_hot | fast | 0.172 | 1.647 | 104.5 | 11.77 | 27.33 | 23.22 | 22.56 | 4.769 | 0.115 | 1.903e+04 |
+| ff_hot | low power | 0.197 | 1.954 | 6.731 | 0.5925 | 448.9 | 13.34 | 309.9 | 0 | 1.147 | 2.266e+04 |
 
-At ff_hot the fast falling edge follows the square root of the current over the whole range, which the law reaches only as tau grows and Q shrinks, so its values there are large and small, and the law is 5% fast at 20 mV on that edge.
+At ss_hot and ff_hot the falling edges follow the square root of the current over the whole range, which the law reaches only as tau grows and Q shrinks, so their values there are large and small, and at ff_hot the law is 7% fast at 20 mV in fast mode on that edge.
 
 The model's delay against the transistors', each the worse edge after a step from 100 mV on the other side, from the same runs. The 20 mV figure in fast mode is the locked row `model_delay` and comes from the delay bench's timeline. The other four are the figures of our rows, at most 20% each (`model.delay_error_1mv_pct`, `model.delay_error_100mv_pct`, `model.lp_delay_error_1mv_pct` and `model.lp_delay_error_20mv_pct`), each step from an operating point. Each cell gives the model, the transistors and the error.
 
 | Corner | Fast, 1 mV | Fast, 20 mV | Fast, 100 mV | Low power, 1 mV | Low power, 20 mV |
 |---|---|---|---|---|---|
-| tt | 275.3 / 277.7 ns, 0.86% | 52.4 / 52.96 ns, 1.1% | 39.57 / 39.96 ns, 0.97% | 3.598 / 3.61 us, 0.33% | 688.6 / 690.6 ns, 0.28% |
-| ss_cold | 312.3 / 314.8 ns, 0.8% | 54.29 / 55.05 ns, 1.4% | 43.56 / 44.24 ns, 1.5% | 4.384 / 4.396 us, 0.26% | 711.2 / 712.3 ns, 0.15% |
-| ss_hot | 298.1 / 299.9 ns, 0.62% | 56.48 / 57.21 ns, 1.3% | 40.4 / 40.84 ns, 1.1% | 3.031 / 3.04 us, 0.27% | 718 / 720.1 ns, 0.29% |
-| ff_hot | 262 / 263.9 ns, 0.72% | 53.32 / 55.1 ns, 3.2% | 39.33 / 39.73 ns, 1% | 2.971 / 2.973 us, 0.06% | 729.7 / 731.2 ns, 0.2% |
+| tt | 271.5 / 274 ns, 0.9% | 53.18 / 54.78 ns, 2.9% | 39.74 / 40.14 ns, 1% | 3.442 / 3.459 us, 0.5% | 697.3 / 697.1 ns, 0.028% |
+| ss_cold | 312.2 / 314.8 ns, 0.82% | 55.43 / 55.74 ns, 0.56% | 44.02 / 44.08 ns, 0.14% | 4.36 / 4.374 us, 0.32% | 715.4 / 718.6 ns, 0.44% |
+| ss_hot | 314.9 / 314.7 ns, 0.065% | 57.53 / 58.25 ns, 1.2% | 40.74 / 41.18 ns, 1.1% | 3.067 / 3.074 us, 0.24% | 726.8 / 728.5 ns, 0.23% |
+| ff_hot | 272 / 273.6 ns, 0.6% | 54.28 / 58.38 ns, 7% | 39.53 / 39.94 ns, 1% | 2.837 / 2.846 us, 0.3% | 737.5 / 739.4 ns, 0.25% |
 
-Between and below the three overdrives the law was checked at tt, where it is 7.6% fast at 5 mV and 5.7% slow at 0.4 mV in fast mode (96.7 against 104.6 ns, 568 against 537 ns), and 2.8% fast and 5.2% slow in low power (1.20 against 1.23 us, 7.74 against 7.36 us), with the transistors stepped from an operating point as in the model bench. The law of t0 + Q/(gm x overdrive) that the model had before gave 479 ns against 278 ns at 1 mV (+73%) and 34.8 ns against 40.0 ns at 100 mV (-13%) at tt in fast mode, and was 14 to 113% slow at 1 mV over the corners and modes. The offset is the nominal one. Mismatch moves it by about 1.4 mV (1 sigma, 100 samples at tt), so a chip-level run should draw its own offset.
+The model's hysteresis at HYST 11 (24 trim steps of its own) lies within 1.12 to 1.33% of the transistors' window in fast mode and 1.65 to 1.91% in low power over the corners, where the transistors' trip points come from operating points with OUT held in each state (`model.hysteresis_error_pct` and `model.lp_hysteresis_error_pct`, CI run). Between and below the three overdrives the law was checked at tt on the version before the hysteresis was drawn into the core (not rerun since), where it is 7.6% fast at 5 mV and 5.7% slow at 0.4 mV in fast mode (96.7 against 104.6 ns, 568 against 537 ns), and 2.8% fast and 5.2% slow in low power (1.20 against 1.23 us, 7.74 against 7.36 us), with the transistors stepped from an operating point as in the model bench. The law of t0 + Q/(gm x overdrive) that the model had before gave 479 ns against 278 ns at 1 mV (+73%) and 34.8 ns against 40.0 ns at 100 mV (-13%) at tt in fast mode, and was 14 to 113% slow at 1 mV over the corners and modes. The offset is the nominal one. Mismatch moves it by about 1.4 mV (1 sigma, 100 samples at tt), so a chip-level run should draw its own offset.
 
 ## Area
 

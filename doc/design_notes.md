@@ -251,6 +251,10 @@ The spread comes from the 20 times current step between the modes and from the N
 
 The first sign-off run with every block drawn took 25.7 min for the comparator's table alone on eight cores, against about 7 min before. The calibration's 240 runs took 6,600 CPU seconds of its 12,000. Each run's transient went from 3,675 Newton iterations to 4,995: reltol 1e-4 added about a third, and the extracted bias, second stage and output buffer the rest: they bring 155 devices (the bias block's 129 are mostly dummies and fingers) and 363 wiring capacitors, where their schematics had 89 devices and five estimated wire loads. Under eight parallel runs a calibration run took 27.5 s, against 13 s alone. Three changes won the time back. The search keeps the default reltol (see Time step). Its step may grow to a fifth of a period between clock edges, where nothing moves, which took its timepoints from 1,330 to 1,099. And the comparator's simulations run with KLU, which factors the extracted netlists' sparse matrices about a fifth faster (8.1 s against 9.9 s for one search alone) with the same figures to the last printed digit. The CI run of that version took 20 min 27 s on a clean clone on eight cores, with the comparator's sign-off table at 937 s and its three faults at 175 s, and every figure of the table came out as in the first run with every block drawn. With the Schmitt trigger, the NBIAS filter, the new function and transition benches and trtol 1 in the time benches, the CI run took 13 min 25 s, with the comparator's table at 580 s (the calibration's 240 runs spanned 253 s of it, the trim bench's 114 s, the delay bench's 89 s, the function bench's 64 s) and its faults at 111 s. A second CI run of the same version on a clean clone, on another eight-core machine, took 23 min 18 s, with the comparator's table at 1,083 s (calibration 503 s, trim 220 s, delay 170 s, function 129 s) and its faults at 198 s. Every stage took about twice as long and every figure of the table came out the same, so the wall time moves with the machine by about a factor of two (a further run on the second machine, after two changes to the rule checker's and the stability bench's code that leave their figures as they were, took 24 min 5 s with the same figures), and the shorter time of the run before cannot be laid to the changes; we have not timed the changes apart on one machine.
 
+## CI time with the hysteresis
+
+The hysteresis added 134 runs to the comparator's table (32 hysteresis, 60 centre, 8 folding, 16 rules, 8 delay, 8 stability and 2 supply runs) and heavier model runs, and the extracted core grew from about 210 to 312 devices. The first CI run of this version was stopped after 46 minutes on this machine: its table alone took 1,795 s at about eight cores' load throughout (14,163 CPU seconds by the runs' own times: calibration 5,288, trim 2,347, delay 1,110, hysteresis 851, drift 846, model 841, function 635, centre 620, rules 539), and the planted fault that inverts the hysteresis made each faulty run oscillate for minutes. On this machine a calibration run of the version before the hysteresis and one of this version both took about 31 s under eight parallel runs (`signoff sim signoff/comparator.toml calibration --corner tt --samples 8 --at fast=1` on each), where the CI run of the version before spent 503 s on its 240 calibration runs, about 17 s for each eight, so this machine is slower and the old version alone would likely not have kept under 30 minutes here. Three changes won the time back: the hysteresis bench takes its coarse trip points from held operating points and runs one transient (51 s to 8 to 18 s a run), the held operating points reveal a dead band without a transient, and the five sign-off configurations run side by side with the tests. The final CI run of this version took 29 min 30 s on a clean clone on eight cores, with the comparator's table at 1,537 s and its faults at 213 s.
+
 ## Slow output edge
 
 The output inverter pulled OUT up through one PBIAS unit, so OUT rose in 38.5 ns (10 to 90%) in fast mode and 860 ns in low power at tt, and in 72.6 ns and 1.49 us with 20 fF of wire beside the one-cell load. The buffer now keeps the starved first inverter as it was and follows it with a starved Schmitt trigger and four unstarved inverters, the last of which drives OUT.
@@ -390,7 +394,7 @@ The low-power figure leaves 0.34 uA below the limit, or 0.18 uA once the hystere
 
 ## Hysteresis
 
-HYST[1:0] moves 0, 6, 12 or 24 NMOS pull units between the folding nodes. Each unit is a 0.42/12 um NMOS that copies one DAC base unit (86 nA in fast mode and 6.4 nA in low power at tt), so the hysteresis follows the trim step over the corners and modes. With OUT low the units pull from FOLDN, which raises the trip point, and with OUT high from FOLDP, which lowers it. They pull from the node that the overdriven input leaves quiet, so the busy folding branch never loses current to them. The unit length gives the mirror 140 mV of overdrive at ss_cold in fast mode, and its reference sits under a cascode on NCAS, so its Vds follows the folding node that the units see. The feed unit is dumped to VSS at 00, so PDAC's load never changes with the setting. Local NOR gates switch both steering devices off at 00.
+HYST[1:0] moves 0, 6, 12 or 24 NMOS pull units between the folding nodes. Each unit is a 0.42/12 um NMOS that copies one DAC base unit (86 nA in fast mode and 6.4 nA in low power at tt), so the hysteresis follows the trim step over the corners and modes. With OUT low the units pull from FOLDN, which raises the trip point, and with OUT high from FOLDP, which lowers it. They pull from the node that the overdriven input leaves quiet, so the busy folding branch never loses current to them. The unit length gives the mirror 140 mV of overdrive at ss_cold in fast mode (a lone 0.42/12 um device at 86 nA), and its reference sits under a cascode on NCAS, so its Vds follows the folding node that the units see. The feed unit is dumped to VSS at 00, so PDAC's load never changes with the setting. Local NOR gates switch both steering devices off at 00.
 
 The hysteresis bench measures each trip point by a ramp from its own side. With the setting on, it first finds the rising and falling trip points of an infinitely slow ramp from two operating points with OUT held low and held high. One transient then starts below the window, moves to 1.5 mV short of the rising point, ramps up at 0.2 mV a time unit to 1 mV beyond it, moves above the window and does the same downwards. The figures are the input where OUT crosses mid-supply on each fine ramp. Halving the ramps' rate and the step cap together moved each trip point by at most 0.08 mV at tt (extracted, `signoff sim signoff/comparator.toml hysteresis --corner tt` against a copy of the deck with both halved):
 
@@ -409,7 +413,9 @@ Five things failed on the way.
 - With the steering driven from OUT alone, the rules bench's first operating point at tt in fast mode found the servo's outer solution (the input 0.9 V low and MID at a rail), although nothing pulled at 00. Newton's trial points with OUT between the rails turned both steering devices half on and shorted the folding nodes. The NOR gates now hold both off at 00, and the benches' operating points at 00 are as before.
 - With HYST at 11, a servo operating point never converged at cm 0 in low power: the servo and the hysteresis make a relaxation oscillator, and ngspice's transient operating point ran for over ten minutes. Every bench that needs the trip point in effect with the hysteresis on (rules, supply, delay, folding, stability, centre) holds OUT low through a 1 Ohm source while the servo settles, where OUT rests anyway with MID at mid-supply, and lets it go, or holds it in the state the input calls for, before anything else.
 - The reference cascode was drawn 2 um long so that its current density matched the folding cascodes', but the rule checker groups it with them, whose length is 1 um, and flagged unequal lengths. It is 1 um now; its reference then sits about 30 mV above the folding node in fast mode, well within the rules' 100 mV.
-- Drawn, the hysteresis added the steering devices and about 75 um of track to each folding node, and the clamp loop's peak at ff_hot rose to 1.301 in fast mode with HYST at 00 (1.309 at 11). The gate capacitor on MIRR is now 15/4 um (about 0.45 pF), which brought the peaks to 1.276 and 1.289 (`signoff sim signoff/comparator.toml stability --corner ff_hot`), and the 20 mV delay at ss_hot, cm 0.6 moved from 57.6 to 58.6 ns.
+- Drawn, the hysteresis added the steering devices and about 75 um of track to each folding node, and the clamp loop's peak at ff_hot rose to 1.301 in fast mode with HYST at 00 (1.309 at 11). The gate capacitor on MIRR is now 15/4 um (about 0.45 pF), which brought the peaks to 1.276 and 1.289 (`signoff sim signoff/comparator.toml stability --corner ff_hot`), and the 20 mV delay at ss_hot, cm 0.6 moved from 57.6 ns (the previous CI run) to 58.6 ns (`signoff sim signoff/comparator.toml delay --corner ss_hot`).
+
+The model bench's hysteresis figures failed once more. Under the planted fault that swaps the second stage's bias pins, the servo finds no trip point in low power at ff_hot, and the bench stopped there, so the fault counted as a crash rather than a catch. A mode whose servo is lost now prints no hysteresis figures, which leaves its row without a value (a failure in a normal run), and the delay figures stand (`model_delay` 97.3% under the fault at ff_hot, `signoff sim signoff/comparator.toml model --corner ff_hot` on a patched copy).
 
 ## Folding branch under overdrive
 
