@@ -421,7 +421,9 @@ The model bench's hysteresis figures failed once more. Under the planted fault t
 
 Our row holds each folding cascode to a quarter of its balanced current at 100 mV of overdrive either way, codes -15 and +15, HYST 11. At code -15 and 100 mV above the trip point the FOLDN branch carries the sink less the whole tail and the whole DAC, while its balanced current includes half the pull units' current. In fast mode it keeps 0.39 to 0.45 of it, but in low power, where the DAC is a larger part of the tail (k of 0.6 against 0.45), it keeps 0.248 at tt, 0.227 at ff_hot, 0.271 at ss_cold and 0.338 at ss_hot (schematic, `signoff sim signoff/comparator.toml folding --schematic`). The pull units themselves take nothing from the busy node.
 
-Attempt 1 cut the low-power DAC only, by narrowing the low-power unit of the DAC reference sink (XMSNKD3) from 1.2 um to 1.0 and 0.8 um. At 1.0 um the branch kept 0.269 at tt and 0.248 at ff_hot, and at 0.8 um (with ff_hot left out, its run did not converge before the bench's operating points held OUT) 0.282 at tt, 0.305 at ss_cold and 0.371 at ss_hot, but the low-power trim span at ss_cold fell from 23.03 to 20.19 mV on the nominal schematic (`signoff sim signoff/comparator.toml trim --corner ss_cold --schematic --samples 0`), which on the mismatch samples (least 20.43 mV at 1.2 um) would leave the locked 18 mV floor without margin. The sink stays at 1.2 um, and the row stays pending. A larger low-power sink would cost 0.11 to 0.22 uA of the 0.18 uA left under the low-power supply limit with HYST at 11.
+Attempt 1 cut the low-power DAC only, by narrowing the low-power unit of the DAC reference sink (XMSNKD3) from 1.2 um to 1.0 and 0.8 um. At 1.0 um the branch kept 0.269 at tt and 0.248 at ff_hot, and at 0.8 um (with ff_hot left out, its run did not converge before the bench's operating points held OUT) 0.282 at tt, 0.305 at ss_cold and 0.371 at ss_hot, but the low-power trim span at ss_cold fell from 23.03 to 20.19 mV on the nominal schematic (`signoff sim signoff/comparator.toml trim --corner ss_cold --schematic --samples 0`), which on the mismatch samples (least 20.43 mV at 1.2 um) would leave the locked 18 mV floor without margin. The sink stays at 1.2 um.
+
+Attempts 2 and 3 gave the folding sinks more current instead, on a copy of the schematic netlist in which both modes' sinks grew (an LP-only unit would need a switched gate line from the bias block). With a ninth 3 um finger a side (12.5% more) the branch kept 0.368 at tt and 0.354 at ff_hot in low power, but the low-power supply with HYST at 11 rose to 3.036 uA at tt, over the specification's 3 uA. With 3.15 um fingers (about 5% more) it kept 0.318 and 0.297, and the supply with HYST at 11 was 2.936 uA in low power and 55.05 uA in fast mode (`signoff sim signoff/comparator.toml folding --schematic --at fast=0` at tt and ff_hot, `supply --schematic --at hyst=3` at tt). That meets both rows, but leaves the low-power supply 2% under its limit, which the plan asks us not to do, and every row rests on the sinks, so it was not taken. The row stays pending with its best figure, 0.231 at ff_hot in low power (CI run), after three recorded attempts. A 5% larger sink would be the fix if another 0.1 uA of low-power current can come down elsewhere.
 
 ## Model delay law fitted at one overdrive
 
