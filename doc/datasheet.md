@@ -31,32 +31,32 @@ The figures here are simulated with every block (bias, core, second stage and ou
 
 | Parameter | Condition | Typical | Worst over the corners | Limit |
 |---|---|---|---|---|
-| Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 53 ns | 57.6 ns (ss_hot) | 80 ns |
-| Delay at 20 mV overdrive | low-power mode | 692 ns | 734 ns (ff_hot) | 3 us |
-| Delay at 0.4 mV overdrive | fast mode | 581 ns | 631 ns (ss_cold) | |
-| Delay at 0.4 mV overdrive | low-power mode | 7.4 us | 9.2 us (ss_cold) | |
-| Supply current | fast mode, worst of OUT low, OUT high and the input at the trip point (supply bench, this version) | 50.8 uA | | 60 uA |
-| Supply current | low-power mode, same states | 2.66 uA | | 3 uA |
-| Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.17 mV (1.43 mV on 100 samples) | | 4 mV |
-| Trim range on each side | 30 samples a corner, both modes | 22.0 mV (least at tt) | 19.9 mV (ss_cold, fast) | 18 mV |
-| Trim step (range / 15) | | 1.5 mV | 2.2 mV (ff_hot, low power) | |
-| Residual offset after the search | 30 samples, cm 0.3 V, both modes | 0.88 mV (worst of 60 at tt) | 0.99 mV (ss_hot) | 2 mV |
+| Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 55 ns | 58.7 ns (ff_hot) | 80 ns |
+| Delay at 20 mV overdrive | low-power mode | 699 ns | 742 ns (ff_hot) | 3 us |
+| Delay at 0.4 mV overdrive | fast mode | 519 ns | 618 ns (ss_cold) | |
+| Delay at 0.4 mV overdrive | low-power mode | 7.4 us | 9.1 us (ss_cold) | |
+| Supply current | fast mode, worst of OUT low, OUT high and the input at the trip point, HYST 00 | 50.9 uA | | 60 uA |
+| Supply current | low-power mode, same states | 2.67 uA | | 3 uA |
+| Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.61 mV | | 4 mV |
+| Trim range on each side | 30 samples a corner, both modes | 21.6 mV (least at tt) | 19.0 mV (ss_cold, fast) | 18 mV |
+| Trim step (range / 15) | | 1.5 mV | 2.1 mV (ff_hot, low power) | |
+| Residual offset after the search | 30 samples, cm 0.3 V, both modes | 0.91 mV (worst of 60 at tt) | 1.02 mV (ss_hot) | 2 mV |
 | Least saturation margin of a rule-bound device | at the trip point, cm 0 and 0.6 V, both modes, trim codes -15, 0 and +15 | 89 mV | 59 mV (ss_cold) | 50 mV |
-| Clamp loop, peak of 1/abs(1+T) | upper clamp conducting, both modes, 20, 100 and 300 mV of overdrive | 1.288 | 1.291 (ff_hot, fast, 300 mV) | 1.3 |
-| Offset drift, -40 to 85 C | code found by the search at 27 C in fast mode, tt, cm 0.3 V, 30 samples | | 0.46 mV (largest of 30) | 1.5 mV (stretch) |
+| Clamp loop, peak of 1/abs(1+T) | upper clamp conducting, both modes, 20, 100 and 300 mV of overdrive | 1.276 | 1.281 (ff_hot, low power) | 1.3 |
+| Offset drift, -40 to 85 C | code found by the search at 27 C in fast mode, tt, cm 0.3 V, 30 samples | | 0.55 mV (largest of 30) | 1.5 mV (stretch) |
 
 Each corner in the CI run (delays are the worse edge and the worse of cm 0 and 0.6 V; residual and trim range over the 30 samples and both modes):
 
 | Corner | 20 mV delay, fast | 20 mV delay, low power | 0.4 mV, fast | 0.4 mV, low power | Least trim range | Worst residual | Least saturation margin |
 |---|---|---|---|---|---|---|---|
-| tt | 53.2 ns | 692 ns | 581 ns | 7.4 us | 22.0 mV | 0.88 mV | 89 mV |
-| ss_cold | 55.2 ns | 708 ns | 631 ns | 9.2 us | 19.9 mV | 0.86 mV | 59 mV |
-| ss_hot | 57.6 ns | 724 ns | 594 ns | 5.9 us | 23.4 mV | 0.99 mV | 89 mV |
-| ff_hot | 55.4 ns | 734 ns | 516 ns | 5.7 us | 23.4 mV | 0.97 mV | 76 mV |
+| tt | 55.2 ns | 699 ns | 519 ns | 7.4 us | 21.6 mV | 0.91 mV | 89 mV |
+| ss_cold | 56.4 ns | 720 ns | 618 ns | 9.1 us | 19.0 mV | 0.94 mV | 59 mV |
+| ss_hot | 58.6 ns | 733 ns | 600 ns | 5.9 us | 22.8 mV | 1.02 mV | 95 mV |
+| ff_hot | 58.7 ns | 742 ns | 521 ns | 5.7 us | 23.4 mV | 0.93 mV | 76 mV |
 
-The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power), and it takes at most 0.63 of a period in fast mode and 0.46 in low power.
+The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power), and it takes at most 0.62 of a period in fast mode and 0.46 in low power.
 
-The supply current is highest with the input held at the trip point, where the buffer's first inverter and Schmitt trigger conduct their starving current. It was taken at every corner by the supply bench (`signoff sim signoff/comparator.toml supply --corner C`, this version), although only tt has a limit:
+The supply current is highest with the input held at the trip point, where the buffer's first inverter and Schmitt trigger conduct their starving current. It was taken at every corner by the supply bench (`signoff sim signoff/comparator.toml supply --corner C`) on the version before the hysteresis, although only tt has a limit. At HYST 00 the hysteresis adds its feed unit, one DAC unit (about 0.09 uA in fast mode and 6 nA in low power), which gives the 50.9 and 2.668 uA of the CI run at tt:
 
 | Corner | Fast mode, trip point | OUT low | OUT high | Low power, trip point | OUT low | OUT high |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The supply current is highest with the input held at the trip point, where the b
 
 The peak is narrow. Within 0.05 mV above the trip point the current has fallen to the OUT-high level, and it drifts down slowly beyond that.
 
-The current goes to the branches below at the trip point (operating points of the rules bench at code 0 and cm 0, in uA). The rows of the bias block and the DAC units come from `signoff sim signoff/comparator.toml rules --corner C --samples 0` on this version, the others from the CI run, and the totals are the supply bench's figures above. The folding sinks and cascodes carry current that the tail and the load mirror bring, so they are not counted again in the total. Each sink is 8 fingers of 3 um, and a 3 um finger carries 2.17 times a 1.5 um NBIAS unit, because the kit models the narrow-width effect.
+The current goes to the branches below at the trip point (operating points of the rules bench at code 0 and cm 0, in uA). The rows of the bias block and the DAC units come from `signoff sim signoff/comparator.toml rules --corner C --samples 0` and the others from the CI run, both on the version before the hysteresis, and the totals are the supply bench's figures above. The folding sinks and cascodes carry current that the tail and the load mirror bring, so they are not counted again in the total. Each sink is 8 fingers of 3 um, and a 3 um finger carries 2.17 times a 1.5 um NBIAS unit, because the kit models the narrow-width effect.
 
 | Branch | Fast, tt | Fast, ss_cold | Low power, tt | Low power, ss_cold |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ The current goes to the branches below at the trip point (operating points of th
 | each folding sink (not in the total) | 17.3 | 18.0 | 0.87 | 0.90 |
 | each folding cascode (not in the total) | 11.3 | 12.0 | 0.57 | 0.60 |
 
-The output clamp closes a loop through the folding stage's 1:1 load mirror while it conducts. Its loop gain is 0.97 to 0.99 at low frequency, below unity on the nominal netlists but above it on some mismatch samples, so the loop is judged by the peak of 1/abs(1+T), which stays defined either way. A gate capacitor on the mirror's gate makes the mirror pole dominant. The stability bench takes the loop at 20, 100 and 300 mV of overdrive, which set how hard the clamp conducts, and judges the highest peak. The peak is 1.263 to 1.291 over the corners and modes (1.288 fast and 1.284 in low power at tt), highest at 300 mV in fast mode and at 100 or 300 mV in low power, with gain margins of 15.8 to 16.9 dB. At ff_hot, the worst corner, 12 mismatch samples give 1.287 to 1.294 in fast mode and 1.283 to 1.296 in low power, where one sample crosses unity (`signoff sim signoff/comparator.toml stability --corner ff_hot --samples 12 --at fast=1`, and `fast=0`, on this version). A peak of 1.3 keeps a phase margin of at least 45 degrees at any crossing.
+The output clamp closes a loop through the folding stage's 1:1 load mirror while it conducts. Its loop gain is 0.97 to 0.99 at low frequency, below unity on the nominal netlists but above it on some mismatch samples, so the loop is judged by the peak of 1/abs(1+T), which stays defined either way. A gate capacitor on the mirror's gate makes the mirror pole dominant. The stability bench takes the loop at 20, 100 and 300 mV of overdrive, which set how hard the clamp conducts, and judges the highest peak. The peak is 1.252 to 1.281 over the corners and modes (1.275 fast and 1.276 in low power at tt, CI run), highest at 300 mV in fast mode and at 100 or 300 mV in low power, with gain margins of 16.2 to 17.2 dB. At ff_hot, the worst corner, 12 mismatch samples give 1.287 to 1.294 in fast mode and 1.283 to 1.296 in low power, where one sample crosses unity (`signoff sim signoff/comparator.toml stability --corner ff_hot --samples 12 --at fast=1`, and `fast=0`, on the version before the hysteresis, not rerun since). A peak of 1.3 keeps a phase margin of at least 45 degrees at any crossing.
 
 ## Mode changes
 
@@ -137,11 +137,11 @@ A self-checking testbench runs the logic around the real-number model (`logic` i
 
 ![Delay against overdrive](delay.png)
 
-The delay falls with overdrive as the preamplifier's output current grows, from 562 ns at 0.4 mV to 53 ns at 20 mV and 40 ns at 100 mV in fast mode, and from 7.4 us to 691 ns and 571 ns in low power (worse edge, from 100 mV on the other side).
+The delay falls with overdrive as the preamplifier's output current grows, from 512 ns at 0.4 mV to 54 ns at 20 mV and 40 ns at 100 mV in fast mode, and from 7.4 us to 698 ns and 570 ns in low power (worse edge, from 100 mV on the other side, `make plots` on this version).
 
 The preamplifier output is clamped about 0.4 V above and below its trip point, so an overdrive of 100 mV does not leave it far from where the next decision starts.
 
-The buffer's first inverter and its Schmitt trigger are starved from the bias, so that the buffer draws little with the input at the trip point, and four unstarved inverters after the Schmitt trigger drive OUT. Both edges of OUT take at most 0.48 ns from 10% to 90% into one standard-cell input and 20 fF of wire, in both modes and at every corner (0.25 ns fast and 0.32 ns in low power at tt, transition bench on this version). The Schmitt trigger switches with MID, the first inverter's output, at 0.18 to 0.34 V on the way down and 0.34 to 0.58 V on the way up, below mid-supply at every corner, so its output rests at VSS while the input sits at the trip point.
+The buffer's first inverter and its Schmitt trigger are starved from the bias, so that the buffer draws little with the input at the trip point, and four unstarved inverters after the Schmitt trigger drive OUT. Both edges of OUT take at most 0.57 ns from 10% to 90% into one standard-cell input and 20 fF of wire, in both modes and at every corner (0.30 ns fast and 0.37 ns in low power at tt, transition bench in the CI run). The Schmitt trigger switches with MID, the first inverter's output, at 0.18 to 0.34 V on the way down and 0.34 to 0.58 V on the way up, below mid-supply at every corner, so its output rests at VSS while the input sits at the trip point.
 
 ## Hysteresis
 
