@@ -216,7 +216,7 @@ The comparator with every block drawn was read again, with its benches rerun wit
    * - 16
      - Mode change. With the input held 20 mV below INN at cm 0.3, OUT swung towards VDD after each change of FAST (1.54 and 1.65 V at ss_cold, 1.38 and 1.84 V at tt), and fell to ground after the change into low power with the input 20 mV above. The function bench sampled only late in each segment, so its errors stayed 0.
      - high
-     - The cause was the order in which the bias lines arrived: NBIAS moved within 20 ns (the switched reference units' gates share their charge with the reference node), PBIAS followed in 0.5 us, PDAC in 3 us, NCAS overshot, and the switched cascode gates kicked IBIAS. One 1 MOhm filter with 2 pF behind every mirror output now makes every line follow one gate line with a time constant of about 4 us, and the switched units keep their cascode gates on IBIAS. No output hold was needed. OUT stays within a millivolt of its rail through every change at every corner. At codes of +12 and above, at ff_hot with the inputs at 0 V, OUT still falls for about 0.2 us after a change into low power (design notes, Mode changes).
+     - The cause was the order in which the bias lines arrived: NBIAS moved within 20 ns (the switched reference units' gates share their charge with the reference node), PBIAS followed in 0.5 us, PDAC in 3 us, NCAS overshot, and the switched cascode gates kicked IBIAS. One 1 MOhm filter with 2 pF behind every mirror output now makes every line follow one gate line with a time constant of about 4 us, and the switched units keep their cascode gates on IBIAS. No output hold was needed. With the input 20 mV from the trip point at code 0, OUT stays within a millivolt of its rail through every change at every corner. Nearer the trip point, and at trimmed codes with the inputs near 0 V, it still swings briefly, so the datasheet asks 40 us before OUT is used after a change (design notes, Mode changes).
      - ``function`` and ``function_tt``, which now count every excursion of OUT between a change and the next sample with the input held 20 mV on each side through both changes, at every corner
    * - 17
      - Output edge. OUT was pulled up through one PBIAS unit, so it rose in 38.5 ns (10 to 90%) in fast mode and 860 ns in low power at tt into one buffer input, and a digital input sat in its switching region for most of a microsecond.
@@ -231,7 +231,7 @@ The comparator with every block drawn was read again, with its benches rerun wit
    * - 19
      - Fallback latch too late. The pulse of finding 16 starts within nanoseconds of the FAST edge, so a latch that the logic closes after synchronising FAST would close after it.
      - high
-     - No latch: the analog fix of finding 16 holds at every corner, so the logic and the mode pin stay as they were.
+     - No latch: with the input 20 mV from the trip point at code 0, the analog fix of finding 16 holds at every corner, so the logic and the mode pin stay as they were.
      - ``function`` at every corner
    * - 20
      - Weak latch around the first inverter. A bistable MID would run to a rail in the supply, trim and offset benches, which servo MID to mid-supply, and a Schmitt trigger whose feedback goes to the opposite rail draws tens of microamperes with MID at mid-supply.

@@ -23,7 +23,7 @@ Every figure below comes from one CI run (`.ci/run`, which runs `make check`) on
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| function_tt, function | 0 errors | 0 (no wrong sample and no excursion of OUT after a change of FAST) | every corner |
+| function_tt, function | 0 errors | 0 (no wrong sample, and no excursion of OUT after a change of FAST with the input 20 mV from the trip point at code 0) | every corner |
 | delay_fast | at most 80 ns | 58.7 ns | ff_hot, cm 0.6 |
 | delay_lp | at most 3000 ns | 742 ns | ff_hot, cm 0.6 |
 | supply_fast | at most 60 uA | 50.9 uA | tt, input at the trip point |
@@ -34,7 +34,7 @@ Every figure below comes from one CI run (`.ci/run`, which runs `make check`) on
 | offset_sigma | at most 4 mV | 1.61 mV | tt, 30 samples |
 | residual | at most 2 mV | 1.02 mV | ss_hot, fast, 240 runs |
 | trim_span | at least 18 mV | 19.0 mV | ss_cold, fast, 240 runs |
-| model_delay | at most 20% | 7.0% | ff_hot (2.9% tt, 0.6% ss_cold, 1.2% ss_hot) |
+| model_delay | at most 20% | 7.0% | ff_hot (2.9% tt, 0.6% ss_cold, 1.2% ss_hot), worse edge of each |
 | logic_bench | 0 failures | 0 of 160 cases | Icarus, the search logic around the model |
 | logic_reset | 0 unknowns | 0 | Icarus |
 | flow_violations | 0 | 0 | stock OpenROAD flow, sky130hd, routed |

@@ -91,7 +91,7 @@ The output clamp closes a loop through the folding stage's 1:1 load mirror while
 
 A change of FAST switches 19 of the bias block's 20 reference units in or out, which moves every bias current by 20 (the DAC's by about 14). The reference node moves within nanoseconds, but the lines that the preamplifier's branches follow do not all move at that speed: the PMOS lines need the PMOS reference's own time, and PDAC, which carries the gates of the DAC units and of their reference, several microseconds. If the lines arrive in the wrong order, a folding branch empties or overfills for a while and OUT swings across. The bias block therefore passes the reference to every mirror output, its own generators of PBIAS, PCAS and PDAC included, through one low-pass filter (RFILT, 1 MOhm, into the NBIAS line's 4 pF, of which MCAPN gives 2 pF). Every line then follows that one line, with a time constant of about 4 us, and the currents scale together. The filter carries no DC current, so it changes no operating point. The switched reference units keep their cascode gates on IBIAS in both modes, so that a change shares no charge with the line that biases the generators' cascodes.
 
-With the input held 20 mV on either side of the trip point, OUT stays within a millivolt of its rail through a change into low power and back at every corner, at trim code 0 (function bench in the CI run). After a change the bias currents settle in about 20 us, as after power-up, so a search should start no earlier than 60 us after a change of FAST, as the offset trim section says. At trim codes of +12 and above, at ff_hot with the inputs near 0 V, OUT can still fall for about 0.2 us after a change into low power while the input sits 20 mV above the trip point, and at such codes OUT should not be used for 40 us after the change. Codes that large correspond to offsets of more than 6 sigma.
+With the input held 20 mV on either side of the trip point, OUT stays within a millivolt of its rail through a change into low power and back at every corner, at trim code 0 (function bench in the CI run). After a change the bias currents settle in about 20 us, as after power-up, so a search should start no earlier than 60 us after a change of FAST, as the offset trim section says. OUT is not valid for 40 us after a change of FAST. With the inputs near 0 V it can swing to the wrong rail for a fraction of a microsecond after a change, at every corner when the input sits a few millivolts from the trip point, and at ff_hot at trimmed codes of either sign (-1 and +8 among them) even 20 mV from it.
 
 ## Offset trim
 
@@ -193,7 +193,7 @@ The model bench (`model` in `signoff/comparator.toml`) takes the parameters from
 
 At ss_hot and ff_hot the falling edges follow the square root of the current over the whole range, which the law reaches only as tau grows and Q shrinks, so their values there are large and small, and at ff_hot the law is 7% fast at 20 mV in fast mode on that edge.
 
-The model's delay against the transistors', each the worse edge after a step from 100 mV on the other side, from the same runs. The 20 mV figure in fast mode is the locked row `model_delay` and comes from the delay bench's timeline. The other four are the figures of our rows, at most 20% each (`model.delay_error_1mv_pct`, `model.delay_error_100mv_pct`, `model.lp_delay_error_1mv_pct` and `model.lp_delay_error_20mv_pct`), each step from an operating point. Each cell gives the model, the transistors and the error.
+The model's delay against the transistors', each the worse edge after a step from 100 mV on the other side, from the same runs. At tt and ff_hot these are different edges (the model's rising edge against the transistors' falling one). Edge by edge, the model's falling edge is faster than the transistors' at every corner, by more than these figures. The 20 mV figure in fast mode is the locked row `model_delay` and comes from the delay bench's timeline. The other four are the figures of our rows, at most 20% each (`model.delay_error_1mv_pct`, `model.delay_error_100mv_pct`, `model.lp_delay_error_1mv_pct` and `model.lp_delay_error_20mv_pct`), each step from an operating point. Each cell gives the model, the transistors and the error.
 
 | Corner | Fast, 1 mV | Fast, 20 mV | Fast, 100 mV | Low power, 1 mV | Low power, 20 mV |
 |---|---|---|---|---|---|

@@ -345,7 +345,7 @@ The bias block now has the third. RFILT (1 MOhm of high-po poly) separates the r
 | ss_hot | 1.620 V | 1.620 V | 0.0002 mV | 0.033 mV |
 | ff_hot | 1.980 V | 1.980 V | 0.0002 mV | 0.026 mV |
 
-The fix is not complete at the ends of the trim range. With the core extracted, the inputs at 0 V and codes of +12 and above at ff_hot, the NCAS overshoot, now stretched over the filter's time, lifts both folding nodes to the tail, the input pair loses its drain voltage, and OUT still falls for about 0.2 us after a change into low power with the input 20 mV high. Code +8 passes there with 20 mV of OUTA to spare. Codes above +8 need offsets of more than 12 mV, over 8 sigma (1.43 mV on 100 samples at tt), and the datasheet says to allow 40 us after a change of FAST before OUT is used at such codes. A fix would change the NCAS stack's mode switch, which sets the folding node that every headroom row rests on.
+The fix is not complete. With the core extracted, the inputs at 0 V and codes of +12 and above at ff_hot, the NCAS overshoot, now stretched over the filter's time, lifts both folding nodes to the tail, the input pair loses its drain voltage, and OUT still falls for about 0.2 us after a change into low power with the input 20 mV high. Trimmed codes of either sign fail at ff_hot with the inputs near 0 V, and code 0 fails at every corner a few millivolts from the trip point, so the datasheet says to allow 40 us after a change of FAST before OUT is used. A fix would change the NCAS stack's mode switch, which sets the folding node that every headroom row rests on.
 
 The filter has two costs. The bias lines now settle in about 20 us after a change of FAST or power-up, inside the 60 us that the datasheet already asks before a search. And the NBIAS line no longer recovers at once from the charge that the sinks' drains couple into it when OUTA swings: 4 us after an edge it sits 1.5 mV low (ff_hot, fast mode), which slowed the falling 0.4 mV decision there from 458 to 525 ns. The residual holds (0.99 mV at ss_hot and 0.86 mV at ss_cold on 60 runs each in the CI run).
 
