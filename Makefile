@@ -26,7 +26,7 @@ function: build
 	signoff sim signoff/comparator.toml function --corner tt
 
 # each block's shortest benches at the crossings, outside CI
-CROSSINGS := ff_hot_low ss_cold_high ff_res_high ss_res_low sf_cold_low fs_cold_low sf_hot_high fs_hot_high
+CROSSINGS := ff_hot_low ss_cold_high ff_res_high ff_cold_high ss_res_low sf_cold_low fs_cold_low sf_hot_high fs_hot_high
 crossings: build
 	mkdir -p $(BUILD)/crossings
 	sed '/^\[\[fault\]\]/,$$d' signoff/comparator.toml | cat - bench/crossings.toml > $(BUILD)/crossings/crossings.toml
