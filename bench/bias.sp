@@ -33,10 +33,10 @@ vunit unitd 0 0.4
 
 .control
 * An operating point counts only while all of IBIAS flows through the level
-* resistor (200 kOhm, so 0.1 to 0.3 V across it), the switched gate line
-* sits where the mode puts it (at VSS in fast mode, on NBREF in low power)
-* and NBIAS sits on NBREF, because the filter between them carries no DC
-* current.
+* resistor (200 kOhm in fast mode and 150 kOhm in low power, so 0.1 to 0.3 V
+* across it), the switched gate line sits where the mode puts it (at VSS in
+* fast mode, on NBREF in low power) and NBIAS sits on NBREF, because the
+* filter between them carries no DC current.
 op
 let drop = v(ibias) - v(xdut.nbref)
 let filter = abs(v(nbias) - v(xdut.nbref))

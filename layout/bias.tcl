@@ -190,8 +190,8 @@ foreach {net number} {PREF 1 PCX 1 DREF 1 FAST 1 SRCN 2 PCAS 2 FASTB 2} {
 set strip_b [expr {$ab_bottom - 5.63}]
 set strip_b_top $ab_bottom
 
-set bc_bottom [channel bc $strip_b 7]
-foreach {net number} {NBREF 0 PBIAS 1 PDAC 2 PCAS 3 SNKP 4 SNKD 5 VSS 6} {
+set bc_bottom [channel bc $strip_b 8]
+foreach {net number} {NBREF 0 PBIAS 1 PDAC 2 PCAS 3 SNKP 4 SNKD 5 VSS 6 LVLM 7} {
     slot bc $net $number
 }
 foreach {net number} {NBSW 1 FASTB 1 NCASF 1 IBIAS 2 NBIAS 4 PCASF 5 NCAS 5 NCX 5} {
@@ -431,10 +431,22 @@ sd nct 1 bc NCX
 gate nct 0 ab NCAS
 tap nct left bc VSS
 
+# Low-power switch across the level resistor's segment next to NBREF, in
+# strip B, so that its gate reaches FASTB above and its ring stands clear
+# of the switch row
+set x [expr {[lindex $dev(nct,box) 2] + 1.0}]
+device swln $nmos $x $strip_b {w 2 l 0.15 nf 1}
+fits swln $strip_b $strip_b_top
+sd swln 0 bc LVLM
+sd swln 1 bc NBREF
+gate swln 0 ab FASTB
+tap swln left bc VSS
+
 # Level-shift resistor: four 53.75 um segments in series between a dummy
 # segment at each end. Both ends leave on its left, the upper one past the
-# lower one.
-set x [expr {[lindex $dev(nct,box) 2] + 2.2}]
+# lower one, and the tap above the NBREF segment, which the low-power
+# switch shorts, leaves on its right.
+set x [expr {[lindex $dev(swln,box) 2] + 2.2}]
 resistor rlvl $x $strip_b {w 0.35 l 53.75 nx 6}
 fits rlvl $strip_b $strip_b_top
 head_link rlvl 1 2 right
@@ -445,11 +457,12 @@ head_dummy rlvl 5
 set ring_left [lindex $dev(rlvl,ring) 0]
 head_out rlvl 1 [expr {$ring_left - 0.5}] bc IBIAS
 head_out rlvl 4 [expr {$ring_left - 1.2}] bc NBREF
+head_out rlvl 3 [expr {[lindex $dev(rlvl,ring) 2] + 0.5}] bc LVLM
 ring_down rlvl [expr {$ring_left + 20}] bc VSS
 
 # DAC reference cascode, hung from strip B's top at the block's right, its
 # gate down to the PCAS track
-set x [expr {[lindex $dev(rlvl,box) 2] + 1.0}]
+set x [expr {[lindex $dev(rlvl,box) 2] + 1.5}]
 device drefc $pmos_lvt $x [expr {$strip_b_top - 4.61}] {w 3.3 l 1 nf 2} bottom
 fits drefc $strip_b $strip_b_top
 foreach {k net} {0 DREF 1 PDAC 2 DREF} {

@@ -58,15 +58,30 @@ N 420 620 520 620 {lab=VSS}
 C {lab_pin.sym} 520 620 0 1 {name=lMSWBDb lab=VSS}
 T {switched units off in fast mode} 600 610 0 0 0.25 0.25 {}
 
+C {sky130_fd_pr/res_high_po.sym} 400 800 2 0 {name=RLVLS W=0.35 L=53.75 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 400 770 0 1 {name=lRLVLSm lab=LVLM}
+C {lab_pin.sym} 400 830 0 1 {name=lRLVLSp lab=NBREF}
+N 420 800 520 800 {lab=VSS}
+C {lab_pin.sym} 520 800 0 1 {name=lRLVLSb lab=VSS}
+T {last quarter of the lift, shorted in low power, where the folding node sits lower} 600 790 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MSWLN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 930 0 1 {name=lMSWLNd lab=LVLM}
+C {lab_pin.sym} 380 960 0 0 {name=lMSWLNg lab=FASTB}
+C {lab_pin.sym} 420 990 0 1 {name=lMSWLNs lab=NBREF}
+N 420 960 520 960 {lab=VSS}
+C {lab_pin.sym} 520 960 0 1 {name=lMSWLNb lab=VSS}
+T {2 um keeps it under 3 kOhm at ss_cold, where a PMOS at 0.6 V would not conduct} 600 950 0 0 0.25 0.25 {}
+
 T {reference unit} 960 -140 0 0 0.4 0.4 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1020 0 2 0 {name=RLVL W=0.35 L=215 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1020 0 2 0 {name=RLVL W=0.35 L=161.25 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=lRLVLm lab=IBIAS}
-C {lab_pin.sym} 1020 30 0 1 {name=lRLVLp lab=NBREF}
+C {lab_pin.sym} 1020 30 0 1 {name=lRLVLp lab=LVLM}
 N 1040 0 1120 0 {lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=lRLVLb lab=VSS}
-T {200 kOhm lifts the cascode gate} 1200 -10 0 0 0.25 0.25 {}
-N 1020 30 1020 110 {lab=NBREF}
+T {with RLVLS, 200 kOhm lifts the cascode gate in fast mode} 1200 -10 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1020 110 0 1 {name=lMREFC1d lab=NBREF}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 140 0 0 {name=MREFC1 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 140 0 0 {name=lMREFC1g lab=IBIAS}
