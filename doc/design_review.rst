@@ -18,8 +18,8 @@ Review of the plan
    * - 1
      - Residual in fast mode at tt, ss_hot and ff_hot: the search kept the largest code below zero, so the residual reached a whole step (2.05 to 2.16 mV), and about 7% of samples missed 2 mV.
      - high
-     - A half-step unit steered against the sign while the search runs (CENTER) centres the residual, and the DAC scales by 15 with the mode, so the largest step (range / 15, trim bench in the CI run, 30 samples) is 1.7 mV fast and 2.2 mV in low power at ff_hot. The bench prints the absolute residual.
-     - ``residual`` row (240 runs, worst 0.99 mV in the CI run); Icarus test cases at offsets just below and above each step boundary
+     - A half-step unit steered against the sign while the search runs (CENTER) centres the residual, and the DAC scales by 15 with the mode, so the largest step (range / 15, trim bench in the CI run, 30 samples) is 1.8 mV fast and 2.2 mV in low power at ff_hot. The bench prints the absolute residual.
+     - ``residual`` row (240 runs, worst 1.00 mV in the CI run); Icarus test cases at offsets just below and above each step boundary
    * - 2
      - ``trim_search`` judged a trial with the comparator's answer to the previous trial; at ff_hot a -10 mV offset ended at +8.4 mV.
      - high
@@ -53,7 +53,7 @@ Review of the plan
    * - 8
      - Speed budget: unclamped, the preamp output swings 1.5 V, so a 0.6 mV decision took 0.94 us of the 1 us search period.
      - medium
-     - OUTA is clamped on both sides: a diode into FOLDN, which cuts the mirror input, above the trip point and a follower from NCAS below it. In the CI run the 20 mV delay is 53 ns at tt and the 0.4 mV decision 581 ns at tt and 631 ns at ss_cold, inside the 1 us period but beyond the half period the plan aimed at.
+     - OUTA is clamped on both sides: a diode into FOLDN, which cuts the mirror input, above the trip point and a follower from NCAS below it. In the CI run the 20 mV delay is 55 ns at tt and the 0.4 mV decision 519 ns at tt and 618 ns at ss_cold, inside the 1 us period but beyond the half period the plan aimed at.
      - ``delay_fast``, the delay bench's 0.4 mV figure, ``residual``
    * - 9
      - CI time: the low-power search was feared to cost 15 to 130 s a run, 120 runs in all.
@@ -136,7 +136,7 @@ The first cut met every transistor row on the schematic at the four corners. A r
    * - 6
      - Decision time at 0.4 mV overdrive: 520 ns of the 1 us search period at ss_hot in fast mode on the schematic, 698 ns with 50 fF more on OUTA and the folding nodes.
      - medium
-     - Measured at every corner, with every block extracted in the CI run: at most 631 ns in fast mode (ss_cold, 0.63 of the period) and 9.2 us in low power (ss_cold, 0.46 of the 20 us period), so no capacitance was cut.
+     - Measured at every corner, with every block extracted in the CI run: at most 618 ns in fast mode (ss_cold, 0.62 of the period) and 9.1 us in low power (ss_cold, 0.46 of the 20 us period), so no capacitance was cut.
      - the delay bench's ``tpd04_ns`` at every corner
 
 Review of the search logic
@@ -243,10 +243,15 @@ The comparator with every block drawn was read again, with its benches rerun wit
      - medium
      - The stability bench counts its overdrive from the far trip point with HYST at 11 (see the review of the plan for hysteresis below).
      - ``clamp_stability_hysteresis`` (ours)
+   * - 24
+     - At ff, -40 C, 1.98 V, high R, the low-power folding sinks sat 110 mV from the reference's Vds.
+     - medium
+     - MSWLN cuts the low-power lift by a quarter (design notes, Reference lift at the high resistor corner).
+     - ``make crossings``
    * - --
      - Stage threshold away from where the comparator rests. The bench of ``stage_threshold`` held the stage's output at mid-supply, while at the trip point it sits at the buffer's own threshold (0.561 V at tt in fast mode).
      - low
-     - The bench servoes the stage's input until the buffer's first node is at mid-supply. The threshold spans 0.424 V (ff_hot, low power) to 0.690 V (ss_cold, fast), still wider than the 0.25 V window, and three more recorded attempts on the amplifier's size did not narrow it. The row is marked out of reach with those attempts and stays printed as unmet.
+     - The bench servoes the stage's input until the buffer's first node is at mid-supply. The threshold spans 0.425 V (ff_hot, low power) to 0.689 V (ss_cold, fast), still wider than the 0.25 V window, and three more recorded attempts on the amplifier's size did not narrow it. The row is marked out of reach with those attempts and stays printed as unmet.
      - ``stage_threshold`` in ``signoff/second_stage.toml``; the pending list
 
 Review of the plan for hysteresis

@@ -10,7 +10,7 @@ The figures here are simulated with every block (bias, core, second stage and ou
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | common mode 0 to 0.6 V |
-| IBIAS | analog in | 1 uA into the pin from a reference, returned to VSS inside; the pin sits near 0.9 V |
+| IBIAS | analog in | 1 uA into the pin from a reference, returned to VSS inside; the pin sits near 0.9 V in fast mode and 0.7 V in low power |
 | FAST | digital in | 1 fast mode, 0 low-power mode; the bias lines follow a change in about 20 us |
 | TRIM[4:0] | digital in | trim code in sign-magnitude: TRIM[4] is the sign (1 negative), TRIM[3:0] the magnitude |
 | CENTER | digital in | adds half a step against the sign; driven by the search, low otherwise |
@@ -32,31 +32,31 @@ The figures here are simulated with every block (bias, core, second stage and ou
 | Parameter | Condition | Typical | Worst over the corners | Limit |
 |---|---|---|---|---|
 | Delay at 20 mV overdrive | fast mode, from 100 mV on the other side | 55 ns | 58.7 ns (ff_hot) | 80 ns |
-| Delay at 20 mV overdrive | low-power mode | 699 ns | 742 ns (ff_hot) | 3 us |
+| Delay at 20 mV overdrive | low-power mode | 698 ns | 741 ns (ff_hot) | 3 us |
 | Delay at 0.4 mV overdrive | fast mode | 519 ns | 618 ns (ss_cold) | |
 | Delay at 0.4 mV overdrive | low-power mode | 7.4 us | 9.1 us (ss_cold) | |
 | Supply current | fast mode, worst of OUT low, OUT high and the input at the trip point, HYST 00 | 50.9 uA | | 60 uA |
-| Supply current | low-power mode, same states | 2.67 uA | | 3 uA |
-| Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.61 mV | | 4 mV |
-| Trim range on each side | 30 samples a corner, both modes | 21.6 mV (least at tt) | 19.0 mV (ss_cold, fast) | 18 mV |
-| Trim step (range / 15) | | 1.5 mV | 2.1 mV (ff_hot, low power) | |
-| Residual offset after the search | 30 samples, cm 0.3 V, both modes | 0.91 mV (worst of 60 at tt) | 1.02 mV (ss_hot) | 2 mV |
+| Supply current | low-power mode, same states | 2.68 uA | | 3 uA |
+| Offset, 1 sigma | fast mode, cm 0.3 V, before trim, 30 samples | 1.73 mV | | 4 mV |
+| Trim range on each side | 30 samples a corner, both modes | 21.0 mV (least at tt) | 18.5 mV (ss_cold, fast) | 18 mV |
+| Trim step (range / 15) | | 1.5 mV | 2.2 mV (ff_hot, low power) | |
+| Residual offset after the search | 30 samples, cm 0.3 V, both modes | 1.00 mV (worst of 60 at tt) | 1.00 mV (tt) | 2 mV |
 | Least saturation margin of a rule-bound device | at the trip point, cm 0 and 0.6 V, both modes, trim codes -15, 0 and +15 | 89 mV | 59 mV (ss_cold) | 50 mV |
 | Clamp loop, peak of 1/abs(1+T) | upper clamp conducting, both modes, 20, 100 and 300 mV of overdrive | 1.276 | 1.281 (ff_hot, low power) | 1.3 |
-| Offset drift, -40 to 85 C | code found by the search at 27 C in fast mode, tt, cm 0.3 V, 30 samples | | 0.55 mV (largest of 30) | 1.5 mV (stretch) |
+| Offset drift, -40 to 85 C | code found by the search at 27 C in fast mode, tt, cm 0.3 V, 30 samples | | 0.61 mV (largest of 30) | 1.5 mV (stretch) |
 
 Each corner in the CI run (delays are the worse edge and the worse of cm 0 and 0.6 V; residual and trim range over the 30 samples and both modes):
 
 | Corner | 20 mV delay, fast | 20 mV delay, low power | 0.4 mV, fast | 0.4 mV, low power | Least trim range | Worst residual | Least saturation margin |
 |---|---|---|---|---|---|---|---|
-| tt | 55.2 ns | 699 ns | 519 ns | 7.4 us | 21.6 mV | 0.91 mV | 89 mV |
-| ss_cold | 56.4 ns | 720 ns | 618 ns | 9.1 us | 19.0 mV | 0.94 mV | 59 mV |
-| ss_hot | 58.6 ns | 733 ns | 600 ns | 5.9 us | 22.8 mV | 1.02 mV | 95 mV |
-| ff_hot | 58.7 ns | 742 ns | 521 ns | 5.7 us | 23.4 mV | 0.93 mV | 76 mV |
+| tt | 55.2 ns | 698 ns | 519 ns | 7.4 us | 21.0 mV | 1.00 mV | 89 mV |
+| ss_cold | 56.4 ns | 720 ns | 618 ns | 9.1 us | 18.5 mV | 0.87 mV | 59 mV |
+| ss_hot | 58.6 ns | 732 ns | 600 ns | 5.9 us | 22.2 mV | 0.92 mV | 95 mV |
+| ff_hot | 58.7 ns | 741 ns | 521 ns | 5.7 us | 22.8 mV | 0.95 mV | 76 mV |
 
 The 0.4 mV figure is printed by the delay bench and has no limit. The search needs it within one clock period (1 us in fast mode, 20 us in low power), and it takes at most 0.62 of a period in fast mode and 0.46 in low power.
 
-The supply current is highest with the input held at the trip point, where the buffer's first inverter and Schmitt trigger conduct their starving current. It was taken at every corner by the supply bench (`signoff sim signoff/comparator.toml supply --corner C`) on the version before the hysteresis, although only tt has a limit. At HYST 00 the hysteresis adds its feed unit, one DAC unit (about 0.09 uA in fast mode and 6 nA in low power), which gives the 50.9 and 2.668 uA of the CI run at tt:
+The supply current is highest with the input held at the trip point, where the buffer's first inverter and Schmitt trigger conduct their starving current. It was taken at every corner by the supply bench (`signoff sim signoff/comparator.toml supply --corner C`) on the version before the hysteresis, although only tt has a limit. At HYST 00 the hysteresis adds its feed unit, one DAC unit (about 0.09 uA in fast mode and 6 nA in low power), which gives the 50.9 and 2.681 uA of the CI run at tt:
 
 | Corner | Fast mode, trip point | OUT low | OUT high | Low power, trip point | OUT low | OUT high |
 |---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The current goes to the branches below at the trip point (operating points of th
 | each folding sink (not in the total) | 17.3 | 18.0 | 0.87 | 0.90 |
 | each folding cascode (not in the total) | 11.3 | 12.0 | 0.57 | 0.60 |
 
-The output clamp closes a loop through the folding stage's 1:1 load mirror while it conducts. Its loop gain is 0.97 to 0.99 at low frequency, below unity on the nominal netlists but above it on some mismatch samples, so the loop is judged by the peak of 1/abs(1+T), which stays defined either way. A gate capacitor on the mirror's gate makes the mirror pole dominant. The stability bench takes the loop at 20, 100 and 300 mV of overdrive, which set how hard the clamp conducts, and judges the highest peak. The peak is 1.252 to 1.281 over the corners and modes (1.275 fast and 1.276 in low power at tt, CI run), highest at 300 mV in fast mode and at 100 or 300 mV in low power, with gain margins of 16.2 to 17.2 dB. At ff_hot, the worst corner, 12 mismatch samples give 1.287 to 1.294 in fast mode and 1.283 to 1.296 in low power, where one sample crosses unity (`signoff sim signoff/comparator.toml stability --corner ff_hot --samples 12 --at fast=1`, and `fast=0`, on the version before the hysteresis, not rerun since). A peak of 1.3 keeps a phase margin of at least 45 degrees at any crossing.
+The output clamp closes a loop through the folding stage's 1:1 load mirror while it conducts. Its loop gain is 0.97 to 0.99 at low frequency, below unity on the nominal netlists but above it on some mismatch samples, so the loop is judged by the peak of 1/abs(1+T), which stays defined either way. A gate capacitor on the mirror's gate makes the mirror pole dominant. The stability bench takes the loop at 20, 100 and 300 mV of overdrive, which set how hard the clamp conducts, and judges the highest peak. The peak is 1.252 to 1.281 over the corners and modes (1.275 fast and 1.276 in low power at tt, CI run), highest at 100 or 300 mV in fast mode and at 100 mV in low power, with gain margins of 16.2 to 17.2 dB. At ff_hot, the worst corner, 12 mismatch samples give 1.287 to 1.294 in fast mode and 1.283 to 1.296 in low power, where one sample crosses unity (`signoff sim signoff/comparator.toml stability --corner ff_hot --samples 12 --at fast=1`, and `fast=0`, on the version before the hysteresis, not rerun since). A peak of 1.3 keeps a phase margin of at least 45 degrees at any crossing.
 
 ## Mode changes
 
@@ -127,7 +127,7 @@ cal_start, trim_load, hyst_in and rst_n may come from any clock. hyst drives the
 
 A search makes its five decisions in 10 cycles and raises cal_done 2 cycles later. A rising edge of cal_start is ignored while a search runs, except in the search's last two periods. Such an edge reaches the logic after cal_done and starts a second search one period later, so cal_done is then high for one period only. Keep cal_start low until cal_done has been seen. When trim_load and cal_start rise in the same period, the load wins and the start is used up. A cal_start or trim_load that is already high when reset is released counts as a rising edge, and its search or load follows 4 to 5 periods after rst_n rises.
 
-Each mode has its own code, because the offset moves between the modes (up to 0.92 mV over the 30 samples at tt, trim bench in the CI run). A production tester should run the search in both modes and store both codes, and the application must load the matching code with trim_load after every change of FAST. Start a search no earlier than 60 us after power-up or a change of FAST, so that the bias lines have settled; the function bench decides correctly on inputs that change 26 us after a change into low power and 6 us after a change back to fast mode, at every corner.
+Each mode has its own code, because the offset moves between the modes (up to 1.06 mV over the 30 samples at tt, trim bench in the CI run). A production tester should run the search in both modes and store both codes, and the application must load the matching code with trim_load after every change of FAST. Start a search no earlier than 60 us after power-up or a change of FAST, so that the bias lines have settled; the function bench decides correctly on inputs that change 26 us after a change into low power and 6 us after a change back to fast mode, at every corner.
 
 `trim_search` goes through the stock OpenROAD flow on sky130hd at its fastest clock, 1 MHz, with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate (`flow` in `signoff/comparator.toml`, `make flow`). With the HYST gate (`signoff sim signoff/comparator.toml flow`, this version) it routed with no violation. Setup slack was 798.2 ns at the slow corner and 799.3 ns at the fast one, and hold slack 0.23 ns and 0.09 ns. Every input but clk is asynchronous and reaches a synchroniser, or passes through one gate to hyst (hyst_in), so the constraints bound those inputs to one period and give them no hold check.
 
@@ -137,11 +137,11 @@ A self-checking testbench runs the logic around the real-number model (`logic` i
 
 ![Delay against overdrive](delay.png)
 
-The delay falls with overdrive as the preamplifier's output current grows, from 512 ns at 0.4 mV to 54 ns at 20 mV and 40 ns at 100 mV in fast mode, and from 7.4 us to 698 ns and 570 ns in low power (worse edge, from 100 mV on the other side, `make plots` on this version).
+The delay falls with overdrive as the preamplifier's output current grows, from 512 ns at 0.4 mV to 54 ns at 20 mV and 40 ns at 100 mV in fast mode, and from 7.4 us to 697 ns and 569 ns in low power (worse edge, from 100 mV on the other side, `make plots` on this version).
 
 The preamplifier output is clamped about 0.4 V above and below its trip point, so an overdrive of 100 mV does not leave it far from where the next decision starts.
 
-The buffer's first inverter and its Schmitt trigger are starved from the bias, so that the buffer draws little with the input at the trip point, and four unstarved inverters after the Schmitt trigger drive OUT. Both edges of OUT take at most 0.57 ns from 10% to 90% into one standard-cell input and 20 fF of wire, in both modes and at every corner (0.30 ns fast and 0.37 ns in low power at tt, transition bench in the CI run). The Schmitt trigger switches with MID, the first inverter's output, at 0.18 to 0.34 V on the way down and 0.34 to 0.58 V on the way up, below mid-supply at every corner, so its output rests at VSS while the input sits at the trip point.
+The buffer's first inverter and its Schmitt trigger are starved from the bias, so that the buffer draws little with the input at the trip point, and four unstarved inverters after the Schmitt trigger drive OUT. Both edges of OUT take at most 0.56 ns from 10% to 90% into one standard-cell input and 20 fF of wire, in both modes and at every corner (0.30 ns fast and 0.37 ns in low power at tt, transition bench in the CI run). The Schmitt trigger switches with MID, the first inverter's output, at 0.18 to 0.34 V on the way down and 0.34 to 0.58 V on the way up, below mid-supply at every corner, so its output rests at VSS while the input sits at the trip point.
 
 ## Hysteresis
 
@@ -149,16 +149,16 @@ HYST[1:0] opens a window between the rising and the falling trip point. The wind
 
 | Corner | Fast, 00 | 01 | 10 | 11 | Low power, 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.41 | 9.39 | 18.44 | 36.77 | 0.25 | 10.26 | 20.33 | 41.08 |
-| ss_cold | 0.37 | 8.42 | 16.51 | 32.87 | 0.29 | 9.37 | 18.53 | 37.31 |
-| ss_hot | 0.39 | 9.76 | 19.22 | 38.35 | 0.23 | 11.23 | 22.29 | 45.02 |
-| ff_hot | 0.37 | 10.03 | 19.69 | 39.31 | 0.22 | 11.49 | 22.86 | 46.23 |
+| tt | 0.41 | 9.39 | 18.44 | 36.77 | 0.25 | 10.25 | 20.31 | 41.04 |
+| ss_cold | 0.37 | 8.42 | 16.51 | 32.87 | 0.28 | 9.36 | 18.51 | 37.28 |
+| ss_hot | 0.39 | 9.76 | 19.22 | 38.35 | 0.23 | 11.22 | 22.28 | 44.98 |
+| ff_hot | 0.37 | 10.03 | 19.69 | 39.31 | 0.22 | 11.48 | 22.83 | 46.17 |
 
-The table gives the rising less the falling trip point in mV, each from a ramp of 0.2 mV/us in fast mode (10 uV/us in low power) from its own side (hysteresis bench). With HYST at 00 the figure is the ramp's own lag. The limits of our rows are 1 mV, 7 to 13 mV, 14 to 26 mV and 28 to 52 mV. On 30 mismatch samples at tt the window's midpoint lies within 0.20 mV of the trip point with HYST at 00 in fast mode and within 0.63 mV in low power.
+The table gives the rising less the falling trip point in mV, each from a ramp of 0.2 mV/us in fast mode (10 uV/us in low power) from its own side (hysteresis bench). With HYST at 00 the figure is the ramp's own lag. The limits of our rows are 1 mV, 7 to 13 mV, 14 to 26 mV and 28 to 52 mV. On 30 mismatch samples at tt the window's midpoint lies within 0.22 mV of the trip point with HYST at 00 in fast mode and within 0.66 mV in low power.
 
 ![OUT against a slow triangle](hysteresis.png)
 
-With HYST at 11 the pull units add 2.0 uA in fast mode and 0.15 uA in low power: the supply at tt is 52.93 uA and 2.819 uA. The delay 20 mV beyond the trip point in effect, from 100 mV beyond the other, is 61.0 to 68.6 ns in fast mode and 777 to 793 ns in low power over the corners (cm 0.3). At HYST 00 the units and their feed draw one DAC unit at most, which is dumped to VSS.
+With HYST at 11 the pull units add 2.0 uA in fast mode and 0.15 uA in low power: the supply at tt is 52.93 uA and 2.832 uA. The delay 20 mV beyond the trip point in effect, from 100 mV beyond the other, is 61.0 to 68.6 ns in fast mode and 774 to 790 ns in low power over the corners (cm 0.3). At HYST 00 the units and their feed draw one DAC unit at most, which is dumped to VSS.
 
 ## Real-number model
 
@@ -176,20 +176,20 @@ Here code is the signed trim code and sign its sign. The current is the input pa
 
 Each edge has its own t0, Q and tau (rising when the current is positive), and each mode its own parameters, ten in all, which `+comparator_params=FILE` reads as `name value` lines (for example `fast.rise_q_fc 22.9`) or which can be set as module parameters. The model moves its state on in closed form at every change of an input and at every crossing or clamp, so it has no time step of its own. An unknown FAST counts as low power.
 
-HYST pulls N units of half a trim step each from the quiet folding node, with N of 0, 6, 12 and 24 for HYST 00, 01, 10 and 11, so the trip point moves up by N/2 steps while OUT is low and down by N/2 steps while OUT is high, and the hysteresis (rising trip point less falling) is N steps. A slow triangle into the model (`bench/model/model_tb.sv` with `+hysteresis` and the tt parameters below) gives 24.08 steps at HYST 11 and 0.08 at HYST 00 in fast mode, and 24.06 and 0.06 in low power. The 0.08 step is the triangle's own lag, and the model tests hold both settings within 0.2 step of 24 and 0.
+HYST pulls N units of half a trim step each from the quiet folding node, with N of 0, 6, 12 and 24 for HYST 00, 01, 10 and 11, so the trip point moves up by N/2 steps while OUT is low and down by N/2 steps while OUT is high, and the hysteresis (rising trip point less falling) is N steps. A slow triangle into the model (`bench/model/model_tb.sv` with `+hysteresis` and the tt parameters below) gives 24.08 steps at HYST 11 and 0.08 at HYST 00 in fast mode, and 24.05 and 0.05 in low power. The 0.08 step is the triangle's own lag, and the model tests hold both settings within 0.2 step of 24 and 0.
 
 The model bench (`model` in `signoff/comparator.toml`) takes the parameters from block runs at each corner, with every block extracted. With the core's output held at the back end's threshold, a servo gives the trip points at codes 0 and +-15, AC from the input gives gm, and the current with the input 300 mV to either side gives imax. With the output let go, the core and back end are stepped from 100 mV beyond the trip point to 1, 20 and 100 mV on the other side, and OUT's delays at the three overdrives set each edge's t0, Q and tau. The law goes through the delays at 1 and 100 mV, and t0 (at least zero) makes it go through 20 mV as well, or as close as it can come. The parameters at cm 0.3 V (model bench, CI run):
 
 | Corner | Mode | offset (mV) | step (mV) | gm (uS) | imax (uA) | rising t0 (ns) | rising Q (fC) | rising tau (ns) | falling t0 (ns) | falling Q (fC) | falling tau (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | -0.003 | 1.533 | 110.9 | 11.8 | 28.56 | 24.01 | 18.66 | 0 | 18.63 | 114.1 |
-| tt | low power | 0.084 | 1.732 | 7.484 | 0.5926 | 447.5 | 14.23 | 231.2 | 0 | 17.52 | 1160 |
-| ss_cold | fast | -0.305 | 1.370 | 122 | 11.78 | 33.88 | 20.75 | 19.12 | 0 | 31.13 | 57.14 |
-| ss_cold | low power | -0.049 | 1.566 | 8.127 | 0.5914 | 504.9 | 14.4 | 167.1 | 0 | 31.45 | 490.8 |
-| ss_hot | fast | -0.080 | 1.603 | 105.1 | 11.8 | 27.01 | 27.77 | 23.74 | 0 | 3.787 | 605.7 |
-| ss_hot | low power | 0.084 | 1.905 | 6.68 | 0.5931 | 405.8 | 15.65 | 317.2 | 0 | 6.428 | 3106 |
-| ff_hot | fast | 0.172 | 1.647 | 104.5 | 11.77 | 27.33 | 23.22 | 22.56 | 4.769 | 0.115 | 1.903e+04 |
-| ff_hot | low power | 0.197 | 1.954 | 6.731 | 0.5925 | 448.9 | 13.34 | 309.9 | 0 | 1.147 | 2.266e+04 |
+| tt | fast | -0.003 | 1.533 | 110.9 | 11.8 | 28.73 | 24.03 | 18.32 | 0 | 18.63 | 114.1 |
+| tt | low power | 0.085 | 1.730 | 7.485 | 0.5926 | 442.7 | 14.16 | 239.5 | 0 | 17.59 | 1143 |
+| ss_cold | fast | -0.305 | 1.370 | 122 | 11.78 | 34.08 | 20.78 | 18.64 | 0 | 31.13 | 57.14 |
+| ss_cold | low power | -0.050 | 1.565 | 8.128 | 0.5913 | 506.9 | 14.38 | 162.2 | 0 | 31.43 | 486 |
+| ss_hot | fast | -0.080 | 1.603 | 105.1 | 11.8 | 27 | 27.79 | 23.73 | 0 | 3.787 | 605.8 |
+| ss_hot | low power | 0.084 | 1.903 | 6.68 | 0.5931 | 404.3 | 15.6 | 319.6 | 0 | 6.55 | 3020 |
+| ff_hot | fast | 0.172 | 1.647 | 104.5 | 11.77 | 27.33 | 23.22 | 22.56 | 4.77 | 0.111 | 1.971e+04 |
+| ff_hot | low power | 0.197 | 1.951 | 6.734 | 0.5927 | 448.9 | 13.31 | 307.7 | 0 | 1.353 | 1.902e+04 |
 
 At ss_hot and ff_hot the falling edges follow the square root of the current over the whole range, which the law reaches only as tau grows and Q shrinks, so their values there are large and small, and at ff_hot the law is 7% fast at 20 mV in fast mode on that edge.
 
@@ -197,12 +197,12 @@ The model's delay against the transistors', each the worse edge after a step fro
 
 | Corner | Fast, 1 mV | Fast, 20 mV | Fast, 100 mV | Low power, 1 mV | Low power, 20 mV |
 |---|---|---|---|---|---|
-| tt | 271.5 / 274 ns, 0.9% | 53.18 / 54.78 ns, 2.9% | 39.74 / 40.14 ns, 1% | 3.442 / 3.459 us, 0.5% | 697.3 / 697.1 ns, 0.028% |
-| ss_cold | 312.2 / 314.8 ns, 0.82% | 55.43 / 55.74 ns, 0.56% | 44.02 / 44.08 ns, 0.14% | 4.36 / 4.374 us, 0.32% | 715.4 / 718.6 ns, 0.44% |
-| ss_hot | 314.9 / 314.7 ns, 0.065% | 57.53 / 58.25 ns, 1.2% | 40.74 / 41.18 ns, 1.1% | 3.067 / 3.074 us, 0.24% | 726.8 / 728.5 ns, 0.23% |
-| ff_hot | 272 / 273.6 ns, 0.6% | 54.28 / 58.38 ns, 7% | 39.53 / 39.94 ns, 1% | 2.837 / 2.846 us, 0.3% | 737.5 / 739.4 ns, 0.25% |
+| tt | 271.5 / 274 ns, 0.9% | 53.19 / 54.78 ns, 2.9% | 39.81 / 40.14 ns, 0.81% | 3.437 / 3.455 us, 0.52% | 695.5 / 697.5 ns, 0.28% |
+| ss_cold | 312.2 / 314.8 ns, 0.82% | 55.43 / 55.74 ns, 0.56% | 44.11 / 44.07 ns, 0.081% | 4.354 / 4.368 us, 0.31% | 714.8 / 715.2 ns, 0.061% |
+| ss_hot | 315 / 314.8 ns, 0.069% | 57.53 / 58.25 ns, 1.2% | 40.74 / 41.18 ns, 1.1% | 3.06 / 3.067 us, 0.24% | 725.8 / 728 ns, 0.3% |
+| ff_hot | 272.1 / 273.7 ns, 0.6% | 54.28 / 58.38 ns, 7% | 39.53 / 39.94 ns, 1% | 2.833 / 2.842 us, 0.31% | 736.2 / 738 ns, 0.24% |
 
-The model's hysteresis at HYST 11 (24 trim steps of its own) lies within 1.12 to 1.33% of the transistors' window in fast mode and 1.65 to 1.91% in low power over the corners, where the transistors' trip points come from operating points with OUT held in each state (`model.hysteresis_error_pct` and `model.lp_hysteresis_error_pct`, CI run). Between and below the three overdrives the law was checked at tt on the version before the hysteresis was drawn into the core (not rerun since), where it is 7.6% fast at 5 mV and 5.7% slow at 0.4 mV in fast mode (96.7 against 104.6 ns, 568 against 537 ns), and 2.8% fast and 5.2% slow in low power (1.20 against 1.23 us, 7.74 against 7.36 us), with the transistors stepped from an operating point as in the model bench. The law of t0 + Q/(gm x overdrive) that the model had before gave 479 ns against 278 ns at 1 mV (+73%) and 34.8 ns against 40.0 ns at 100 mV (-13%) at tt in fast mode, and was 14 to 113% slow at 1 mV over the corners and modes. The offset is the nominal one. Mismatch moves it by about 1.4 mV (1 sigma, 100 samples at tt), so a chip-level run should draw its own offset.
+The model's hysteresis at HYST 11 (24 trim steps of its own) lies within 1.12 to 1.33% of the transistors' window in fast mode and 1.65 to 1.90% in low power over the corners, where the transistors' trip points come from operating points with OUT held in each state (`model.hysteresis_error_pct` and `model.lp_hysteresis_error_pct`, CI run). Between and below the three overdrives the law was checked at tt on the version before the hysteresis was drawn into the core (not rerun since), where it is 7.6% fast at 5 mV and 5.7% slow at 0.4 mV in fast mode (96.7 against 104.6 ns, 568 against 537 ns), and 2.8% fast and 5.2% slow in low power (1.20 against 1.23 us, 7.74 against 7.36 us), with the transistors stepped from an operating point as in the model bench. The law of t0 + Q/(gm x overdrive) that the model had before gave 479 ns against 278 ns at 1 mV (+73%) and 34.8 ns against 40.0 ns at 100 mV (-13%) at tt in fast mode, and was 14 to 113% slow at 1 mV over the corners and modes. The offset is the nominal one. Mismatch moves it by about 1.4 mV (1 sigma, 100 samples at tt), so a chip-level run should draw its own offset.
 
 ## Area
 
@@ -210,7 +210,7 @@ Each block is drawn by its own Magic script from the kit's device generators (`m
 
 | Block | Width by height | Area |
 |---|---|---|
-| bias | 395 um by 23.9 um | 9,459 um2 (`signoff run signoff/bias.toml`, this version) |
+| bias | 398 um by 24.4 um | 9,698 um2 (`signoff run signoff/bias.toml`, this version) |
 | core (preamplifier, trim DAC and hysteresis) | 423 um by 86.4 um | 36,522 um2 (`signoff run signoff/core.toml`, this version) |
 | second stage | 16.3 um by 14.3 um | 233 um2 |
 | output buffer | 25.9 um by 21.1 um | 545 um2 |
@@ -219,7 +219,7 @@ The core's width is set by the DAC's unit row, 31 units of 1.2/12 um with a tied
 
 ![Core layout](core_layout.png)
 
-The bias block's width is set by its middle rows. The DAC reference above them, 18 units of 1.2/12 um in one row with a dummy at each end, spans the left 247 um. Below it, the 20 NMOS reference units and the NBIAS mirror outputs of the block are interdigitated in one row with a dummy at each end and their cascodes in the same order above them, the two PBIAS units (the reference and the NCAS source) sit side by side between two dummies, and RLVL is a serpentine of four high-po segments with a dummy segment at each end. The NBIAS filter sits at the block's right end: RFILT, twenty 50 um high-po segments with a dummy at each end, and its gate capacitor MCAPN, twelve fingers of 5/4 um.
+The bias block's width is set by its middle rows. The DAC reference above them, 18 units of 1.2/12 um in one row with a dummy at each end, spans the left 247 um. Below it, the 20 NMOS reference units and the NBIAS mirror outputs of the block are interdigitated in one row with a dummy at each end and their cascodes in the same order above them, the two PBIAS units (the reference and the NCAS source) sit side by side between two dummies, and RLVL is a serpentine of four high-po segments with a dummy segment at each end. The switch MSWLN beside it shorts the segment next to NBREF (RLVLS) in low power. The NBIAS filter sits at the block's right end: RFILT, twenty 50 um high-po segments with a dummy at each end, and its gate capacitor MCAPN, twelve fingers of 5/4 um.
 
 ![Bias layout](bias_layout.png)
 

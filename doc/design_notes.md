@@ -22,7 +22,7 @@ We did not build NCAS from a replica sink gated by NBIAS. Such a sink must run i
 
 ## Input pair squeezed at low supply on the fast, hot process
 
-Outside the locked corners, at ff, 85 C and 1.62 V in low power with the inputs at 0 V, the input pair had a saturation margin of 25 mV. Its body sits at VDD, so at the low supply the body effect is smaller, the pair's source drops to 0.30 V, and the folding node (then 0.22 V) left it too little. The lower half of the NCAS stack's low-power triode device is now 0.42/4 um instead of 0.42/15 um, which brings the low-power folding node down by about 0.04 V. The pair kept 58 mV there at code 0 (53.5 mV at code +15 once the rules were checked at the extreme codes), and the switched reference units stay within 80 mV of the folding sinks' Vds on ss_cold. `make crossings` runs the rules, function and trim benches at this and seven more crossings.
+Outside the locked corners, at ff, 85 C and 1.62 V in low power with the inputs at 0 V, the input pair had a saturation margin of 25 mV. Its body sits at VDD, so at the low supply the body effect is smaller, the pair's source drops to 0.30 V, and the folding node (then 0.22 V) left it too little. The lower half of the NCAS stack's low-power triode device is now 0.42/4 um instead of 0.42/15 um, which brings the low-power folding node down by about 0.04 V. The pair kept 58 mV there at code 0 (53.5 mV at code +15 once the rules were checked at the extreme codes), and the switched reference units stay within 80 mV of the folding sinks' Vds on ss_cold. `make crossings` runs the rules, function and trim benches at this and eight more crossings.
 
 ## Clamp that could not clamp
 
@@ -141,20 +141,21 @@ The model, drift, logic and flow benches and two more planted faults then had to
 
 ## Crossings
 
-`make crossings` runs the rules, function and trim benches at eight crossings of the ranges that the locked corners leave out, with every block extracted from its layout. The rules are checked at trim codes -15, 0 and +15, and the violations are those of the worst run (one mode and common mode, all three codes). The figures below are from its run on this version.
+`make crossings` runs the rules, function and trim benches at nine crossings of the ranges that the locked corners leave out, with every block extracted from its layout. The rules are checked at trim codes -15, 0 and +15, and the violations are those of the worst run (one mode and common mode, all three codes). The figures below are from its run on this version.
 
 | Crossing | Least saturation margin | Sizing-rule violations | Function errors | Least trim range |
 |---|---|---|---|---|
-| ff, 85 C, 1.62 V, low R and C | 52.8 mV | 0 | 0 | 24.6 mV |
-| ss, -40 C, 1.98 V, high R and C | 70.6 mV | 0 | 0 | 20.6 mV |
-| ff, 85 C, 1.98 V, high R and C | 83.0 mV | 0 | 0 | 24.3 mV |
-| ss, -40 C, 1.62 V, low R and C | 62.3 mV | 0 | 0 | 20.9 mV |
-| sf, -40 C, 1.62 V, high R and C | 26.0 mV | 9 | 0 | 20.9 mV |
-| fs, -40 C, 1.62 V, high R and C | 82.3 mV | 0 | 0 | 20.7 mV |
-| sf, 85 C, 1.98 V, low R and C | 69.8 mV | 0 | 0 | 23.9 mV |
-| fs, 85 C, 1.98 V, low R and C | 31.6 mV | 6 | 0 | 24.5 mV |
+| ff, 85 C, 1.62 V, low R and C | 53.2 mV | 0 | 0 | 24.9 mV |
+| ss, -40 C, 1.98 V, high R and C | 70.6 mV | 0 | 0 | 20.2 mV |
+| ff, 85 C, 1.98 V, high R and C | 83.0 mV | 0 | 0 | 24.7 mV |
+| ff, -40 C, 1.98 V, high R and C | 72.8 mV | 0 | 0 | 20.8 mV |
+| ss, -40 C, 1.62 V, low R and C | 62.3 mV | 0 | 0 | 20.5 mV |
+| sf, -40 C, 1.62 V, high R and C | 26.0 mV | 9 | 0 | 21.2 mV |
+| fs, -40 C, 1.62 V, high R and C | 82.3 mV | 0 | 0 | 20.3 mV |
+| sf, 85 C, 1.98 V, low R and C | 69.1 mV | 0 | 0 | 24.3 mV |
+| fs, 85 C, 1.98 V, low R and C | 32.1 mV | 6 | 0 | 24.2 mV |
 
-The two process skews miss the sizing rules, and both stand in the pending list with these figures. The comparator still decides correctly at both, and the trim range holds. At sf, -40 C and 1.62 V in fast mode the regular-Vt PMOS references pull PBIAS and PDAC down to about 0.35 V, which squeezes the NMOS cascodes of the sinks that feed them (XMSNKPC at 26.0 mV with the bias block drawn, 33.4 mV on its schematic, and XMSNKDC at 40.4 mV). The tail cascode has 40.4 mV at cm 0.6. The output inverter's cascode had 32.1 mV there and its mirror 49.6 mV. The Schmitt trigger's cascode XMSTARVE2C, which replaces it, keeps 67.7 mV and its mirror 53.3 mV, because its current flows through the feedback path and not through a PMOS gated by MID. In low power the folding sinks' Vds is 104.5 mV from the NBIAS reference's. At fs, 85 C and 1.98 V the low-power folding node sits too close to the input pair's source at cm 0, and the pair keeps 31.6 mV at code +15. The first round of the crossings, before the clamp loop was damped and with the core alone drawn, gave 33.4 mV and 12 violations at sf and 27.1 mV and 6 at fs. Both need the bias references reworked (low-Vt PMOS references or a cascode bias that tracks the PMOS threshold, and a lower low-power folding node), not a local fix.
+The two process skews miss the sizing rules, and both stand in the pending list with these figures. The comparator still decides correctly at both, and the trim range holds. At sf, -40 C and 1.62 V in fast mode the regular-Vt PMOS references pull PBIAS and PDAC down to about 0.35 V, which squeezes the NMOS cascodes of the sinks that feed them (XMSNKPC at 26.0 mV with the bias block drawn, 33.4 mV on its schematic, and XMSNKDC at 40.4 mV). The tail cascode has 40.4 mV at cm 0.6. The output inverter's cascode had 32.1 mV there and its mirror 49.6 mV. The Schmitt trigger's cascode XMSTARVE2C, which replaces it, keeps 67.7 mV and its mirror 53.3 mV, because its current flows through the feedback path and not through a PMOS gated by MID. Low power meets the rules there. At fs, 85 C and 1.98 V the low-power folding node sits too close to the input pair's source at cm 0, and the pair keeps 32.1 mV at code +15. The first round of the crossings, before the clamp loop was damped and with the core alone drawn, gave 33.4 mV and 12 violations at sf and 27.1 mV and 6 at fs. Both need the bias references reworked (low-Vt PMOS references or a cascode bias that tracks the PMOS threshold, and a lower low-power folding node), not a local fix.
 
 Four attempts on the bias block, each run with the rules bench at both crossings on a scratch copy (`signoff sim` on the crossings configuration, schematic bias block, extracted core), none of them committed:
 
@@ -175,7 +176,7 @@ Three more attempts then reworked the bias as proposed above, each run with the 
 | The same, with RLVL 175 um long instead of 215 (about 40 mV less lift) | low power clean; fast mode 33.4 mV (6) | low power clean (55.0 mV); fast mode 28.0 mV (18, the folding sinks at 85 C) | 38.2 mV at ff_hot in fast mode (18 violations) |
 | The same, with the lift switched by the mode (215 um in fast mode, 175 um in low power through a transmission gate across 40 um) and the output inverter's PMOS twice as wide | low power clean; fast mode 30.4 mV (12) | clean, 53.1 mV | 48.0 mV at ss_cold in fast mode (1 violation); with 200 and 180 um instead, 57.6 mV, but fs in fast mode 45.0 mV (2) and sf 38.4 mV (7) |
 
-A reference that follows the folding node settles the low-power half of both crossings, but fast mode wants a lift that grows with temperature, because the sinks' Vdsat at 85 C sets the floor of the folding node and the folding cascode at -40 C sets its ceiling. The poly resistor's lift falls with temperature instead. The fast-mode misses at sf are also PMOS headroom that no bias structure gives back: a slow regular-Vt PMOS at -40 C needs 1.27 V of Vsg at 100 mV of overdrive, which leaves the reference-cascode sinks 0.35 V, and the tail stack at cm 0.6 and the output inverter's stack (its gate at mid-supply) have 0.31 V for a mirror device and a cascode that need 0.30 V with their 50 mV margins. The bias is drawn as it stood, and both crossings stay pending with the best figures above.
+A reference that follows the folding node settles the low-power half of both crossings, but fast mode wants a lift that grows with temperature, because the sinks' Vdsat at 85 C sets the floor of the folding node and the folding cascode at -40 C sets its ceiling. The poly resistor's lift falls with temperature instead. The fast-mode misses at sf are also PMOS headroom that no bias structure gives back: a slow regular-Vt PMOS at -40 C needs 1.27 V of Vsg at 100 mV of overdrive, which leaves the reference-cascode sinks 0.35 V, and the tail stack at cm 0.6 and the output inverter's stack (its gate at mid-supply) have 0.31 V for a mirror device and a cascode that need 0.30 V with their 50 mV margins. The bias is drawn as it stood, and both crossings stay pending with the best figures above. The low-power half of the sf crossing, where the folding sinks sat 104.5 mV from the reference's Vds, was met later by cutting the lift in low power (see Reference lift at the high resistor corner).
 
 ## Clamp loop at its stability bound
 
@@ -236,7 +237,7 @@ The second stage's own row holds its threshold (IN where OUT crosses mid-supply)
 
 A size moves the window but not its 0.27 V spread, which is wider than the plan's 0.25 V, so no size meets it everywhere. The window stands for the headroom of the folding cascode and the PMOS cascode on OUTA, which the sizing rules check directly at every corner and hold. The device stays as drawn, and the row stays pending.
 
-That bench held the stage's output at mid-supply, where the comparator never rests. At the trip point the comparator holds the buffer's first node MID at mid-supply, so the stage's output sits at the first inverter's threshold (0.50 V at ff_hot and 0.63 V at ss_cold in fast mode). The bench now servoes IN until MID is at mid-supply. The window's ends moved by a few millivolts, because the stage's gain leaves its input almost where it was: 0.424 V at ff_hot in low power and 0.690 V at ss_cold in fast mode with the stage drawn (`signoff run signoff/second_stage.toml`, this version). Three more attempts at this level (`signoff sim signoff/second_stage.toml stage --schematic`):
+That bench held the stage's output at mid-supply, where the comparator never rests. At the trip point the comparator holds the buffer's first node MID at mid-supply, so the stage's output sits at the first inverter's threshold (0.50 V at ff_hot and 0.63 V at ss_cold in fast mode). The bench now servoes IN until MID is at mid-supply. The window's ends moved by a few millivolts, because the stage's gain leaves its input almost where it was: 0.425 V at ff_hot in low power and 0.689 V at ss_cold in fast mode with the stage drawn (`signoff run signoff/second_stage.toml`, this version). Three more attempts at this level (`signoff sim signoff/second_stage.toml stage --schematic`):
 
 | Amplifier | ff_hot, low power | ss_cold, fast | Spread |
 |---|---|---|---|
@@ -245,7 +246,7 @@ That bench held the stage's output at mid-supply, where the comparator never res
 | 10/2 um in 4 fingers | 0.435 V | 0.708 V | 0.273 V |
 | 20/4 um in 4 fingers | 0.417 V | 0.685 V | 0.268 V |
 
-The spread comes from the 20 times current step between the modes and from the NMOS threshold over process and temperature, and neither a size nor the point of measurement changes it. The row carries these attempts as out of reach in `signoff/second_stage.toml` and stays in the pending list with its best figure, 0.424 V.
+The spread comes from the 20 times current step between the modes and from the NMOS threshold over process and temperature, and neither a size nor the point of measurement changes it. The row carries these attempts as out of reach in `signoff/second_stage.toml` and stays in the pending list with its best figure, 0.425 V.
 
 ## CI time with every block drawn
 
@@ -340,10 +341,10 @@ The bias block now has the third. RFILT (1 MOhm of high-po poly) separates the r
 
 | Corner | Into low power, input +20 mV | Back, +20 mV | Into low power, -20 mV | Back, -20 mV |
 |---|---|---|---|---|
-| tt | 1.800 V | 1.800 V | 0.0002 mV | 0.001 mV |
-| ss_cold | 1.620 V | 1.620 V | 0.0001 mV | 0.065 mV |
-| ss_hot | 1.620 V | 1.620 V | 0.0002 mV | 0.033 mV |
-| ff_hot | 1.980 V | 1.980 V | 0.0002 mV | 0.026 mV |
+| tt | 1.800 V | 1.800 V | 0.005 mV | 0.004 mV |
+| ss_cold | 1.620 V | 1.620 V | 0.003 mV | 0.002 mV |
+| ss_hot | 1.620 V | 1.620 V | 0.006 mV | 0.013 mV |
+| ff_hot | 1.980 V | 1.980 V | 0.006 mV | 0.011 mV |
 
 The fix is not complete. With the core extracted, the inputs at 0 V and codes of +12 and above at ff_hot, the NCAS overshoot, now stretched over the filter's time, lifts both folding nodes to the tail, the input pair loses its drain voltage, and OUT still falls for about 0.2 us after a change into low power with the input 20 mV high. Trimmed codes of either sign fail at ff_hot with the inputs near 0 V, and code 0 fails at every corner a few millivolts from the trip point, so the datasheet says to allow 40 us after a change of FAST before OUT is used. A fix would change the NCAS stack's mode switch, which sets the folding node that every headroom row rests on.
 
@@ -423,7 +424,7 @@ Our row holds each folding cascode to a quarter of its balanced current at 100 m
 
 Attempt 1 cut the low-power DAC only, by narrowing the low-power unit of the DAC reference sink (XMSNKD3) from 1.2 um to 1.0 and 0.8 um. At 1.0 um the branch kept 0.269 at tt and 0.248 at ff_hot, and at 0.8 um (with ff_hot left out, its run did not converge before the bench's operating points held OUT) 0.282 at tt, 0.305 at ss_cold and 0.371 at ss_hot, but the low-power trim span at ss_cold fell from 23.03 to 20.19 mV on the nominal schematic (`signoff sim signoff/comparator.toml trim --corner ss_cold --schematic --samples 0`), which on the mismatch samples (least 20.43 mV at 1.2 um) would leave the locked 18 mV floor without margin. The sink stays at 1.2 um.
 
-Attempts 2 and 3 gave the folding sinks more current instead, on a copy of the schematic netlist in which both modes' sinks grew (an LP-only unit would need a switched gate line from the bias block). With a ninth 3 um finger a side (12.5% more) the branch kept 0.368 at tt and 0.354 at ff_hot in low power, but the low-power supply with HYST at 11 rose to 3.036 uA at tt, over the specification's 3 uA. With 3.15 um fingers (about 5% more) it kept 0.318 and 0.297, and the supply with HYST at 11 was 2.936 uA in low power and 55.05 uA in fast mode (`signoff sim signoff/comparator.toml folding --schematic --at fast=0` at tt and ff_hot, `supply --schematic --at hyst=3` at tt). That meets both rows, but leaves the low-power supply 2% under its limit, which the plan asks us not to do, and every row rests on the sinks, so it was not taken. The row stays pending with its best figure, 0.231 at ff_hot in low power (CI run), after three recorded attempts. A 5% larger sink would be the fix if another 0.1 uA of low-power current can come down elsewhere.
+Attempts 2 and 3 gave the folding sinks more current instead, on a copy of the schematic netlist in which both modes' sinks grew (an LP-only unit would need a switched gate line from the bias block). With a ninth 3 um finger a side (12.5% more) the branch kept 0.368 at tt and 0.354 at ff_hot in low power, but the low-power supply with HYST at 11 rose to 3.036 uA at tt, over the specification's 3 uA. With 3.15 um fingers (about 5% more) it kept 0.318 and 0.297, and the supply with HYST at 11 was 2.936 uA in low power and 55.05 uA in fast mode (`signoff sim signoff/comparator.toml folding --schematic --at fast=0` at tt and ff_hot, `supply --schematic --at hyst=3` at tt). That meets both rows, but leaves the low-power supply 2% under its limit, which the plan asks us not to do, and every row rests on the sinks, so it was not taken. The row stays pending with its best figure, 0.240 at ff_hot in low power (CI run of the version with the low-power lift), after three recorded attempts. A 5% larger sink would be the fix if another 0.1 uA of low-power current can come down elsewhere.
 
 ## Model delay law fitted at one overdrive
 
@@ -457,6 +458,16 @@ The bench now runs twelve block steps (three overdrives, two edges, two modes) a
 | model and transistors, low power, 1 mV | 3598 / 3610 ns | 3602 / 3610 ns |
 | model and transistors, low power, 20 mV | 688.6 / 690.6 ns | 688.6 / 690.8 ns |
 
+## Reference lift at the high resistor corner
+
+`make crossings` had no run at ff, -40 C and 1.98 V with the high resistor and capacitor corners. There, in low power, the folding sinks sat at 132.3 and 134.6 mV of Vds and the NBIAS reference units at 242.5 mV, 110.2 mV apart at code 0 (104.4 mV at codes -15 and +15, 114.2 mV with HYST at 11) against the rules' 100 mV, at both common modes (rules bench, every block extracted, `signoff sim` on the crossings configuration). The decisions were right. The reference units' Vds is set by the lift of RLVL, the high-po resistor that carries IBIAS from the cascode gate to NBREF, so it follows the resistor corner. The folding node is set by the NCAS stack, which does not, and in low power it is lowest on fast transistors at -40 C. The high resistor corner adds about 50 mV to the lift, and the low one takes the gap there down to 61.6 mV. Over the four locked corners and the nine crossings the reference sat 8 to 114 mV above the low-power folding sinks, and 38 mV below to 82 mV above them in fast mode.
+
+A shorter resistor would lower the reference in fast mode too, where the reference unit has the least margin of any device at ff_hot (76 mV), and a higher low-power folding node would take the input pair's margin at ff, 85 C, 1.62 V (53 mV) and at fs, 85 C, 1.98 V below where they stand. The lift is therefore cut in low power only. RLVL is now three of its four 53.75 um segments, and the fourth, RLVLS, next to NBREF, is shorted in low power by MSWLN, a 2/0.15 um NMOS with its gate on FASTB. At tt the lift is 218 mV in fast mode and 164 mV in low power, and fast mode keeps every operating point it had. With the same runs, the reference now sits 34 mV below to 64 mV above the low-power folding sinks, 60.0 mV above them at this crossing (63.9 mV with HYST at 11), and the low-power half of the sf, -40 C, 1.62 V crossing, which missed by 4.5 mV, meets the rules too.
+
+The first cut shorted RLVLS with a minimum transmission gate like the bias block's other mode switches. At ss_cold it left 22.9 mV of the segment's 58 mV, because its NMOS has little overdrive with NBREF near 0.6 V at 1.62 V and -40 C, and its PMOS none. The rules held, but the lift then depended on the switch. The lone 2 um NMOS leaves 0.4 to 2.2 mV over seven corners (a scratch deck after `bench/bias.sp`, block extracted, not committed).
+
+The low-power sinks of the bias bench now sit nearer their reference's Vds and carry a little more, so `bias_mode_ratio` fell from 19.29 to 19.15 at ss_hot, and the low-power supply at tt rose from 2.668 to 2.681 uA (2.832 uA with HYST at 11). The folding branch keeps 0.2404 at ff_hot in low power (0.2314 before) and 0.2558 at tt (0.2469). The bias block grew from 9,459 to 9,698 um2, for an eighth track in its middle channel and the switch, which stands in its own ring beside the NCAS cascode copy. The extra devices shift every later mismatch draw, so the samples of this version are drawn anew and compare with their namesakes only as spreads: the offset sigma is 1.73 mV (1.61 before) and the least trim span 18.5 mV at ss_cold in fast mode (19.0), while the nominal trim run there gives 20.497 mV before and after (`signoff sim signoff/comparator.toml trim --corner ss_cold --samples 0 --at fast=1`). The figures of this version are the CI run's.
+
 ## Departures from the plan
 
 These follow from the failures above or from the plan's own numbers. The first two change the block ports.
@@ -482,6 +493,7 @@ These follow from the failures above or from the plan's own numbers. The first t
 | The Schmitt trigger's feedback path is enabled by IN through a copy of XMINV1N | it carries the starving current at the trip point and must draw nothing with MID at VDD (see Slow output edge) |
 | Every mirror output of the bias block and the core's folding sinks sit on one filtered line, NBIAS, behind RFILT (1 MOhm) and MCAPN from the reference node NBREF | the bias lines arrived in the wrong order after a change of FAST and swung OUT across (see Mode changes) |
 | The 19 switched reference units keep their cascode gates on IBIAS in both modes, with no transmission gates | the switched cascode gates kicked IBIAS at a change of FAST (see Mode changes) |
+| MSWLN shorts the level resistor's segment next to NBREF in low power, so IBIAS flows through a switch, where the plan switches gates only | the lift follows the resistor corner and the low-power folding node does not, so the full lift put the reference 110 mV above the folding sinks at ff, -40 C, 1.98 V (see Reference lift at the high resistor corner); the switch sets no current, and it moves the lift by 2.2 mV at most |
 | The hysteresis' feed unit is dumped to VSS at 00, where the plan switched the pull units' gates off only | PDAC's load then never changes with the setting, and the units' gates are off all the same |
 | The steering devices are driven by NOR gates of the decision and the setting, not by OUT's inverter alone | with both on at 00, Newton's trial points shorted the folding nodes and the servo benches found a false operating point (see Hysteresis) |
 | The benches hold OUT in its state through a 1 Ohm source while a servo finds a trip point with the hysteresis on, where the plan set OUT low by a nodeset | a servo around the hysteresis oscillates in ngspice's transient operating point, and a nodeset did not stop it (see Hysteresis) |
