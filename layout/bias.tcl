@@ -421,32 +421,28 @@ tap ncf left bc VSS
 # NCY stays off the channel, which NBIAS crosses here
 bridge ncb2 1 ncb1 0
 
-# NCAS cascode copy in strip B, over the middle of the long triode device,
-# whose stripes are far apart
+# In strip B: the NCAS cascode copy, over the middle of the long triode
+# device, whose stripes are far apart, then the low-power switch across the
+# level resistor's segment next to NBREF, whose gate reaches FASTB above and
+# whose ring stands clear of the switch row
 set x [expr {[lindex $dev(ncb1,box) 0] + 5}]
-device nct $nmos $x $strip_b {w 2.5 l 1 nf 1}
-fits nct $strip_b $strip_b_top
-sd nct 0 bc NCAS
-sd nct 1 bc NCX
-gate nct 0 ab NCAS
-tap nct left bc VSS
-
-# Low-power switch across the level resistor's segment next to NBREF, in
-# strip B, so that its gate reaches FASTB above and its ring stands clear
-# of the switch row
-set x [expr {[lindex $dev(nct,box) 2] + 1.0}]
-device swln $nmos $x $strip_b {w 2 l 0.15 nf 1}
-fits swln $strip_b $strip_b_top
-sd swln 0 bc LVLM
-sd swln 1 bc NBREF
-gate swln 0 ab FASTB
-tap swln left bc VSS
+foreach {name parameters nets gate_net gap} {
+    nct  {w 2.5 l 1 nf 1}  {NCAS NCX}   NCAS  1.0
+    swln {w 2 l 0.15 nf 1} {LVLM NBREF} FASTB 2.2
+} {
+    device $name $nmos $x $strip_b $parameters
+    fits $name $strip_b $strip_b_top
+    sd $name 0 bc [lindex $nets 0]
+    sd $name 1 bc [lindex $nets 1]
+    gate $name 0 ab $gate_net
+    tap $name left bc VSS
+    set x [expr {[lindex $dev($name,box) 2] + $gap}]
+}
 
 # Level-shift resistor: four 53.75 um segments in series between a dummy
 # segment at each end. Both ends leave on its left, the upper one past the
 # lower one, and the tap above the NBREF segment, which the low-power
 # switch shorts, leaves on its right.
-set x [expr {[lindex $dev(swln,box) 2] + 2.2}]
 resistor rlvl $x $strip_b {w 0.35 l 53.75 nx 6}
 fits rlvl $strip_b $strip_b_top
 head_link rlvl 1 2 right
