@@ -67,7 +67,7 @@ Every figure below comes from one CI run (`.ci/run`, which runs `make check`) on
 | second stage | 233 um2 |
 | output buffer | 545 um2 |
 
-The planted faults (a bias source drawn too long for the sizing rules, the second stage's bias pins swapped at the top level for the model's delay, a magnitude bit decided without its sign for the logic bench, the hysteresis steering's polarity inverted for the 40 mV hysteresis row, and a DAC drain left unwired in the layout for LVS) were each caught in the same run. The latest CI run took 29 min 49 s on a clean clone on an eight-core machine, with the comparator's table at 1,521 s and its faults at 246 s (the run before, with the same figures, 29 min 30 s); the five sign-off configurations now run side by side with the tests (design notes, CI time with the hysteresis).
+The planted faults (a bias source drawn too long for the sizing rules, the second stage's bias pins swapped at the top level for the model's delay, a magnitude bit decided without its sign for the logic bench, the hysteresis steering's polarity inverted for the 40 mV hysteresis row, and a DAC drain left unwired in the layout for LVS) were each caught in the same run. The latest CI run took 12 min 5 s on a clean clone on an eight-core machine, with the comparator's table at 594 s and its faults at 118 s. The run of the version before took 29 min 49 s on a machine of the same kind with the same benches, so the margin under 30 minutes depends on the machine (design notes, CI time with the hysteresis).
 
 `signoff run` gives SIGNOFF PASS for the bias, the core and the output buffer, and SIGNOFF OPEN for the comparator, whose folding-branch row of ours misses at ff_hot in low power and stands in `signoff/pending` (design notes, Folding branch under overdrive), and for the second stage, whose own row stands there too: its threshold misses the plan's window at ff_hot in low power, because one common-source device spreads wider than the window over the modes and corners (design notes, Second stage threshold). Two process-skew crossings outside the locked corners miss the sizing rules after seven recorded attempts on the bias block, and stand in the pending list too (design notes, Crossings).
 

@@ -254,7 +254,7 @@ The first sign-off run with every block drawn took 25.7 min for the comparator's
 
 ## CI time with the hysteresis
 
-The hysteresis added 134 runs to the comparator's table (32 hysteresis, 60 centre, 8 folding, 16 rules, 8 delay, 8 stability and 2 supply runs) and heavier model runs, and the extracted core grew from about 210 to 312 devices. The first CI run of this version was stopped after 46 minutes on this machine: its table alone took 1,795 s at about eight cores' load throughout (14,163 CPU seconds by the runs' own times: calibration 5,288, trim 2,347, delay 1,110, hysteresis 851, drift 846, model 841, function 635, centre 620, rules 539), and the planted fault that inverts the hysteresis made each faulty run oscillate for minutes. On this machine a calibration run of the version before the hysteresis and one of this version both took about 31 s under eight parallel runs (`signoff sim signoff/comparator.toml calibration --corner tt --samples 8 --at fast=1` on each), where the CI run of the version before spent 503 s on its 240 calibration runs, about 17 s for each eight, so this machine is slower and the old version alone would likely not have kept under 30 minutes here. Three changes won the time back: the hysteresis bench takes its coarse trip points from held operating points and runs one transient (51 s to 8 to 18 s a run), the held operating points reveal a dead band without a transient, and the five sign-off configurations run side by side with the tests. Two CI runs of this version took 29 min 30 s and 29 min 49 s on a clean clone on eight cores, with the comparator's table at 1,537 and 1,521 s and its faults at 213 and 246 s, and the same figures.
+The hysteresis added 134 runs to the comparator's table (32 hysteresis, 60 centre, 8 folding, 16 rules, 8 delay, 8 stability and 2 supply runs) and heavier model runs, and the extracted core grew from about 210 to 312 devices. The first CI run of this version was stopped after 46 minutes on this machine: its table alone took 1,795 s at about eight cores' load throughout (14,163 CPU seconds by the runs' own times: calibration 5,288, trim 2,347, delay 1,110, hysteresis 851, drift 846, model 841, function 635, centre 620, rules 539), and the planted fault that inverts the hysteresis made each faulty run oscillate for minutes. On this machine a calibration run of the version before the hysteresis and one of this version both took about 31 s under eight parallel runs (`signoff sim signoff/comparator.toml calibration --corner tt --samples 8 --at fast=1` on each), where the CI run of the version before spent 503 s on its 240 calibration runs, about 17 s for each eight, so this machine is slower and the old version alone would likely not have kept under 30 minutes here. Three changes won the time back: the hysteresis bench takes its coarse trip points from held operating points and runs one transient (51 s to 8 to 18 s a run), the held operating points reveal a dead band without a transient, and the five sign-off configurations run side by side with the tests. Two CI runs of this version took 29 min 30 s and 29 min 49 s on a clean clone on eight cores, with the comparator's table at 1,537 and 1,521 s and its faults at 213 and 246 s, and the same figures. The CI run of the version with the low-power lift, whose benches are the same, took 12 min 5 s on an eight-core machine of the same kind (table 594 s, faults 118 s), so the time depends on the machine more than on the benches.
 
 ## Slow output edge
 
